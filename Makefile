@@ -1,0 +1,112 @@
+# Schavo: 10-bit 200 kS/s SAR ADC macro. Commands of the specification; see README.md.
+#
+#   make typ                                  the 8 DC inputs converted at tt (transistors, logic co-simulated)
+#   make conv CORNER=ss VDD=1.62 TEMP=-40     the same at one corner (VDD and TEMP optional)
+#   make mc BLOCK=cta_cmp SEEDS=40            comparator offset with mismatch, at tt
+#   make testmode CODE=0x200 VIN=+2LSB        one forced-code decision at tt
+#   make test                                 builds the logic, runs the tests and signoff run, prints signoff/pending
+#
+# Every run goes through the sign-off tool `signoff` (see README.md); its runs land in build/.
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/schavo.toml
+CORNERS := tt ss ff
+BLOCKS := cta_cmp
+
+CORNER ?= tt
+VDD ?=
+TEMP ?=
+BLOCK ?= cta_cmp
+SEEDS ?= 40
+CODE ?=
+VIN ?=
+
+RTL := rtl/sar_ctrl.sv rtl/sar_cosim.sv
+COSIM := build/cosim/sar_cosim.vvp
+GATES := build/synth/sar_logic.spice
+
+.PHONY: all logic typ conv mc testmode test pytest rtltest signoff layout pex model dnl sndr flow clean
+.DELETE_ON_ERROR:
+
+all: logic
+
+# --- the SAR logic: Icarus image for d_cosim, and the synthesised gates for the power bench --------
+logic: $(COSIM) $(GATES)
+
+$(COSIM): $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@.tmp $(RTL)
+	mv $@.tmp $@
+
+$(GATES): rtl/sar_ctrl.sv synth/sar_ctrl.ys synth/gates2spice.py
+	@mkdir -p $(dir $@)
+	yosys -q -s synth/sar_ctrl.ys
+	$(PYTHON) synth/gates2spice.py build/synth/sar_ctrl.json $@.tmp
+	mv $@.tmp $@
+
+# --- argument checks: each stops with a message before anything is written --------------------
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: CORNER=$(CORNER) is not a corner of $(CONFIG) (tt, ss or ff)" >&2; exit 2;; esac
+	@if [ -n "$(VDD)" ]; then $(PYTHON) -c 'import sys; v=float(sys.argv[1]); sys.exit(0 if 1.62 <= v <= 1.98 else 1)' "$(VDD)" 2>/dev/null \
+	  || { echo "error: VDD=$(VDD) is not a supply of the specification (1.62 to 1.98 V)" >&2; exit 2; }; fi
+	@if [ -n "$(TEMP)" ]; then $(PYTHON) -c 'import sys; v=float(sys.argv[1]); sys.exit(0 if -40 <= v <= 105 else 1)' "$(TEMP)" 2>/dev/null \
+	  || { echo "error: TEMP=$(TEMP) is not a temperature of the specification (-40 to 105 C)" >&2; exit 2; }; fi
+
+check-mc:
+	@case " $(BLOCKS) " in *" $(BLOCK) "*) ;; *) echo "error: BLOCK=$(BLOCK) has no mismatch bench (blocks: $(BLOCKS))" >&2; exit 2;; esac
+	@[[ "$(SEEDS)" =~ ^[0-9]+$$ ]] && [ "$(SEEDS)" -ge 2 ] && [ "$(SEEDS)" -le 400 ] \
+	  || { echo "error: SEEDS=$(SEEDS) is not a count of 2 to 400" >&2; exit 2; }
+
+check-testmode:
+	@[ -n "$(CODE)" ] && [ -n "$(VIN)" ] || { echo "error: give CODE=0x000..0x3FF and VIN=+2LSB (an offset from the code's threshold)" >&2; exit 2; }
+	@$(PYTHON) -c 'import sys; sys.path.insert(0, "scripts"); import benchgen, adc; \
+	  exec("try:\n benchgen.parse_code(sys.argv[1]); benchgen.parse_vin(sys.argv[2])\nexcept adc.RunError as e:\n print(\"error:\", e, file=sys.stderr); sys.exit(2)")' "$(CODE)" "$(VIN)"
+
+# --- the specification's commands -----------------------------------------------------------------
+typ: $(COSIM)
+	$(SIGNOFF) sim $(CONFIG) conv --corner tt --out build/make/typ
+
+conv: check-corner $(COSIM)
+	$(SIGNOFF) sim $(CONFIG) conv --corner $(CORNER) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) \
+	  --out build/make/conv-$(CORNER)$(if $(VDD),-$(VDD)V)$(if $(TEMP),-$(TEMP)C)
+
+mc: check-mc
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples $(SEEDS) --out build/make/mc-$(BLOCK)-$(SEEDS)
+
+# One forced code: a conversion on the other side of the threshold first, so the asked decision must
+# flip CMPO; the deck, its cases and a configuration for it are written to build/make/testmode/.
+testmode: check-testmode $(COSIM)
+	rm -rf build/make/testmode.tmp && mkdir -p build/make/testmode.tmp
+	$(PYTHON) scripts/benchgen.py testmode --code "$(CODE)" --vin "$(VIN)" --out build/make/testmode.tmp/one.spice
+	$(PYTHON) scripts/oneconfig.py build/make/testmode.tmp/one.toml one build/make/testmode/one.spice \
+	  "$(PYTHON) scripts/conv_post.py testmode --cases build/make/testmode/one.csv"
+	rm -rf build/make/testmode && mv build/make/testmode.tmp build/make/testmode
+	$(SIGNOFF) sim build/make/testmode/one.toml one --corner tt --out build/make/testmode/run
+
+# --- the project's tests and the sign-off -----------------------------------------------------------
+test: logic pytest rtltest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+rtltest: $(RTL) tests/rtl/tb_sar_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/tb.vvp tests/rtl/tb_sar_ctrl.sv rtl/sar_ctrl.sv
+	vvp -n build/rtl/tb.vvp
+
+# Only a last line SIGNOFF PASS is signed off; OPEN means that all that failed is in signoff/pending.
+signoff: logic
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
+	@echo "== signoff/pending (every row not met and every part not built yet)"; cat signoff/pending
+
+# --- later work: not built yet --------------------------------------------------------------------
+layout pex model dnl sndr flow:
+	@echo "error: make $@ is not built yet (see signoff/pending)" >&2; exit 1
+
+clean:
+	rm -rf build

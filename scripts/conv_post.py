@@ -1,0 +1,71 @@
+"""Figures of the whole-converter decks, read from the data that the deck wrote.
+
+    python3 scripts/conv_post.py conv       # code_err_lsb and each code, against tests/cases/dc_inputs.csv
+    python3 scripts/conv_post.py testmode   # wrong_decisions, against tests/cases/testmode_cases.csv
+
+Run by signoff after each run of the deck (the bench's `post`), with SIGNOFF_DIR (the run's folder,
+where the deck wrote BENCH.dat) and SIGNOFF_VDD set. Or by hand: --data FILE --vdd V.
+Anything that can't be read, or a run that did not convert every case, exits non-zero.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import adc  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+NAMES = ["done", "top", "cmpo", "vinp", "vinn"] + [f"dout{k}" for k in range(adc.BITS)]
+
+
+def conv(found, cases_path):
+    cases = adc.read_cases(cases_path, ["code", "vind_v"])
+    expected = [int(row["code"]) for row in cases]
+    errors = adc.code_errors(found, expected)
+    lines = [f"code{n} = {one['code']}" for n, one in enumerate(found, start=1)]
+    lines += [f"err{n} = {error}" for n, error in enumerate(errors, start=1)]
+    lines.append(f"code_err_lsb = {adc.worst_abs(errors)}")
+    return lines
+
+
+def testmode(found, cases_path):
+    rows = adc.read_cases(cases_path, ["code", "offset_lsb"])
+    cases = [(int(row["code"], 0), float(row["offset_lsb"])) for row in rows]
+    wrong = adc.decision_errors(found, cases)
+    lines = [f"cmpo{n} = {one['cmpo']}" for n, one in enumerate(found, start=1)]
+    lines += [f"dout{n} = {one['code']}" for n, one in enumerate(found, start=1)]
+    lines.append(f"wrong_decisions = {len(wrong)}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("bench", choices=["conv", "testmode"])
+    parser.add_argument("--data", help="the deck's wrdata file (default: $SIGNOFF_DIR/BENCH.dat)")
+    parser.add_argument("--vdd", type=float, help="the supply (default: $SIGNOFF_VDD)")
+    parser.add_argument("--cases", help="the case file (default: tests/cases/dc_inputs.csv or testmode_cases.csv)")
+    args = parser.parse_args(argv)
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        data = args.data or (folder and str(Path(folder) / f"{args.bench}.dat"))
+        if not data:
+            raise adc.RunError("no data file: give --data or run under signoff (SIGNOFF_DIR)")
+        vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not 1.0 < vdd < 2.5:
+            raise adc.RunError(f"supply {vdd} V is not a supply of this macro: give --vdd or SIGNOFF_VDD")
+        default = {"conv": "dc_inputs.csv", "testmode": "testmode_cases.csv"}[args.bench]
+        cases = args.cases or str(ROOT / "tests" / "cases" / default)
+        times, values = adc.read_wrdata(data, NAMES)
+        found = adc.conversions(times, values, vdd)
+        lines = (conv if args.bench == "conv" else testmode)(found, cases)
+    except adc.RunError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,250 @@
+"""Tests of the project's own measurement code: the transfer function, the reading of a conversion
+run (scripts/adc.py, scripts/conv_post.py) and the stimuli of the generated decks (scripts/benchgen.py).
+Every waveform here is written by the test itself, with a known answer."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import adc  # noqa: E402
+import benchgen  # noqa: E402
+import conv_post  # noqa: E402
+
+LSB = 2.4 / 1024
+VDD = 1.8
+
+
+# --- transfer function -------------------------------------------------------------------------
+
+def test_lsb_is_the_specifications():
+    assert adc.LSB == pytest.approx(2.34375e-3, rel=1e-12)
+
+
+@pytest.mark.parametrize("vind, code", [
+    (0.0, 512), (-1e-6, 511), (LSB, 513), (LSB - 1e-6, 512), (-LSB, 511),
+    (0.8003906250, 853), (-0.8003906250, 170), (-1.1917968750, 3), (1.1917968750, 1020),
+    (-1.2, 0), (-5.0, 0), (1.2 - 1e-6, 1023), (5.0, 1023),
+])
+def test_ideal_code_known_answers(vind, code):
+    # Off by one (floor against round) or a swapped sign (853 against 170) both show here.
+    assert adc.ideal_code(vind) == code
+
+
+def test_threshold_and_centre():
+    assert adc.threshold(512) == 0.0
+    assert adc.threshold(513) == pytest.approx(LSB)
+    assert adc.threshold(0x003) == pytest.approx(-509 * LSB)
+    assert adc.code_centre(853) == pytest.approx(0.8003906250)
+    for code in (3, 170, 512, 853, 1020):
+        assert adc.ideal_code(adc.code_centre(code)) == code
+        assert adc.ideal_code(adc.threshold(code) + 1e-7) == code
+        assert adc.ideal_code(adc.threshold(code) - 1e-7) == code - 1
+
+
+@pytest.mark.parametrize("bad", [-1, 1024, 5000])
+def test_threshold_refuses_codes_out_of_range(bad):
+    with pytest.raises(adc.RunError):
+        adc.threshold(bad)
+
+
+def test_ideal_code_refuses_nan():
+    with pytest.raises(adc.RunError):
+        adc.ideal_code(float("nan"))
+
+
+def test_worst_abs_both_orders_and_signs():
+    assert adc.worst_abs([1, -3]) == 3
+    assert adc.worst_abs([-3, 1]) == 3
+    assert adc.worst_abs([3, -1]) == 3
+    assert adc.worst_abs([-1, 3]) == 3
+    with pytest.raises(adc.RunError):
+        adc.worst_abs([])
+
+
+def test_dc_cases_are_code_centres():
+    rows = adc.read_cases(ROOT / "tests/cases/dc_inputs.csv", ["code", "vind_v"])
+    assert [int(row["code"]) for row in rows] == [3, 170, 255, 256, 511, 512, 853, 1020]
+    for row in rows:
+        assert float(row["vind_v"]) == pytest.approx(adc.code_centre(int(row["code"])), abs=1e-9)
+
+
+# --- reading a run -----------------------------------------------------------------------------
+
+def waveform(conversions, vdd=VDD, step=5e-9, late_change=None):
+    """A wrdata text with one DONE pulse a conversion. Each conversion is (code, cmpo, vind): TOP falls
+    at 1 us into the conversion (the input is there from its start), DONE pulses at 4.5 us for 0.3 us
+    and DOUT/CMPO change 1 ns after DONE rises. late_change = (index, code) moves that conversion's
+    DOUT to another code 2 us after its DONE (a pair that does not hold)."""
+    names = conv_post.NAMES
+    rows = []
+    span = 5e-6
+    total = span * len(conversions) + 1e-6
+    t = 0.0
+    while t <= total + 1e-15:
+        n = min(int(t / span), len(conversions) - 1)
+        local = t - n * span
+        done = vdd if 4.5e-6 <= local < 4.8e-6 else 0.0
+        top = 0.0 if 1e-6 <= local < 4.5e-6 else vdd
+        # the output registers: the value of the last conversion whose DONE has risen
+        shown = n if local >= 4.501e-6 else n - 1
+        code, cmpo = (conversions[shown][0], conversions[shown][1]) if shown >= 0 else (0, 0)
+        if late_change and shown == late_change[0] and t >= shown * span + 4.5e-6 + 2e-6:
+            code = late_change[1]
+        vind = conversions[n][2]
+        row = {"done": done, "top": top, "cmpo": vdd * cmpo, "vinp": 0.6 + vind / 2, "vinn": 0.6 - vind / 2}
+        row.update({f"dout{k}": vdd * ((code >> k) & 1) for k in range(10)})
+        rows.append(f"{t:.9e} " + " ".join(f"{row[name]:.9e}" for name in names))
+        t += step
+    return " time " + " ".join(names) + "\n" + "\n".join(rows) + "\n"
+
+
+def read(text, tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(text)
+    times, data = adc.read_wrdata(path, conv_post.NAMES)
+    return adc.conversions(times, data, VDD)
+
+
+def test_conversions_read_codes_and_inputs(tmp_path):
+    found = read(waveform([(853, 1, adc.code_centre(853)), (170, 0, adc.code_centre(170))]), tmp_path)
+    assert [one["code"] for one in found] == [853, 170]
+    assert [one["cmpo"] for one in found] == [1, 0]
+    assert found[0]["vind"] == pytest.approx(adc.code_centre(853), abs=1e-9)
+    assert found[1]["vind"] == pytest.approx(adc.code_centre(170), abs=1e-9)
+    assert all(one["held"] for one in found)
+
+
+def test_code_errors_sign_and_size(tmp_path):
+    found = read(waveform([(854, 1, adc.code_centre(853)), (168, 0, adc.code_centre(170))]), tmp_path)
+    assert adc.code_errors(found, [853, 170]) == [1, -2]
+    assert adc.worst_abs(adc.code_errors(found, [853, 170])) == 2
+
+
+def test_code_errors_refuse_a_run_with_other_inputs(tmp_path):
+    found = read(waveform([(853, 1, adc.code_centre(853) + 0.2 * LSB)]), tmp_path)
+    with pytest.raises(adc.RunError):
+        adc.code_errors(found, [853])
+    with pytest.raises(adc.RunError):
+        adc.code_errors(found, [853, 170])
+
+
+def test_a_code_that_does_not_hold_counts(tmp_path):
+    found = read(waveform([(853, 1, adc.code_centre(853)), (170, 0, adc.code_centre(170))],
+                          late_change=(0, 857)), tmp_path)
+    assert not found[0]["held"] and found[1]["held"]
+    assert adc.code_errors(found, [853, 170]) == [4, 0]
+
+
+def test_decision_errors_find_wrong_decisions_and_false_pairs(tmp_path):
+    above = adc.threshold(0x200) + 2 * LSB
+    below = adc.threshold(0x155) - 2 * LSB
+    right = read(waveform([(0x200, 1, above), (0x155, 0, below)]), tmp_path)
+    assert adc.decision_errors(right, [(0x200, 2), (0x155, -2)]) == []
+    swapped = read(waveform([(0x200, 0, above), (0x155, 0, below)]), tmp_path)
+    assert adc.decision_errors(swapped, [(0x200, 2), (0x155, -2)]) == [1]
+    other_code = read(waveform([(0x200, 1, above), (0x300, 0, below)]), tmp_path)
+    assert adc.decision_errors(other_code, [(0x200, 2), (0x155, -2)]) == [2]
+    moved = read(waveform([(0x200, 1, above), (0x155, 0, below)], late_change=(0, 0x201)), tmp_path)
+    assert adc.decision_errors(moved, [(0x200, 2), (0x155, -2)]) == [1]
+    with pytest.raises(adc.RunError):
+        adc.decision_errors(right, [(0x200, -2), (0x155, -2)])
+
+
+def test_a_bit_between_levels_fails(tmp_path):
+    text = waveform([(853, 1, adc.code_centre(853))])
+    lines = text.splitlines()
+    header = lines[0].split()
+    column = header.index("dout0")
+    garbled = [lines[0]]
+    for line in lines[1:]:
+        words = line.split()
+        words[column] = "0.9"
+        garbled.append(" ".join(words))
+    with pytest.raises(adc.RunError):
+        read("\n".join(garbled) + "\n", tmp_path)
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(adc.RunError):
+        adc.read_wrdata(tmp_path / "none.dat", conv_post.NAMES)
+    good = waveform([(853, 1, adc.code_centre(853))])
+    with pytest.raises(adc.RunError):
+        read(good.replace("dout3", "dout33", 1), tmp_path)
+    lines = good.splitlines()
+    lines[40] = lines[40].replace(lines[40].split()[2], "abc", 1)
+    with pytest.raises(adc.RunError):
+        read("\n".join(lines) + "\n", tmp_path)
+    lines = good.splitlines()
+    lines[41] = " ".join(lines[41].split()[:-1])
+    with pytest.raises(adc.RunError):
+        read("\n".join(lines) + "\n", tmp_path)
+    with pytest.raises(adc.RunError):
+        read(good.splitlines()[0] + "\n", tmp_path)
+
+
+def test_no_done_is_no_conversion(tmp_path):
+    text = waveform([(853, 1, adc.code_centre(853))])
+    lines = text.splitlines()
+    column = lines[0].split().index("done")
+    flat = [lines[0]] + [" ".join(w if i != column else "0" for i, w in enumerate(line.split())) for line in lines[1:]]
+    found = read("\n".join(flat) + "\n", tmp_path)
+    assert found == []
+    with pytest.raises(adc.RunError):
+        adc.code_errors(found, [853])
+
+
+def test_conv_post_end_to_end(tmp_path, capsys):
+    rows = adc.read_cases(ROOT / "tests/cases/dc_inputs.csv", ["code", "vind_v"])
+    codes = [int(row["code"]) for row in rows]
+    made = [c + (2 if c == 256 else 0) - (1 if c == 853 else 0) for c in codes]
+    data = tmp_path / "conv.dat"
+    data.write_text(waveform([(m, 0, adc.code_centre(c)) for m, c in zip(made, codes)]))
+    assert conv_post.main(["conv", "--data", str(data), "--vdd", "1.8"]) == 0
+    out = capsys.readouterr().out
+    assert "code_err_lsb = 2" in out and "err4 = 2" in out and "err7 = -1" in out
+    assert conv_post.main(["conv", "--data", str(tmp_path / "none.dat"), "--vdd", "1.8"]) == 1
+    assert conv_post.main(["conv", "--data", str(data)]) == 1  # no supply given
+    data.write_text(waveform([(c, 0, adc.code_centre(c)) for c in codes[:7]]))
+    assert conv_post.main(["conv", "--data", str(data), "--vdd", "1.8"]) == 1  # a conversion short
+
+
+# --- the generated decks' stimuli ---------------------------------------------------------------
+
+def test_schedule_times():
+    assert benchgen.rising_edge(1) == pytest.approx(156.25e-9)
+    assert benchgen.done_time(1) == pytest.approx(156.25e-9 + 15 * 312.5e-9)
+    assert benchgen.done_time(2) - benchgen.done_time(1) == pytest.approx(5e-6)
+
+
+@pytest.mark.parametrize("text, value", [("+2LSB", 2.0), ("-2", -2.0), ("-1.5lsb", -1.5), ("3", 3.0)])
+def test_parse_vin(text, value):
+    assert benchgen.parse_vin(text) == value
+
+
+@pytest.mark.parametrize("text", ["", "abc", "2mV", "+0LSB", "1e9", "100LSB"])
+def test_parse_vin_refuses(text):
+    with pytest.raises(adc.RunError):
+        benchgen.parse_vin(text)
+
+
+@pytest.mark.parametrize("text, code", [("0x200", 512), ("0x3FF", 1023), ("0", 0), ("853", 853)])
+def test_parse_code(text, code):
+    assert benchgen.parse_code(text) == code
+
+
+@pytest.mark.parametrize("text", ["0x400", "-1", "zz", "1024"])
+def test_parse_code_refuses(text):
+    with pytest.raises(adc.RunError):
+        benchgen.parse_code(text)
+
+
+def test_steps_hold_each_value_until_the_next_start():
+    points = benchgen.steps([1.0, 2.0, 3.0], [0.0, 1e-6, 2e-6])
+    assert points == [(0.0, 1.0), (1e-6, 1.0), (1e-6 + 1e-9, 2.0), (2e-6, 2.0), (2e-6 + 1e-9, 3.0)]
+
+
+def test_committed_decks_are_as_generated():
+    assert benchgen.main(["--check"]) == 0
