@@ -86,6 +86,11 @@ HEAD = """\
 * The whole converter (circuits/schavo.spice): every analog block as transistors; the SAR logic {logic}.
 * Reference 1.2 V ({{vref}}) through 5 Ohm with 100 nF at the pin; CLK 3.2 MHz, 1 ns edges, through 50 Ohm;
 * each input through 1 kOhm; the outputs each load 10 fF (a pad-less macro pin into the chip's logic).
+* Tolerance: reltol 1e-3 (ngspice's default) in these long whole-converter runs, against the
+* configuration's 1e-4 for the comparator benches: the figures here resolve whole LSBs (2.34 mV),
+* and 1e-4 makes a 40 us run about 1.6 times as long. KLU, the sparse solver, saves another quarter
+* on this many devices (it breaks only .noise, which these decks do not run).
+.options reltol=1e-3 klu
 .param vcmi=0.6
 .include $ROOT/circuits/schavo.spice
 .include $ROOT/{logic_file}
@@ -130,7 +135,7 @@ CLC cmpo 0 10f
 
 CONTROL_DATA = """
 .control
-save v(done) v(cmpo) v(inp_s) v(inn_s) v(xdut.top) v(xdut.xp) v(xdut.xn)
+save v(vdd) v(done) v(cmpo) v(inp_s) v(inn_s) v(xdut.top) v(xdut.xp) v(xdut.xn)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 tran 1n {tstop:.3f}u
 * DR-9: the top plates' extremes over the whole run (every input, track and conversion).
@@ -138,9 +143,10 @@ meas tran xp_max max v(xdut.xp)
 meas tran xp_min min v(xdut.xp)
 meas tran xn_max max v(xdut.xn)
 meas tran xn_min min v(xdut.xn)
+meas tran vsup avg v(vdd)
 let top_max_v = max(xp_max, xn_max)
 let top_min_v = min(xp_min, xn_min)
-let top_window_v = min(top_min_v + 0.2, {{vdd}} + 0.2 - top_max_v)
+let top_window_v = min(top_min_v + 0.2, vsup + 0.2 - top_max_v)
 echo "top_max_v = $&top_max_v"
 echo "top_min_v = $&top_min_v"
 echo "top_window_v = $&top_window_v"
@@ -157,13 +163,18 @@ wrdata {bench}.dat done top cmpo vinp vinn dout0 dout1 dout2 dout3 dout4 dout5 d
 
 CONTROL_POWER = """
 .control
-save i(VDD) i(VREF) v(done)
+save i(VDD) i(VREF) v(done) v(vdd)
 tran 1n {tstop:.3f}u
 * Mean supply current over conversions 2 and 3 (DONE of conversion 1 to DONE of conversion 3, 10 us),
 * the VDD pin and the reference's charge both counted.
 meas tran idd_avg avg i(VDD) from={t_from:.4f}u to={t_to:.4f}u
 meas tran iref_avg avg i(VREF) from={t_from:.4f}u to={t_to:.4f}u
-meas tran done_count trig v(done) val={{vdd/2}} rise=3 targ v(done) val={{vdd/2}} fall=3
+* The logic must have run: DONE's third pulse must be there (a missing crossing voids the run).
+meas tran vsup avg v(vdd)
+let vhalf = vsup / 2
+meas tran t_done3 when v(done)=$&vhalf rise=3
+let done3_us = t_done3 * 1e6
+echo "done3_us = $&done3_us"
 let idd_ua = -(idd_avg + iref_avg) * 1e6
 let iref_ua = -iref_avg * 1e6
 echo "idd_ua = $&idd_ua"

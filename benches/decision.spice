@@ -1,0 +1,152 @@
+* Schavo decision bench: the comparator core's decision time for a 1 mV input (DR-4), and the CTA's
+* output common-mode drop, least NMOS Vds and gain at the latch's trip (DR-2).
+* The core (circuits/cta_cmp.spice) is driven as the converter drives it: each input through a DAC
+* side (1024 MIM units, ~9.5 pF, plus 0.3 pF of top-plate wire), the top plates on VCM = VDD/2 through
+* the topsw switch while TOP = 1 (first cycle), then floating; the bottom plates sample at {vcmi} and
+* then step to 0.6 V +/- Vind/2 (VCMI moving the top plates as in the converter). CLK 3.2 MHz with
+* 1 ns edges through 50 Ohm into a kit clkbuf_4; EN high through 50 Ohm; outputs each load a kit
+* buf_1 and 8 fF.
+* Cycles (CLK rises at 10 ns + k * 312.5 ns, the input changes 5 ns later, as the DAC does):
+*   0: TOP = 1 (sampling), 1: -20 mV, 2: +1 mV, 3: +20 mV, 4: -1 mV.
+* Each 1 mV decision follows one of the opposite sign, so OUT must flip: a missing crossing, or a
+* wrong +/-20 mV decision, fails the run (no figure printed, exit 1).
+* Vind = V(bp) - V(bn); OUT = 1 for Vind > 0 (bp's top plate drives the core's INP).
+* The core has its own supply (VDDC): idd_core_ua is its mean current over cycles 1 to 3 (three whole
+* clock periods, EN high), the drivers and loads of the bench excluded. trst_ns is the time from CLK
+* rising to the end of the tail reset pulse (the tail starts to park then), the least of cycles 2 and 3.
+* Gear integration: with trapezoidal steps at reltol 1e-4 a decision near zero input follows the step
+* history (about 0.3 mV of false memory, see benches/offset.spice).
+.option method=gear
+.param vcmi=0.6
+.include $ROOT/circuits/topsw.spice
+.include $ROOT/circuits/cta_cmp.spice
+
+VDD vdd 0 {vdd}
+* the core's own supply
+VDDC vddc 0 {vdd}
+VCLK clk_s 0 PULSE(0 {vdd} 10n 1n 1n 155.25n 312.5n)
+RCLK clk_s clk_p 50
+XCKB clk_p 0 0 vdd vdd clki sky130_fd_sc_hd__clkbuf_4
+* wire load: the clock net from the buffer to the core (~150 um)
+Cwclki clki 0 25f
+VEN en_s 0 {vdd}
+REN en_s en 50
+VTOP top_s 0 PWL(0 {vdd} 321.5n {vdd} 322.5n 0)
+RTOP top_s top 50
+VCM vcm 0 {vdd/2}
+XTSW tp tn vcm top vdd 0 topsw
+
+* The DAC sides: 1024 units each, top-plate wire 0.3 pF each
+XCP tp bp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1024 mult=1024
+XCN tn bn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1024 mult=1024
+Cwtp tp 0 0.3p
+Cwtn tn 0 0.3p
+
+* Bottom plates: common mode {vcmi} while sampling, 0.6 V after; differential pattern per cycle.
+VCMB cmb 0 PWL(0 {vcmi} 327.5n {vcmi} 328.5n 0.6)
+VPAT pat 0 PWL(0 0 327.5n 0 328.5n -20m 640n -20m 641n 1m 952.5n 1m 953.5n 20m 1265n 20m 1266n -1m)
+BBP bp_s 0 V = v(cmb) + 0.5*v(pat)
+BBN bn_s 0 V = v(cmb) - 0.5*v(pat)
+* the DAC drivers' output resistance
+RBP bp_s bp 100
+RBN bn_s bn 100
+
+XDUT tp tn clki en out outb vddc 0 cta_cmp
+XBA out 0 0 vdd vdd outl sky130_fd_sc_hd__buf_1
+XBB outb 0 0 vdd vdd outbl sky130_fd_sc_hd__buf_1
+CLA out 0 8f
+CLB outb 0 8f
+
+.control
+save vdd clki out outb tp tn xdut.op xdut.on xdut.lfire xdut.xcta.tail xdut.rst vddc#branch
+tran 0.1n 1572n
+meas tran vsup avg v(vdd) from=1n to=1500n
+let vh = vsup/2
+let bad = 0
+* the +/-20 mV decisions that precede the measured ones (sentinels that fail)
+let d1 = 2*vh
+let d3 = -1
+meas tran d1 find v(out) at=633n
+meas tran d3 find v(out) at=1258n
+if d1 > vh
+  echo "FAIL: the -20 mV decision (cycle 1) is not 0"
+  let bad = 1
+end
+if d3 < vh
+  echo "FAIL: the +20 mV decision (cycle 3) is not 1"
+  let bad = 1
+end
+* sentinels: a failed meas keeps its old value
+let tc2 = -1
+let tc4 = -1
+let to2 = -1
+let to4 = -1
+let tf2 = -1
+let tf4 = -1
+let tr2 = -1
+let tr3 = -1
+let tk2 = -1
+let tk3 = -1
+let isup = 1
+meas tran tc2 when v(clki)=vh fall=1 td=640n
+meas tran tc4 when v(clki)=vh fall=1 td=1265n
+meas tran tf2 when v(xdut.lfire)=vh rise=1 td=640n
+meas tran tf4 when v(xdut.lfire)=vh rise=1 td=1265n
+* CLK rising (cycles 2 and 3) and the end of the tail reset pulse that follows it
+meas tran tk2 when v(clki)=vh rise=1 td=630n
+meas tran tk3 when v(clki)=vh rise=1 td=942.5n
+meas tran tr2 when v(xdut.rst)=vh fall=1 td=tk2
+meas tran tr3 when v(xdut.rst)=vh fall=1 td=tk3
+meas tran isup avg i(vddc) from=322.5n to=1260n
+if tc2 < 0 | tc4 < 0 | tf2 < 0 | tf4 < 0 | tk2 < 0 | tk3 < 0 | tr2 < 0 | tr3 < 0 | isup > 0
+  echo "FAIL: a clock, reset or latch-phase crossing, or the core current, is missing"
+  let bad = 1
+end
+if bad = 0
+  meas tran to2 when v(out)=vh rise=1 td=tc2
+  meas tran to4 when v(outb)=vh rise=1 td=tc4
+  if to2 < 0 | to2 > 945n
+    echo "FAIL: OUT does not rise after +1 mV (cycle 2)"
+    let bad = 1
+  end
+  if to4 < 0 | to4 > 1570n
+    echo "FAIL: OUTB does not rise after -1 mV (cycle 4)"
+    let bad = 1
+  end
+end
+if bad = 0
+  let tdec_ns = 1e9*max(to2 - tc2, to4 - tc4)
+  * CTA outputs at the latch's trip (LFIRE at VDD/2), input at the kick (CLK falling)
+  meas tran op2 find v(xdut.op) at=tf2
+  meas tran on2 find v(xdut.on) at=tf2
+  meas tran op4 find v(xdut.op) at=tf4
+  meas tran on4 find v(xdut.on) at=tf4
+  meas tran ip2 find v(tp) at=tc2
+  meas tran in2 find v(tn) at=tc2
+  meas tran ip4 find v(tp) at=tc4
+  meas tran in4 find v(tn) at=tc4
+  let cm_drop_mv = 1e3*(vsup - max((op2 + on2)/2, (op4 + on4)/2))
+  let gain_trip = ((op2 - on2) - (op4 - on4))/((ip2 - in2) - (ip4 - in4))
+  * least NMOS Vds during the transfer (kick to the latch's trip), either device, both cycles
+  let vdsp = v(xdut.op) - v(xdut.xcta.tail)
+  let vdsn = v(xdut.on) - v(xdut.xcta.tail)
+  meas tran va2 min vdsp from=tc2 to=tf2
+  meas tran vb2 min vdsn from=tc2 to=tf2
+  meas tran va4 min vdsp from=tc4 to=tf4
+  meas tran vb4 min vdsn from=tc4 to=tf4
+  let vds_min_mv = 1e3*min(min(va2, vb2), min(va4, vb4))
+  let tlat_ns = 1e9*max(tf2 - tc2, tf4 - tc4)
+  let trst_ns = 1e9*min(tr2 - tk2, tr3 - tk3)
+  let idd_core_ua = -1e6*isup
+  echo "tdec_ns = $&tdec_ns"
+  echo "cm_drop_mv = $&cm_drop_mv"
+  echo "vds_min_mv = $&vds_min_mv"
+  echo "gain_trip = $&gain_trip"
+  echo "tlatch_ns = $&tlat_ns"
+  echo "trst_ns = $&trst_ns"
+  echo "idd_core_ua = $&idd_core_ua"
+else
+  quit 1
+end
+.endc
+.end

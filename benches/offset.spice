@@ -1,0 +1,133 @@
+* Schavo offset bench: the signed offset of one sample of the comparator core (DR-4, DR-6), in the
+* input's frame (Vind = V(bp) - V(bn); OUT = 1 above the flip point), and the width of any band in
+* which the decision depends on the previous one (the core's memory).
+* The core is driven as in the decision bench (benches/decision.spice): DAC-sized input capacitors,
+* the top plates on VCM through topsw while TOP = 1, bottom plates sampling at {vcmi} and then at
+* 0.6 V +/- Vind/2, CLK through a kit clkbuf_4, outputs on kit buf_1 + 8 fF. The top plates start
+* on VCM (operating point, TOP = 1) and float from just before the first CLK edge: no idle first cycle.
+* Two interleaved bisections in one .control loop, no reset, alter of the two trial sources between
+* runs. Each step is one tran of four cycles: 1 +20 mV, 2 trial A, 3 -20 mV, 4 trial B. Search A
+* finds the flip point of a decision read after a 1, search B that of a decision read after a 0.
+* Cycle 1 not 1 or cycle 3 not 0, a missing read, or a search ending on the edge of its range fails
+* the run (quit 1, no figure).
+*   vos_mv  = (A + B) / 2, the offset;  hyst_mv = B - A, the memory band (0 for a core without memory;
+*   negative when the core favours the opposite of its last decision).
+* 9 steps over +/-10 mV: 20 mV / 512 = 0.04 mV resolution.
+* Gear integration: with trapezoidal steps at reltol 1e-4 a decision within ~0.3 mV of the flip
+* point follows the time-step history, which differs with the previous decision; the trapezoidal
+* runs showed a false band of 0.3 to 1.25 mV that gear (or trapezoidal at reltol 1e-5) does not.
+* Gear at reltol 1e-4 still leaves a few steps of numerical band (up to ~0.12 mV at ff, either sign;
+* none at reltol 1e-5, where vos moves by < 0.03 mV): hyst_mv within that is not memory.
+.option method=gear
+.param vcmi=0.6
+.include $ROOT/circuits/topsw.spice
+.include $ROOT/circuits/cta_cmp.spice
+
+VDD vdd 0 {vdd}
+VCLK clk_s 0 PULSE(0 {vdd} 10n 1n 1n 155.25n 312.5n)
+RCLK clk_s clk_p 50
+XCKB clk_p 0 0 vdd vdd clki sky130_fd_sc_hd__clkbuf_4
+* wire load: the clock net from the buffer to the core (~150 um)
+Cwclki clki 0 25f
+VEN en_s 0 {vdd}
+REN en_s en 50
+VTOP top_s 0 PWL(0 {vdd} 9n {vdd} 10n 0)
+RTOP top_s top 50
+VCM vcm 0 {vdd/2}
+XTSW tp tn vcm top vdd 0 topsw
+
+* The DAC sides: 1024 units each, top-plate wire 0.3 pF each
+XCP tp bp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1024 mult=1024
+XCN tn bn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1024 mult=1024
+Cwtp tp 0 0.3p
+Cwtn tn 0 0.3p
+
+* Bottom plates: common mode {vcmi} while sampling, 0.6 V after; differential pattern per cycle.
+VCMB cmb 0 PWL(0 {vcmi} 15n {vcmi} 16n 0.6)
+VPAT pat 0 PWL(0 0 15n 0 16n 20m 327.5n 20m 328.5n 0 640n 0 641n -20m 952.5n -20m 953.5n 0)
+* the two trials (altered by the searches): A in cycle 2 only, B in cycle 4 only
+VTA ta 0 0
+VTB tb 0 0
+VGA ga 0 PWL(0 0 327.5n 0 328.5n 1 640n 1 641n 0)
+VGB gb 0 PWL(0 0 952.5n 0 953.5n 1)
+BBP bp_s 0 V = v(cmb) + 0.5*(v(pat) + v(ta)*v(ga) + v(tb)*v(gb))
+BBN bn_s 0 V = v(cmb) - 0.5*(v(pat) + v(ta)*v(ga) + v(tb)*v(gb))
+* the DAC drivers' output resistance
+RBP bp_s bp 100
+RBN bn_s bn 100
+
+XDUT tp tn clki en out outb vdd 0 cta_cmp
+XBA out 0 0 vdd vdd outl sky130_fd_sc_hd__buf_1
+XBB outb 0 0 vdd vdd outbl sky130_fd_sc_hd__buf_1
+CLA out 0 8f
+CLB outb 0 8f
+
+
+.control
+set loa = -10e-3
+set hia = 10e-3
+set lob = -10e-3
+set hib = 10e-3
+set bad = 0
+set nstep = 0
+save vdd out
+repeat 9
+  if $bad = 0
+    let tra = ($loa + $hia)/2
+    let trb = ($lob + $hib)/2
+    alter vta dc = $&tra
+    alter vtb dc = $&trb
+    tran 1n 1260n
+    let vsup = -1
+    meas tran vsup avg v(vdd) from=1n to=1250n
+    let vh = vsup/2
+    * sentinels: a failed meas keeps its old value
+    let d1 = -1
+    let d2 = -1
+    let d3 = -1
+    let d4 = -1
+    meas tran d1 find v(out) at=320.5n
+    meas tran d2 find v(out) at=633n
+    meas tran d3 find v(out) at=945.5n
+    meas tran d4 find v(out) at=1258n
+    if vsup < 0 | d1 < vh | d3 > vh | d3 < -0.5 | d2 < -0.5 | d4 < -0.5
+      echo "FAIL: the +20 mV decision is not 1, the -20 mV decision is not 0, or a read is missing"
+      echo "FAIL: at trials A = $&tra, B = $&trb"
+      set bad = 1
+    else
+      if d2 > vh
+        set hia = "$&tra"
+      else
+        set loa = "$&tra"
+      end
+      if d4 > vh
+        set hib = "$&trb"
+      else
+        set lob = "$&trb"
+      end
+    end
+    let n = $nstep + 1
+    set nstep = "$&n"
+    destroy all
+  end
+end
+if $bad = 0
+  let fa = ($loa + $hia)/2
+  let fb = ($lob + $hib)/2
+  * a search that stayed on an edge of its range has no flip point inside it
+  if abs(fa) > 9.9e-3 | abs(fb) > 9.9e-3
+    echo "FAIL: a flip point lies outside +/-10 mV (A = $&fa, B = $&fb)"
+    set bad = 1
+  end
+end
+if $bad = 0
+  let vos_mv = 1e3*(fa + fb)/2
+  let hyst_mv = 1e3*(fb - fa)
+  echo "vos_mv = $&vos_mv"
+  echo "hyst_mv = $&hyst_mv"
+  echo "search_steps = $nstep"
+else
+  quit 1
+end
+.endc
+.end

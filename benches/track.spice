@@ -1,0 +1,135 @@
+* Schavo track bench (DR-3): bottom-plate sampling of a near-Nyquist full-scale sine by cdac + topsw + vcm.
+* Input: 97 kHz, +/-1.2 V differential, common mode 0.6 V, through 1 kOhm a side.
+* Five sampling instants, 2.2 us apart (0.21 of the sine's period), so they fall at five phases.
+* Each: TOP falls at the sampling instant (top plates float), TRK falls 156 ns later (bottom plates leave
+* the input) with the DAC at the code T nearest the input at that instant (as a finished conversion
+* would hold it: 929, 897, 271, 17, 528); 194 ns later the code steps to T + 16. The top plates' difference
+* at the two codes, both near zero as at the comparator's last decisions, gives the sampled input
+* (DR-1 frame): vd(T) = ((T - 512) LSB - Vs) att, vd(T + 16) = vd(T) + 16 LSB att.
+* Prints track_err_lsb (sampled Vs against the pins INP - INN at the sampling instant, what the TGs and
+* switches add), track_src_err_lsb (against the source, the 1 kOhm's delay included), track_dly_ns and
+* track_res_lsb (the common delay fitted to the source and the worst residual after it), and
+* ron_max_ohm: the MSB input TG path's worst on-resistance over VIN 0..1.2 V (a forced 10 uA, the
+* bodies on the rails, so body effect included).
+.include $ROOT/circuits/cdac.spice
+
+VDD vdd 0 {vdd}
+* reference: 1.2 V through 5 Ohm, 100 nF at the pin; its return likewise
+VREF vref_s 0 {vref}
+RREF vref_s vrefp 5
+CREF vrefp 0 100n
+RREFN vrefn 0 5
+CREFN vrefn 0 100n
+
+* input: 0.6 V +/- 0.6 V a side, in antiphase, each through 1 kOhm
+VINP inp_s 0 SIN(0.6 0.6 97k)
+VINN inn_s 0 SIN(0.6 -0.6 97k)
+RINP inp_s inp 1k
+RINN inn_s inn 1k
+
+* control, as the SAR logic drives it (full swing, 1 ns edges); period 2.2 us
+VTOP top 0 PULSE({vdd} 0 1.56u 1n 1n 0.638u 2.2u)
+VTRK trk 0 PULSE({vdd} 0 1.716u 1n 1n 0.482u 2.2u)
+VDP9 dp9 0 PWL(0 {vdd} 4.40u {vdd} 4.401u 0 8.80u 0 8.801u {vdd})
+VDP8 dp8 0 PWL(0 {vdd} 6.60u {vdd} 6.601u 0)
+VDP7 dp7 0 PWL(0 {vdd} 4.40u {vdd} 4.401u 0)
+VDP6 dp6 0 PWL(0 0)
+VDP5 dp5 0 PWL(0 {vdd} 2.20u {vdd} 2.201u 0 8.51u 0 8.511u {vdd} 8.80u {vdd} 8.801u 0 10.71u 0 10.711u {vdd})
+VDP4 dp4 0 PWL(0 0 1.91u 0 1.911u {vdd} 2.20u {vdd} 2.201u 0 4.11u 0 4.111u {vdd} 4.40u {vdd} 4.401u 0 6.31u 0 6.311u {vdd} 8.51u {vdd} 8.511u 0 8.80u 0 8.801u {vdd} 10.71u {vdd} 10.711u 0)
+VDP3 dp3 0 PWL(0 0 4.40u 0 4.401u {vdd} 6.60u {vdd} 6.601u 0)
+VDP2 dp2 0 PWL(0 0 4.40u 0 4.401u {vdd} 6.60u {vdd} 6.601u 0)
+VDP1 dp1 0 PWL(0 0 4.40u 0 4.401u {vdd} 6.60u {vdd} 6.601u 0)
+VDP0 dp0 0 PWL(0 {vdd} 8.80u {vdd} 8.801u 0)
+
+XDAC xp xn inp inn vrefp vrefn trk dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 vdd 0 cdac
+XTSW xp xn vcm top vdd 0 topsw
+XVCM vcm vdd 0 vcm
+* the comparator core's input gates (CTA pair, estimate)
+CCP xp 0 100f
+CCN xn 0 100f
+
+* Ron of the MSB's input path: a copy of the MSB driver held in track, 10 uA drawn from its bottom plate,
+* its input ramped 0 .. 1.2 V over the run (0.11 V/us: the junctions' current is 1e-4 of the 10 uA)
+VRON vinr 0 PWL(0 0 11u 1.2)
+VTH trkh 0 {vdd}
+VDL dpl 0 0
+XRON bpr trkh dpl vinr vrefp vrefn vdd 0 bpdrv k=512
+IRON bpr 0 10u
+
+.control
+save v(xp) v(xn) v(inp) v(inn) v(vinr) v(bpr)
+tran 10n 11u
+let ron = (v(vinr) - v(bpr)) / 10u
+let ron_max_ohm = vecmax(ron)
+echo "ron_max_ohm = $&ron_max_ohm"
+let vdx = v(xp) - v(xn)
+let vdi = v(inp) - v(inn)
+let lsb = 2.4 / 1024
+let f0 = 97e3
+* the code held at each sample
+let tcs = vector(5)
+let tcs[0] = 929
+let tcs[1] = 897
+let tcs[2] = 271
+let tcs[3] = 17
+let tcs[4] = 528
+let n = 0
+let emax = 0
+let esmax = 0
+let sxy = 0
+let sxx = 0
+let errs = vector(5)
+let slps = vector(5)
+while n < 5
+  let ts = 1.5605e-6 + n * 2.2e-6
+  let t1 = ts + 0.34e-6
+  let t2 = ts + 0.6e-6
+  let vd1 = 1e9
+  let vd2 = 1e9
+  let vpin = 1e9
+  meas tran vd1 find vdx at=$&t1
+  meas tran vd2 find vdx at=$&t2
+  meas tran vpin find vdi at=$&ts
+  if abs(vd1) > 1e8
+    quit 1
+  end
+  if abs(vd2) > 1e8
+    quit 1
+  end
+  if abs(vpin) > 1e8
+    quit 1
+  end
+  let att = (vd2 - vd1) / (16 * lsb)
+  let vs = (tcs[n] - 512) * lsb - vd1 / att
+  let vsrc = 1.2 * sin(2 * pi * f0 * ts)
+  let slope = 1.2 * 2 * pi * f0 * cos(2 * pi * f0 * ts)
+  let e = vs - vpin
+  let es = vs - vsrc
+  let errs[n] = es
+  let slps[n] = slope
+  let sxy = sxy + es * slope
+  let sxx = sxx + slope * slope
+  if abs(e) > emax
+    let emax = abs(e)
+  end
+  if abs(es) > esmax
+    let esmax = abs(es)
+  end
+  echo "sample $&n: vsrc $&vsrc vpin $&vpin vs $&vs att $&att"
+  let n = n + 1
+end
+* common delay d (the input path's time constant): es ~ -slope * d
+let dly = -sxy / sxx
+let res = errs + slps * dly
+let rmax = vecmax(abs(res))
+let track_err_lsb = emax / lsb
+let track_src_err_lsb = esmax / lsb
+let track_dly_ns = dly * 1e9
+let track_res_lsb = rmax / lsb
+echo "track_err_lsb = $&track_err_lsb"
+echo "track_src_err_lsb = $&track_src_err_lsb"
+echo "track_dly_ns = $&track_dly_ns"
+echo "track_res_lsb = $&track_res_lsb"
+echo "track_att = $&att"
+.endc
+.end

@@ -1,0 +1,117 @@
+* cdac: both binary-weighted arrays of Schavo with their bottom-plate drivers and input TGs.
+* Bit k is one sky130_fd_pr__cap_mim_m3_1 instance of 2^k units a side (w = l = 2 um, the smallest
+* legal MIM; m = mult = 2^k so the bank's mismatch draw has its own sigma). Unit about 9.2 fF typical,
+* 11.2 fF at cap high (DR-8), so Ct = 1024 units = 9.5 to 11.5 pF a side.
+* Terminals: c0 = top plate (capm, to XP / XN), c1 = bottom plate (met3, to the driver).
+* The kit's MIM model is a plain capacitor between its terminals: it carries no bottom-plate (or
+* top-plate) parasitic to the substrate, so both are estimated below as wire loads.
+* P side tracks VINP, N side VINN. Bit k of the N side takes NOT DPk (local inverter), so after
+* sampling vxp - vxn = ((T - 512) LSB - Vind) * Ct / (Ct + Cp), LSB = 2.4 V / 1024 (DR-1).
+* One dummy unit a side tracks its input, then goes to VREFN (P side) or VREFP (N side): the two sides'
+* references then sum to 1024 units and no half-LSB shift remains.
+* TRK and DP9..DP0 are full-swing logic inputs; TRK loads 22 drivers (about 3 fF each), DPk one
+* driver and one inverter (about 5 fF).
+.include bpdrv.spice
+
+.subckt cdac XP XN VINP VINN VREFP VREFN TRK DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 VDD VSS
+* bit 9: 512 units a side
+XCP9 XP BPP9 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=512 mult=512
+XDP9 BPP9 TRK DP9 VINP VREFP VREFN VDD VSS bpdrv k=512
+XIN9 DP9 DPN9 VDD VSS bpdrv_inv
+XCN9 XN BPN9 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=512 mult=512
+XDN9 BPN9 TRK DPN9 VINN VREFP VREFN VDD VSS bpdrv k=512
+* bit 8: 256 units a side
+XCP8 XP BPP8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=256 mult=256
+XDP8 BPP8 TRK DP8 VINP VREFP VREFN VDD VSS bpdrv k=256
+XIN8 DP8 DPN8 VDD VSS bpdrv_inv
+XCN8 XN BPN8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=256 mult=256
+XDN8 BPN8 TRK DPN8 VINN VREFP VREFN VDD VSS bpdrv k=256
+* bit 7: 128 units a side
+XCP7 XP BPP7 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=128 mult=128
+XDP7 BPP7 TRK DP7 VINP VREFP VREFN VDD VSS bpdrv k=128
+XIN7 DP7 DPN7 VDD VSS bpdrv_inv
+XCN7 XN BPN7 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=128 mult=128
+XDN7 BPN7 TRK DPN7 VINN VREFP VREFN VDD VSS bpdrv k=128
+* bit 6: 64 units a side
+XCP6 XP BPP6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=64 mult=64
+XDP6 BPP6 TRK DP6 VINP VREFP VREFN VDD VSS bpdrv k=64
+XIN6 DP6 DPN6 VDD VSS bpdrv_inv
+XCN6 XN BPN6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=64 mult=64
+XDN6 BPN6 TRK DPN6 VINN VREFP VREFN VDD VSS bpdrv k=64
+* bit 5: 32 units a side
+XCP5 XP BPP5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=32 mult=32
+XDP5 BPP5 TRK DP5 VINP VREFP VREFN VDD VSS bpdrv k=32
+XIN5 DP5 DPN5 VDD VSS bpdrv_inv
+XCN5 XN BPN5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=32 mult=32
+XDN5 BPN5 TRK DPN5 VINN VREFP VREFN VDD VSS bpdrv k=32
+* bit 4: 16 units a side
+XCP4 XP BPP4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 mult=16
+XDP4 BPP4 TRK DP4 VINP VREFP VREFN VDD VSS bpdrv k=16
+XIN4 DP4 DPN4 VDD VSS bpdrv_inv
+XCN4 XN BPN4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 mult=16
+XDN4 BPN4 TRK DPN4 VINN VREFP VREFN VDD VSS bpdrv k=16
+* bit 3: 8 units a side
+XCP3 XP BPP3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
+XDP3 BPP3 TRK DP3 VINP VREFP VREFN VDD VSS bpdrv k=8
+XIN3 DP3 DPN3 VDD VSS bpdrv_inv
+XCN3 XN BPN3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
+XDN3 BPN3 TRK DPN3 VINN VREFP VREFN VDD VSS bpdrv k=8
+* bit 2: 4 units a side
+XCP2 XP BPP2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 mult=4
+XDP2 BPP2 TRK DP2 VINP VREFP VREFN VDD VSS bpdrv k=4
+XIN2 DP2 DPN2 VDD VSS bpdrv_inv
+XCN2 XN BPN2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 mult=4
+XDN2 BPN2 TRK DPN2 VINN VREFP VREFN VDD VSS bpdrv k=4
+* bit 1: 2 units a side
+XCP1 XP BPP1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
+XDP1 BPP1 TRK DP1 VINP VREFP VREFN VDD VSS bpdrv k=2
+XIN1 DP1 DPN1 VDD VSS bpdrv_inv
+XCN1 XN BPN1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
+XDN1 BPN1 TRK DPN1 VINN VREFP VREFN VDD VSS bpdrv k=2
+* bit 0: 1 units a side
+XCP0 XP BPP0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1
+XDP0 BPP0 TRK DP0 VINP VREFP VREFN VDD VSS bpdrv k=1
+XIN0 DP0 DPN0 VDD VSS bpdrv_inv
+XCN0 XN BPN0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1
+XDN0 BPN0 TRK DPN0 VINN VREFP VREFN VDD VSS bpdrv k=1
+* dummy unit a side: P to VREFN (DP tied low), N to VREFP (DP tied high)
+XCPD XP BPPD sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1
+XDPD BPPD TRK VSS VINP VREFP VREFN VDD VSS bpdrv k=1
+XCND XN BPND sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1
+XDND BPND TRK VDD VINN VREFP VREFN VDD VSS bpdrv k=1
+
+* wire loads.
+* Top plates: met4 straps over the 1024 units of a side (about 2.5 mm of strap at ~0.08 fF/um to the
+* bottom plates' neighbours and the substrate) plus the route to the core: 250 fF a side.
+CwXP XP VSS 250f
+CwXN XN VSS 250f
+* Bottom plates: met3 plate to substrate about 0.05 fF per 4 um^2 unit, plus the met2/met3 route to
+* its driver (~30 um, ~4 fF; bits 9 and 8, the farthest, ~100 um, ~12 fF).
+CwBPP9 BPP9 VSS 37.6f
+CwBPN9 BPN9 VSS 37.6f
+CwBPP8 BPP8 VSS 24.8f
+CwBPN8 BPN8 VSS 24.8f
+CwBPP7 BPP7 VSS 10.4f
+CwBPN7 BPN7 VSS 10.4f
+CwBPP6 BPP6 VSS 7.2f
+CwBPN6 BPN6 VSS 7.2f
+CwBPP5 BPP5 VSS 5.6f
+CwBPN5 BPN5 VSS 5.6f
+CwBPP4 BPP4 VSS 4.8f
+CwBPN4 BPN4 VSS 4.8f
+CwBPP3 BPP3 VSS 4.4f
+CwBPN3 BPN3 VSS 4.4f
+CwBPP2 BPP2 VSS 4.2f
+CwBPN2 BPN2 VSS 4.2f
+CwBPP1 BPP1 VSS 4.1f
+CwBPN1 BPN1 VSS 4.1f
+CwBPP0 BPP0 VSS 4.0f
+CwBPN0 BPN0 VSS 4.0f
+CwBPPD BPPD VSS 4f
+CwBPND BPND VSS 4f
+* Input and reference nets: the input bus to 11 TGs a side and the VREFP/VREFN buses (~600 um each)
+CwVINP VINP VSS 60f
+CwVINN VINN VSS 60f
+CwVREFP VREFP VSS 90f
+CwVREFN VREFN VSS 90f
+.ends cdac

@@ -1,0 +1,64 @@
+* cta: fully differential charge-transfer preamplifier (DR-2), the comparator's first stage.
+* Ports: INP INN (gates: the floating top plates), OUTP OUTN (OUTP - OUTN follows INP - INN),
+*        CLKC (1 = precharge: outputs to VDD), RST (1 = tail reset low; a pulse late in CLKC high),
+*        KICK (1 = evaluate: the kick capacitor's far plate steps from VDD to VSS), VDD, VSS.
+*
+* Precharge (CLKC = 1): OUTP/OUTN to VDD through MPP/MPN. The RST pulse drops the tail to VSS, then the
+* tail parks itself through the pair at the pair's own cutoff (tail ~ VCM - Vth), charging from the
+* outputs' precharge devices: each NMOS waits at Vgs ~ Vth with Vds ~ VDD - VCM + Vth (saturation).
+* Evaluation (KICK = 1): the driver steps KP from VDD to VSS; the pair moves the fixed charge
+* C_kick * VDD from the output capacitors until the tail is back at cutoff. Output common-mode drop
+* ~ C_kick * VDD / (2 C_out): set by a capacitor ratio and VDD, not by Vth, VCM or VCMI. Most of the
+* charge moves near cutoff (weak inversion, high gm/I), which sets the gain: ~ drop * <gm/I>.
+* No static current: every current here charges or discharges a capacitor.
+*
+* Devices: w, l in um (the kit's models set .option scale=1u); junctions of one contacted diffusion
+* strip 0.29 um long: ad = as = w * 0.29 um^2, pd = ps = 2 * (w + 0.29) um.
+* MIM capacitors: 2 x 2 um units (~9.3 fF each), m = mult so a bank's mismatch draw has its own sigma;
+* c0 (first pin) is the MIM's top plate.
+.subckt cta INP INN OUTP OUTN CLKC RST KICK VDD VSS
+
+* Input pair: nfet_01v8 w=12 l=3 (W*L = 36 um^2: 3.36 mV um / sqrt(36) = 0.56 mV a device, 0.8 mV
+* for the pair, the plan's CTA budget). W/L = 4 (not 1.4 at w=7 l=5) keeps the kicked pair near weak
+* inversion: gain at the latch's trip 10.5 to 12 instead of 6.5 at tt.
+* Separate instances (own mismatch draws), drawn common-centroid.
+XM1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* Output precharge to VDD while CLKC = 1: small pfets (1 um / 0.15) restore ~150 fF in a few ns and
+* inject little charge at release (both alike, so the residue is common mode).
+XMPP OUTP PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPN OUTN PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PCHB = not CLKC (small: two 1 um gates)
+XIPN PCHB CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIPP PCHB CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Output capacitors: 10 units (~93 fF) a side, plus the latch's input gates and the drains
+* (~30 fF): C_out ~ 125 fF, so drop ~ 130 fF * VDD / 250 fF ~ 0.85 V at 1.8 V. MIM: linear, and its
+* 0.47 %/sqrt(area) mismatch gives ~0.05 mV input-referred.
+XCOP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=10 mult=10
+XCON OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=10 mult=10
+
+* Tail reset: nfet 2 um / 0.15 takes the tail (~0.75 pF with the tail capacitor and the pair's gates
+* in inversion) to within ~20 mV of VSS in the RST pulse (~9 ns at ss, -40 C); the pulse is short
+* because the pair conducts from VDD while it lasts.
+XMR TAIL RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Kick capacitor: 14 units (~130 fF), top plate on the tail; the fixed charge C_kick * VDD.
+XCK TAIL KP sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=14 mult=14
+* Tail capacitor: ~450 fF (48 units) so the kick moves the tail only ~VDD * C_kick / (C_kick + C_tail)
+* below cutoff: the charge moves near weak inversion, where gm/I is high (the gain). 32 units left
+* the gain at the latch's trip at 10.5 at ff (budget >= 10); 48 give 11.4 there, 13.5 at ss.
+XCT TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=48 mult=48
+* Kick driver: a CMOS inverter from VDD, so the step is exactly VDD (KP = not KICK).
+XIKN KP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIKP KP KICK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire loads: outputs to the latch's gates (~15 um of met1 each), the tail between the pair's
+* sources, the kick plate and the reset drain (~20 um), the kick and precharge gate nets (~15 um)
+CwOP OUTP VSS 2f
+CwON OUTN VSS 2f
+CwT TAIL VSS 3f
+CwKP KP VSS 2f
+CwPB PCHB VSS 2f
+.ends cta

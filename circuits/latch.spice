@@ -1,0 +1,49 @@
+* latch: PMOS-input StrongARM latch on the CTA's outputs (DR-2).
+* Ports: INP INN (the CTA's OUTP, OUTN), OUTP OUTN (both low in reset; OUTP goes high when INP > INN),
+*        CLKC (1 = fire, 0 = reset), VDD, VSS.
+*
+* The input pair is pfet_01v8_lvt so that the CTA's fixed common-mode drop (~0.8 V at 1.8 V, scaling
+* with VDD) turns it on at every corner while the CTA's NMOS stay saturated. The input with the
+* lower gate (the CTA side that moved more charge) conducts more and raises its own side:
+* the INN-gated device feeds the OUTP side. Reset pulls the outputs and the internal nodes to VSS, so
+* no current flows between decisions.
+*
+* Devices: w, l in um (the kit's models set .option scale=1u); junctions of one contacted diffusion
+* strip 0.29 um long: ad = as = w * 0.29 um^2, pd = ps = 2 * (w + 0.29) um.
+.subckt latch INP INN OUTP OUTN CLKC VDD VSS
+
+* LFB = not CLKC: drives the tail switch (2 um) and four reset gates (0.42 um each)
+XILN LFB CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XILP LFB CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Tail switch: on while firing
+XMT LT LFB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Input pair: pfet_01v8_lvt w=5 l=2 (10 um^2): 10.9 mV um / sqrt(10) = 3.4 mV a device, 4.9 mV
+* for the pair; over the CTA's gain (>= 12) that is <= 0.4 mV, the plan's latch budget.
+* Their gates (~80 fF each) are part of the CTA's output capacitance. Separate instances.
+XMIP XP INN LT VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMIN XN INP LT VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* Cross-coupled pfets (sources on the input drains) and nfets: the regenerative pair. Small, for a
+* regeneration time constant of ~1 ns on ~10 fF; their mismatch is divided by the input pair's gain.
+XMCPP OUTP OUTN XP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCPN OUTN OUTP XN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCNP OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMCNN OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Reset: outputs and input drains to VSS while CLKC = 0 (minimum nfets, mirror images)
+XMRP OUTP LFB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRN OUTN LFB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMXP XP LFB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMXN XN LFB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* wire loads: the outputs to the SR stage's inverters (~20 um each), the input drains (~8 um),
+* the tail (~8 um), LFB to five gates (~20 um)
+CwOP OUTP VSS 3f
+CwON OUTN VSS 3f
+CwXP XP VSS 1f
+CwXN XN VSS 1f
+CwLT LT VSS 1f
+CwLB LFB VSS 3f
+.ends latch

@@ -1,0 +1,43 @@
+"""The Makefile's argument checks: a bad argument stops with a clear message, before anything is
+written (each case runs make in a copy of the Makefile and the scripts, so the tree is untouched)."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CASES = [
+    (["conv", "CORNER=nokit"], "CORNER=nokit is not a corner"),
+    (["conv", "CORNER=ss", "VDD=2.5"], "VDD=2.5 is not a supply"),
+    (["conv", "CORNER=ss", "VDD=abc"], "VDD=abc is not a supply"),
+    (["conv", "CORNER=ff", "TEMP=150"], "TEMP=150 is not a temperature"),
+    (["mc", "BLOCK=cdac"], "BLOCK=cdac has no mismatch bench"),
+    (["mc", "SEEDS=many"], "SEEDS=many is not a count"),
+    (["testmode", "CODE=0x400", "VIN=+2LSB"], "outside 0..0x3FF"),
+    (["testmode", "CODE=0x200", "VIN=two"], "is not an offset in LSB"),
+    (["testmode", "CODE=0x200"], "give CODE="),
+    (["layout"], "not built yet"),
+    (["model"], "not built yet"),
+]
+
+
+@pytest.fixture()
+def tree(tmp_path):
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    shutil.copytree(ROOT / "scripts", tmp_path / "scripts")
+    return tmp_path
+
+
+@pytest.mark.parametrize("args,message", CASES)
+def test_bad_argument_stops_and_writes_nothing(tree, args, message):
+    before = sorted(p.relative_to(tree) for p in tree.rglob("*") if "__pycache__" not in p.parts)
+    # SIGNOFF and the tools must never be reached: point them at a command that fails loudly.
+    result = subprocess.run(["make", "-s", *args, "SIGNOFF=false", "PYTHON=python3"], cwd=tree,
+                            capture_output=True, text=True, timeout=60)
+    after = sorted(p.relative_to(tree) for p in tree.rglob("*") if "__pycache__" not in p.parts)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert after == before
