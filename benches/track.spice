@@ -58,7 +58,8 @@ IRON bpr 0 10u
 
 .control
 save v(xp) v(xn) v(inp) v(inn) v(vinr) v(bpr)
-tran 10n 11u
+* a 2 ns maximum step: the sampled values and the fitted delay must not follow the solver's step
+tran 10n 11u 0 2n
 let ron = (v(vinr) - v(bpr)) / 10u
 let ron_max_ohm = vecmax(ron)
 echo "ron_max_ohm = $&ron_max_ohm"

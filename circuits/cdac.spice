@@ -9,8 +9,9 @@
 * sampling vxp - vxn = ((T - 512) LSB - Vind) * Ct / (Ct + Cp), LSB = 2.4 V / 1024 (DR-1).
 * One dummy unit a side tracks its input, then goes to VREFN (P side) or VREFP (N side): the two sides'
 * references then sum to 1024 units and no half-LSB shift remains.
-* TRK and DP9..DP0 are full-swing logic inputs; TRK loads 22 drivers (about 3 fF each), DPk one
-* driver and one inverter (about 5 fF).
+* TRK and DP9..DP0 are full-swing logic inputs; TRK loads 22 drivers (about 2 fF + 0.01 fF k each,
+* some 60 fF in all), DPk one driver and one inverter (about 5 fF; 25 fF on DP9).
+* 18 MOS a driver (circuits/bpdrv.spice) and one inverter a bit: 418 MOS in all.
 .include bpdrv.spice
 
 .subckt cdac XP XN VINP VINN VREFP VREFN TRK DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 VDD VSS

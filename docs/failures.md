@@ -3,3 +3,81 @@
 One note for each design failure met while building Schavo: the symptom, its cause, the fix, and the
 run that showed it (a `signoff sim` bench at a corner, on the schematic unless it says otherwise).
 
+## Comparator core (`circuits/cta.spice`, `latch.spice`, `cta_cmp.spice`)
+
+- **No tail reset.** Symptom: the +20 mV decision came out 0 (`decision`, tt). Cause: the long-channel
+  threshold inverter's slow edge swallowed the reset pulse, so the tail never went low and parked
+  above cutoff. Fix: two kit inverters sharpen the edge before the pulse gate.
+- **Model check at ss.** Symptom: a hand run of the ss deck stopped on a parameter check of the kit's
+  `dlygate4sd3_1` (its hvt pfet at -40 C). Cause: the delay cell's device, outside the range that
+  its model card checks. Fix: the delays are the core's own slow inverter and MOS capacitor, so the
+  core does not depend on that check being off.
+- **Wrong decision at ss.** Symptom: the -20 mV decision came out 1 (`decision`, ss). Cause: the same
+  missing reset pulse at ss; the tail parked high and the drop at the latch was only ~0.16 V. Fix: as
+  above.
+- **Gain too low.** Symptom: `gain_trip` 6.5 at tt (`decision`, tt). Cause: the kicked pair (W/L 1.4,
+  no tail capacitor) went into strong inversion. Fix: pair w = 12, l = 3 um, a 32-unit tail capacitor,
+  a 14-unit kick capacitor: 10.6 at tt, 9.6 at ff.
+- **Gain below 10 at ff.** Symptom: `gain_trip` 9.6, then 10.5 at ff (`decision`, ff). Cause: the latch
+  fired before the transfer near cutoff had finished. Fix: the latch-fire RC from 300 to 510 um of
+  resistor and the tail capacitor from 32 to 48 units: 11.35 at ff, with ss `tdec_ns` 56.9.
+- **A false memory band in the offset search.** Symptom: in 10 of 12 samples the reads after +20 mV
+  and after -20 mV disagreed over 0.3 to 1.25 mV (`offset`, tt, 12 samples). Cause: trapezoidal
+  integration at reltol 1e-4 makes a decision within ~0.3 mV of the flip point follow the time-step
+  history, which differs with the previous decision; shown by the same trial flipping with the step
+  size while the CTA's output difference at the latch's firing kept its sign. Fix: `.option
+  method=gear` in both comparator benches, and the offset search reads both sides (two interleaved
+  bisections, `hyst_mv` printed).
+- **A real memory of ~5 uV.** Symptom: -5.4 uV of band towards the opposite of the last decision
+  (`offset`, tt, trapezoidal at reltol 1e-5). Cause: the NAND SR stage loaded its driving inverter
+  according to the held state, and that inverter switches during regeneration. Fix: two inverters on
+  each latch output, then a NOR holding pair: 0.06 uV.
+
+## DAC, switches and VCM (`circuits/tgate.spice`, `bpdrv.spice`, `cdac.spice`, `topsw.spice`, `vcm.spice`)
+
+- **Slow ss track run.** Symptom: `track` took 3.3 min at ss, with dynamic gmin stepping failing at
+  every point. Cause: the Ron `.dc` sweep re-solved the whole DAC's operating point at -40 C. Fix: Ron
+  read from a slow input ramp inside the transient: 68 s.
+- **Top-plate leakage at 105 C.** Symptom: `track` at ff gave 28 LSB on one sample. Cause: the open
+  top-plate switches (low-Vt, 20/40 um at minimum length) leaked ~0.5 uA with the top plates near the
+  rails; during a conversion the plates hold their charge for 3.4 us. Fix: the switches are long
+  (L = 0.5 um) and narrow (4/8 um): `track_res_lsb` 0.03 LSB at ff, 0.20 at ss (a first try at 1/2 um
+  gave a 74 ns aperture delay and 0.9 LSB at ss).
+- **Noisy weights at ss.** Symptom: `dacw` gave c9/c0 = 508.5 at ss. Cause: integrating the held
+  source's current picked up solver ripple. Fix: weights from top-plate voltage steps with the plates
+  floating, scaled by one held MSB charge: 512.17.
+- **Dummy read high.** Symptom: `dacw` read the dummy at 10.65 fF against a 9.24 fF unit (tt). Cause: the
+  current integral spanned the TRK edge, which kicks all 22 bottom plates. Fix: the dummy weighed
+  against bit 0 by top-plate voltage: 9.22 fF.
+
+- **VREFP overlapped the input switch at track start.** Symptom: 78 fC of overlap charge on the MSB at
+  tt (a scratch break-before-make bench of `bpdrv`). Cause: the input TG's pfet gate fell fast through a
+  2 um nfet before the NAND pulled the VREFP gate up. Fix: that pull-down is 0.42/0.5 um for every bit:
+  23 fC, 1.5 us before sampling, so the sampled charge does not see it.
+- **The input switch's nfet came on before VREFP was off.** Symptom: a gap of -0.1 ns at tt, -0.54 ns at
+  ss (the same bench). Cause: the gate inverter switched early and fast and the NAND's pull-up had a
+  high threshold. Fix: a 0.84/0.5 um pull-up and a low-Vt pull-up in the NAND: +0.05 ns at tt, -0.22 ns
+  at ss by the estimate.
+- **A track error that followed the solver's step.** Symptom: the leaner driver read 1.97 LSB of
+  `track_err_lsb` at tt against 0.40 for the first cut (`track`, tt). Cause: the bench's `tran 10n 11u`
+  had no maximum step, so the sampled values followed the step; with a 2 ns maximum both drivers read
+  1.95 LSB and 14.5 ns. Fix: the bench runs with a 2 ns maximum step.
+
+## SAR logic (`rtl/`, `synth/`, `circuits/sar_logic_cosim.spice`)
+
+- **False unknown outputs.** Symptom: the logic bench reported unknown outputs after reset. Cause:
+  Icarus's `$isunknown` on a concatenation. Fix: the test reads `(^outs) !== 1'bx`.
+- **Isolation cells in the netlist.** Symptom: `stat` listed `lpflow_inputiso1p_1`. Cause: abc chose
+  low-power isolation cells. Fix: `-dont_use *lpflow* -dont_use *probe*`.
+- **The kit's library not found.** Symptom: Yosys stopped at `read_liberty`. Cause: Yosys does not
+  expand `$PDK_ROOT` in a script. Fix: a shell line in `synth/sar_ctrl.ys` links the library into
+  `build/synth/` and fails when it is missing.
+
+## Whole converter (`circuits/schavo.spice`, `benches/conv.spice`, `testmode.spice`, `power.spice`)
+
+- **A 40 us deck over its time.** Symptom: `conv` at tt had not finished after 20 minutes. Cause:
+  ~6,700 equations, most of them in the 22 bottom-plate drivers, at reltol 1e-4. Fix: the
+  whole-converter decks run at reltol 1e-3 with the KLU solver (their figures resolve whole LSBs).
+- **The top-plate window not computed.** Symptom: `conv` printed an error for `top_window_v` (tt).
+  Cause: `{vdd}` used inside `.control`, where deck parameters are not expanded. Fix: the supply is
+  measured (`meas ... avg v(vdd)`).
