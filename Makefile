@@ -28,7 +28,8 @@ RTL := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 COSIM := build/cosim/sar_cosim.vvp
 GATES := build/synth/sar_logic.spice
 
-.PHONY: all logic typ conv mc testmode test pytest rtltest signoff layout pex model dnl sndr flow clean
+.PHONY: all logic typ conv mc testmode test pytest rtltest signoff layout pex model dnl sndr flow clean \
+  check-corner check-mc check-testmode
 .DELETE_ON_ERROR:
 
 all: logic
@@ -80,9 +81,9 @@ mc: check-mc
 # flip CMPO; the deck, its cases and a configuration for it are written to build/make/testmode/.
 testmode: check-testmode $(COSIM)
 	rm -rf build/make/testmode.tmp && mkdir -p build/make/testmode.tmp
-	$(PYTHON) scripts/benchgen.py testmode --code "$(CODE)" --vin "$(VIN)" --out build/make/testmode.tmp/one.spice
-	$(PYTHON) scripts/oneconfig.py build/make/testmode.tmp/one.toml one build/make/testmode/one.spice \
-	  "$(PYTHON) scripts/conv_post.py testmode --cases build/make/testmode/one.csv"
+	$(PYTHON) scripts/benchgen.py testmode --code "$(CODE)" --vin "$(VIN)" --out build/make/testmode.tmp/testmode.spice
+	$(PYTHON) scripts/oneconfig.py build/make/testmode.tmp/one.toml one build/make/testmode/testmode.spice \
+	  "$(PYTHON) scripts/conv_post.py testmode --cases build/make/testmode/testmode.csv"
 	rm -rf build/make/testmode && mv build/make/testmode.tmp build/make/testmode
 	$(SIGNOFF) sim build/make/testmode/one.toml one --corner tt --out build/make/testmode/run
 

@@ -13,8 +13,13 @@
 *     low-Vt pullup turns VREFP off from gtp = VDD - 0.5 V, before the TG pfet conducts (below about
 *     0.7 V) and before gtn, from a weak late inverter, turns the TG nfet on.
 *   - VREFP / VREFN among themselves: each turns off through a parallel device driven by DP directly,
-*     and turns on through a series stack (NAND nfets L = 0.5, NOR pfets L = 0.5 of minimum width),
-*     so the one switching off always leads.
+*     and turns on through a series stack (NAND nfets L = 0.5, NOR pfets L = 0.35), so the one
+*     switching off always leads (by 0.07 to 0.4 ns over the corners).
+* Matched DP edges (DR-9): at a bit cycle one bit's bottom plate falls while the next one's rises, on
+* one top plate. VREFP-on (gp < 0.8 V) and VREFN-on (gn > 0.45 V) are timed alike from their DP edges
+* (within 0.21 ns at ss, 0.13 ns at ff), and the VREFN nfet is sized to the VREFP pfet's large-signal
+* drive (not to its own Ron), so a falling plate does not run ahead of a rising one: the top plate
+* then no longer takes the falling step alone and dips by tens of mV instead of 0.2 V.
 *   The turn-on delays (about 1 ns on the MSB) are small against the 60 ns settling budget.
 * TRK and DP are full-swing logic levels.
 * Sizes scale with the bit's weight k so every bit has the same RC on its own bottom plate: the input
@@ -38,12 +43,15 @@ XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1
 *   Floor 0.42 um (minimum width) on the small bits, which are then faster.
 * VREFP pfet_01v8_lvt (DR-3: Vsg is only VREFP = 1.2 V): w = 0.047 k (MSB 24 um), L = 0.35; about
 *   300 Ohm at ss for the MSB, so tau = 1.7 ns on 5.7 pF and 1/4 LSB (7.6 tau) in about 13 ns.
-* VREFN nfet_01v8 (Vgs = VDD): w = 0.016 k (MSB 8 um), about 250 Ohm at ss.
+* VREFN nfet_01v8 (Vgs = VDD): w = 0.005 k (MSB 2.6 um), so its bottom plate falls about as fast as
+*   the VREFP pfet (Vsg only 1.2 V, body at VDD) raises its own: at 0.016 k (MSB 8 um) the falling MSB
+*   plate ran ahead of the rising bit 8 and its top plate undershot by 0.2 V at every corner. The
+*   pfet's slower tail still sets the settling time.
 .subckt bpdrv BP TRK DP VIN VREFP VREFN VDD VSS k=1
 .param wtn = {max(0.42, 0.0625*k)}
 .param wtp = {max(0.42, 0.125*k)}
 .param wrp = {max(0.42, 0.047*k)}
-.param wrn = {max(0.42, 0.016*k)}
+.param wrn = {max(0.42, 0.005*k)}
 * gtp driver: pfet 0.008 k (MSB 4 um) turns the TG pfet (~0.25 pF on the MSB) off in about 0.3 ns;
 * nfet 0.42 / 0.5 (all bits) turns it on slowly (about 2 ns on the MSB), so that gp, pulled up by a
 * wide pfet from the same gtp, has the VREFP switch off before gtp reaches VIN - |Vtp| (measured:
@@ -62,10 +70,13 @@ XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1
 * Series nfets 0.004 k at L = 0.5 (MSB 2 um) make the turn-on about 1 ns on the MSB.
 .param wpu = {max(0.84, 0.016*k)}
 .param wpd = {max(0.42, 0.004*k)}
-* gn NOR3: parallel nfets 0.002 k (MSB 1 um) pull gn down (VREFN off) in about 0.1 ns on ~20 fF;
-* series pfets of minimum width at L = 0.5 make the turn-on slower than gp's turn-off.
-.param wnd = {max(0.42, 0.002*k)}
-.param wnu = 0.84
+* gn NOR3: parallel nfets 0.003 k (MSB 1.5 um) pull gn down (VREFN off) in under 0.1 ns on ~10 fF,
+* ahead of gp's fall; series pfets 1.05 / 0.35 (all bits) make the turn-on about as slow as gp's fall
+* (the NAND's L = 0.5 stack): at 0.84 / 0.5 VREFN came on 0.5 ns after VREFP at ss, so the plate left
+* floating was kicked 0.2 V above the rail-side level; shorter or wider and VREFP's turn-off no longer
+* leads at ff.
+.param wnd = {max(0.42, 0.003*k)}
+.param wnu = 1.05
 
 * TG gates: gtp = NOT TRK, gtn = NOT gtp
 XI1N gtp TRK VSS VSS sky130_fd_pr__nfet_01v8 w={w1n} l=0.5 nf=1
@@ -97,11 +108,11 @@ XND2 gn gtn VSS VSS sky130_fd_pr__nfet_01v8 w={wnd} l=0.15 nf=1
 + ad={wnd*0.29} as={wnd*0.29} pd={2*(wnd+0.29)} ps={2*(wnd+0.29)}
 XND3 gn DP VSS VSS sky130_fd_pr__nfet_01v8 w={wnd} l=0.15 nf=1
 + ad={wnd*0.29} as={wnd*0.29} pd={2*(wnd+0.29)} ps={2*(wnd+0.29)}
-XNU1 nu1 TRK VDD VDD sky130_fd_pr__pfet_01v8 w={wnu} l=0.5 nf=1
+XNU1 nu1 TRK VDD VDD sky130_fd_pr__pfet_01v8 w={wnu} l=0.35 nf=1
 + ad={wnu*0.29} as={wnu*0.29} pd={2*(wnu+0.29)} ps={2*(wnu+0.29)}
-XNU2 nu2 gtn nu1 VDD sky130_fd_pr__pfet_01v8 w={wnu} l=0.5 nf=1
+XNU2 nu2 gtn nu1 VDD sky130_fd_pr__pfet_01v8 w={wnu} l=0.35 nf=1
 + ad={wnu*0.29} as={wnu*0.29} pd={2*(wnu+0.29)} ps={2*(wnu+0.29)}
-XNU3 gn DP nu2 VDD sky130_fd_pr__pfet_01v8 w={wnu} l=0.5 nf=1
+XNU3 gn DP nu2 VDD sky130_fd_pr__pfet_01v8 w={wnu} l=0.35 nf=1
 + ad={wnu*0.29} as={wnu*0.29} pd={2*(wnu+0.29)} ps={2*(wnu+0.29)}
 XMRN BP gn VREFN VSS sky130_fd_pr__nfet_01v8 w={wrn} l=0.15 nf=1
 + ad={wrn*0.29} as={wrn*0.29} pd={2*(wrn+0.29)} ps={2*(wrn+0.29)}

@@ -45,23 +45,25 @@ AIN [CLK RST_N TEST CMP TCODE9 TCODE8 TCODE7 TCODE6 TCODE5 TCODE4 TCODE3 TCODE2 
 * clock-to-Q into a light load); the queue holds more than the 14 inputs' events between time steps.
 * ($ROOT is the project root, set by the sign-off tool; keep the model on one line.)
 ALOG [d_clk d_rst_n d_test d_cmp d_tcode9 d_tcode8 d_tcode7 d_tcode6 d_tcode5 d_tcode4 d_tcode3
-+ d_tcode2 d_tcode1 d_tcode0] [d_trk d_top d_en d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2
++ d_tcode2 d_tcode1 d_tcode0] [d_trk_n d_top_n d_en d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2
 + d_dp1 d_dp0 d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_done
 + d_cmpo] sar_logic_vlog
 .model sar_logic_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sar_cosim.vvp"] delay=1n queue_size=256
 
 * Digital to analog: 0 to VDD with 1 ns ramps (a real gate's edge, not a step); an unknown shows as VDD/2
 * and stays visible. The bridges drive only the buffers below.
-AOUT [d_trk d_top d_en d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_dout9 d_dout8
-+ d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_done d_cmpo] [trk_b top_b en_b
+AOUT [d_trk_n d_top_n d_en d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_dout9 d_dout8
++ d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_done d_cmpo] [trk_nb top_nb en_b
 + dp9_b dp8_b dp7_b dp6_b dp5_b dp4_b dp3_b dp2_b dp1_b dp0_b dout9_b dout8_b dout7_b dout6_b
 + dout5_b dout4_b dout3_b dout2_b dout1_b dout0_b done_b cmpo_b] sar_logic_out
 .model sar_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1p t_rise=1n t_fall=1n
 
 * Output buffers: kit cells from VDD/VSS, so the analog sees real CMOS edges and drive. buf_2 for the
 * DAC drivers' and switches' controls (about 30 fF of wire each plus their gates), buf_1 for the pins.
-XOBTRK trk_b VSS VSS VDD VDD TRK sky130_fd_sc_hd__buf_2
-XOBTOP top_b VSS VSS VDD VDD TOP sky130_fd_sc_hd__buf_2
+* TRK and TOP arrive inverted from rtl/sar_cosim.sv (so that the operating point, taken with the
+* bridges at 0, is the reset state): inv_2, of the same drive, turns them back.
+XOBTRK trk_nb VSS VSS VDD VDD TRK sky130_fd_sc_hd__inv_2
+XOBTOP top_nb VSS VSS VDD VDD TOP sky130_fd_sc_hd__inv_2
 XOBEN en_b VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_2
 XOBDP9 dp9_b VSS VSS VDD VDD DP9 sky130_fd_sc_hd__buf_2
 XOBDP8 dp8_b VSS VSS VDD VDD DP8 sky130_fd_sc_hd__buf_2

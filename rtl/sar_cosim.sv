@@ -5,7 +5,12 @@
 // for the outputs. The vectors therefore read in the order of the subcircuit's ports:
 //
 //   in  = {CLK, RST_N, TEST, CMP, TCODE9 .. TCODE0}                        in[13] = CLK, in[0] = TCODE0
-//   out = {TRK, TOP, EN, DP9 .. DP0, DOUT9 .. DOUT0, DONE, CMPO}           out[24] = TRK, out[0] = CMPO
+//   out = {~TRK, ~TOP, EN, DP9 .. DP0, DOUT9 .. DOUT0, DONE, CMPO}         out[24] = ~TRK, out[0] = CMPO
+//
+// TRK and TOP leave inverted (the subcircuit turns them back with a kit inverter): ngspice takes its
+// operating point with every bridge at 0, before the logic is first evaluated, and with the
+// complements at 0 that operating point is the reset state (TRK = TOP = 1, top plates on VCM, DP = 0),
+// as on the chip while RST_N is low, instead of floating top plates.
 module sar_cosim (
     input  logic [13:0] in,
     output logic [24:0] out
@@ -13,7 +18,7 @@ module sar_cosim (
   logic [9:0] dp, dout;
   logic       trk, top, en, done, cmpo;
 
-  assign out = {trk, top, en, dp, dout, done, cmpo};
+  assign out = {~trk, ~top, en, dp, dout, done, cmpo};
 
   sar_ctrl u_ctrl (
       .clk  (in[13]),

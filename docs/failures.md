@@ -63,6 +63,19 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
   had no maximum step, so the sampled values followed the step; with a 2 ns maximum both drivers read
   1.95 LSB and 14.5 ns. Fix: the bench runs with a 2 ns maximum step.
 
+- **Top plates beyond the DR-9 window at each bit cycle.** Symptom: `top_window_v` -0.05 V at tt
+  (`conv`, tt, first-cut driver): XN reached -0.25 V for ~2 ns at the first bit cycle, and with the
+  leaner driver `conv` at ss and ff read -0.05 and -0.13 V (XN -0.33 V at ff). Cause: at a DP edge one
+  bit's bottom plate falls and another's rises; the VREFN nfet (full VDD on its gate) pulled its plate
+  down about three times as fast as the low-Vt VREFP pfet (1.2 V of drive) pulled the other up, so each
+  top plate first took the falling step alone (a scratch bench of two drivers on one top plate: 0.2 V
+  of undershoot at every corner). Fix: the VREFN nfet at 0.005 k um (from 0.016 k) and the NOR's
+  pull-up at 1.05/0.35 um, so that both switches turn on within 0.21 ns of each other and pull alike:
+  25 to 64 mV of undershoot in the same bench.
+- **A plate left floating, kicked up.** Symptom: a 225 mV bump above its starting level on the high top
+  plate at ss (the same bench). Cause: VREFN turned on 0.76 ns after VREFP, so the MSB plate floated
+  while bit 8 moved. Fix: the NOR pull-up above.
+
 ## SAR logic (`rtl/`, `synth/`, `circuits/sar_logic_cosim.spice`)
 
 - **False unknown outputs.** Symptom: the logic bench reported unknown outputs after reset. Cause:
@@ -81,3 +94,15 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
 - **The top-plate window not computed.** Symptom: `conv` printed an error for `top_window_v` (tt).
   Cause: `{vdd}` used inside `.control`, where deck parameters are not expanded. Fix: the supply is
   measured (`meas ... avg v(vdd)`).
+- **The first conversion wrong at ff.** Symptom: code 3 read as 5 (8 at VCMI 0.7 V) and XN at -0.22 V,
+  only in the first conversion after reset (`conv`, ff, and at VCMI 0.5 and 0.7 V). Cause: ngspice
+  takes the operating point with every bridge of the co-simulated logic at 0, before the logic is
+  first evaluated, so TOP was 0 there: the top plates floated (0.12 V at 105 C, set by leakage), and
+  when TOP closed at 1.5 ns they pulled VCM from 0.99 to 0.25 V; the divider (~375 kOhm against ~22 pF)
+  needs ~8 us a time constant, so the first samples were taken with the top plates' common mode far
+  below VDD/2. On the chip, RST_N low holds TOP = 1 from power-up. Fix: TRK and TOP cross the bridge
+  inverted (`rtl/sar_cosim.sv`, turned back by a kit inverter in `circuits/sar_logic_cosim.spice`), so
+  the operating point is the reset state: every code exact at tt, ss and ff and at VCMI 0.5 and 0.7 V.
+- **`make testmode` read no data.** Symptom: found by reading the Makefile: the deck wrote `one.dat` and
+  the post-script read `testmode.dat`. Cause: the deck's name set the data file's name. Fix: the
+  generated deck is `build/make/testmode/testmode.spice`.
