@@ -9,7 +9,8 @@
 * Cycles (CLK rises at 10 ns + k * 312.5 ns, the input changes 5 ns later, as the DAC does):
 *   0: TOP = 1 (sampling), 1: -20 mV, 2: +1 mV, 3: +20 mV, 4: -1 mV.
 * Each 1 mV decision follows one of the opposite sign, so OUT must flip: a missing crossing, or a
-* wrong +/-20 mV decision, fails the run (no figure printed, exit 1).
+* wrong +/-20 mV decision, fails the row (tdec_ns printed as the whole CLK-low phase, over the limit);
+* a missing clock or phase crossing voids the run (exit 1, no figure).
 * Vind = V(bp) - V(bn); OUT = 1 for Vind > 0 (bp's top plate drives the core's INP).
 * The core has its own supply (VDDC): idd_core_ua is its mean current over cycles 1 to 3 (three whole
 * clock periods, EN high), the drivers and loads of the bench excluded. trst_ns is the time from CLK
@@ -62,7 +63,13 @@ save vdd clki out outb tp tn xdut.op xdut.on xdut.lfire xdut.xcta.tail xdut.rst 
 tran 0.1n 1572n
 meas tran vsup avg v(vdd) from=1n to=1500n
 let vh = vsup/2
+* Two kinds of failure. A broken bench (a clock, reset or latch-phase crossing missing) voids the
+* run: bad = 1, quit 1, no figure. A comparator that does not decide right within a CLK-low phase
+* (a wrong +/-20 mV decision, or OUT / OUTB not rising after the 1 mV input before the next CLK
+* rise) has a decision time longer than that phase: late = 1, and tdec_ns is printed as the phase,
+* 156.25 ns, a bound that misses the limit, so the row fails on it, never on a stale output (DR-4).
 let bad = 0
+let late = 0
 * the +/-20 mV decisions that precede the measured ones (sentinels that fail)
 let d1 = 2*vh
 let d3 = -1
@@ -70,11 +77,11 @@ meas tran d1 find v(out) at=633n
 meas tran d3 find v(out) at=1258n
 if d1 > vh
   echo "FAIL: the -20 mV decision (cycle 1) is not 0"
-  let bad = 1
+  let late = 1
 end
 if d3 < vh
   echo "FAIL: the +20 mV decision (cycle 3) is not 1"
-  let bad = 1
+  let late = 1
 end
 * sentinels: a failed meas keeps its old value
 let tc2 = -1
@@ -102,19 +109,27 @@ if tc2 < 0 | tc4 < 0 | tf2 < 0 | tf4 < 0 | tk2 < 0 | tk3 < 0 | tr2 < 0 | tr3 < 0
   echo "FAIL: a clock, reset or latch-phase crossing, or the core current, is missing"
   let bad = 1
 end
-if bad = 0
+if bad = 1
+  quit 1
+end
+if late = 0
   meas tran to2 when v(out)=vh rise=1 td=tc2
   meas tran to4 when v(outb)=vh rise=1 td=tc4
   if to2 < 0 | to2 > 945n
-    echo "FAIL: OUT does not rise after +1 mV (cycle 2)"
-    let bad = 1
+    echo "FAIL: OUT does not rise after +1 mV (cycle 2) within the CLK-low phase"
+    let late = 1
   end
   if to4 < 0 | to4 > 1570n
-    echo "FAIL: OUTB does not rise after -1 mV (cycle 4)"
-    let bad = 1
+    echo "FAIL: OUTB does not rise after -1 mV (cycle 4) within the CLK-low phase"
+    let late = 1
   end
 end
-if bad = 0
+if late = 1
+  echo "FAIL: no right decision within a CLK-low phase; tdec_ns is printed as that phase's length"
+  let tdec_ns = 156.25
+  echo "tdec_ns = $&tdec_ns"
+end
+if late = 0
   let tdec_ns = 1e9*max(to2 - tc2, to4 - tc4)
   * CTA outputs at the latch's trip (LFIRE at VDD/2), input at the kick (CLK falling)
   meas tran op2 find v(xdut.op) at=tf2
@@ -145,8 +160,6 @@ if bad = 0
   echo "tlatch_ns = $&tlat_ns"
   echo "trst_ns = $&trst_ns"
   echo "idd_core_ua = $&idd_core_ua"
-else
-  quit 1
 end
 .endc
 .end

@@ -41,7 +41,57 @@ the DAC to TCODE and returns the raw decision on CMPO.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (every analog block as hand-written transistors with
+estimated wire loads; no block is drawn yet, so none is extracted, and the model is not built yet).
+Run: `signoff run signoff/schavo.toml` as CI runs it (`.ci/run` on a clean clone, fixed seeds);
+corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 105 C, res and cap low).
+
+| Row | Limit | tt | ss | ff | Netlist | Status |
+|---|---|---|---|---|---|---|
+| `offset_sigma`: offset sigma, 40 seeds | <= 2 mV (extracted) | 1.26 mV | 1.10 mV | 1.60 mV | schematic | met on the schematic; the extracted core is pending |
+| `offset_sigma_stretch` | <= 1 mV | 1.26 mV | 1.10 mV | 1.60 mV | schematic | stretch, not met (gates nothing) |
+| `decision_time`: 1 mV input | <= 120 ns (extracted) | 48.4 ns | 56.9 ns | 42.4 ns | schematic | met on the schematic; the extracted core is pending |
+| `code_error_typ`: 8 DC inputs | <= 1.5 LSB | 0 LSB | | | transistors, logic co-simulated | met |
+| `code_error`: 8 DC inputs | <= 3 LSB | 0 LSB | 0 LSB | 0 LSB | transistors, logic co-simulated | met |
+| `testmode`: wrong decisions at +/-2 LSB | 0 | 0 | 0 | 0 | transistors, logic co-simulated | met |
+| `supply_current` at 200 kS/s | <= 50 uA | 15.2 uA (3.7 uA of it reference charge) | | | transistors, logic as kit gates | met |
+| `dnl`, `inl`, `sndr`, `model_agreement` | | | | | model | pending: the model is not built yet |
+| `logic_bench`, `logic_reset`, `flow_*` | | | | | | pending: the logic's command benches are not built yet |
+
+The project's own rows (design review and budgets), same run:
+
+| Row | Bound | tt | ss | ff |
+|---|---|---|---|---|
+| `cta_gain_at_trip` (DR-2), VCMI 0.5 / 0.6 / 0.7 V | >= 10 | 12.68 / 12.65 / 12.61 | 13.57 / 13.53 / 13.46 | 11.38 / 11.35 / 11.32 |
+| `cta_vds_min` (DR-2), VCMI 0.5 / 0.6 / 0.7 V | >= 100 mV | 544 / 624 / 704 mV | 534 / 615 / 697 mV | 590 / 670 / 750 mV |
+| `decision_time_vcmi`, VCMI 0.5 / 0.7 V | <= 120 ns | 48.4 / 48.4 ns | 56.8 / 57.1 ns | 42.4 / 42.4 ns |
+| `tail_reset_release` (R2-1) | >= 65 ns | 79.4 ns | 84.9 ns | 72.0 ns |
+| `code_error_vcmi` (R2-1), VCMI 0.5 / 0.7 V | <= 1.5 LSB | 0 / 0 LSB | 0 / 0 LSB (by hand) | 0 / 0 LSB (by hand) |
+| `testmode_vcmi` (R2-1), VCMI 0.5 / 0.7 V | 0 | 0 / 0 | not run | not run |
+| `top_plate_window` (DR-9): margin inside -0.2 V .. VDD + 0.2 V | >= 0 V | 0.32 V | 0.11 V | 0.49 V |
+| `top_plate_window_vcmi` (DR-9), VCMI 0.5 / 0.7 V | >= 0 V | 0.26 / 0.39 V | 0.04 / 0.18 V (by hand) | 0.42 / 0.48 V (by hand) |
+| `input_tg_ron` (DR-3) | <= 500 Ohm | 118 Ohm | 382 Ohm | 69 Ohm |
+| `sampling_error` (DR-3), after a fitted delay of 14.5 / 26.1 / 11.1 ns | <= 0.5 LSB | 0.04 LSB | 0.19 LSB | 0.02 LSB |
+| `dac_sign` (DR-1) | 0.24 .. 0.26 | 0.250 | 0.250 | 0.250 |
+| `dac_settle` (DR-8 bench): MSB step to 1/4 LSB | <= 60 ns | 9.5 ns | 13.3 ns | 6.9 ns |
+
+Also printed: a DAC side's capacitance (`dacw.ctot_pf`) 9.47 / 11.52 / 7.70 pF at tt / ss / ff (unit
+9.25 / 11.25 / 7.51 fF; MSB 4,733 / 5,759 / 3,849 fF); the comparator core's own supply current
+(`decision.idd_core_ua`, clocked at 3.2 MHz) 6.9 / 5.4 / 9.6 uA; the offset mean over 40 seeds -0.14 /
+-0.13 / -0.13 mV; the decision's memory band (`offset.hyst_mv`) within -0.16 .. +0.08 mV, the
+numerical band of gear at reltol 1e-4 (see `benches/offset.spice`).
+
+"By hand" marks runs outside CI: `signoff sim signoff/schavo.toml conv --corner ss` and `--corner ff`
+on the same netlists as the CI run (the `--corner` flag runs the VCMI rows there too): `conv` at ss and
+ff with VCMI 0.5 and 0.7 V converts all 8 inputs exactly (0 LSB); the least top-plate margin, 0.04 V,
+is at ss with VCMI 0.5 V (the upper side: 1.78 V against VDD + 0.2 V = 1.82 V). `testmode` at ss and ff
+with VCMI 0.5 and 0.7 V was not run.
+
+Run times (DR-6), as CI ran them, 8 jobs at once on 8 cores (the co-simulated decks each also keep an
+Icarus thread busy): `decision` 9 to 14 s a run, `offset` 19 to 35 s a sample (120 samples), `track` 20 to 22 s, `dacw` 17 to 20 s, `conv` 7.8 to 9.6 min, `testmode` up to 10.1 min, `power` 17.8 min (the longest single run); the whole of CI (`.ci/run`, wall): 25 min 12 s (of which `signoff run` 24.8 min). One bench alone at tt (`signoff sim`, machine otherwise
+idle or lightly loaded): `decision` ~10 s, `offset` ~21 s a sample, `track` ~12 to 30 s, `dacw` ~20 to
+26 s, `conv` ~7 min, `testmode` ~8 min, `power` (logic as kit gates at transistor level) ~17 min; the
+plan budgets 10 min for a whole-converter deck and 25 min for CI.
 
 ## Set-up
 

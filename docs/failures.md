@@ -33,6 +33,14 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
   according to the held state, and that inverter switches during regeneration. Fix: two inverters on
   each latch output, then a NOR holding pair: 0.06 uV.
 
+- **The planted latch-supply fault not counted as caught.** Symptom: `signoff run`'s faults check
+  reported that no item of `decision_time` went from pass to fail: with the latch's supply cut the
+  deck quit with exit code 1 and no figure, which is an error, not a failed row (CI on a clean clone).
+  Cause: the bench treated a comparator that does not decide like a broken bench. Fix: a wrong
+  +/-20 mV decision or a missing OUT/OUTB crossing now prints `tdec_ns` as the whole CLK-low phase,
+  156.25 ns, which misses the 120 ns limit; only a missing clock or phase crossing voids the run. With
+  the fault, `decision_time` reads 156.25 ns at tt; without it, 48.4 ns as before.
+
 ## DAC, switches and VCM (`circuits/tgate.spice`, `bpdrv.spice`, `cdac.spice`, `topsw.spice`, `vcm.spice`)
 
 - **Slow ss track run.** Symptom: `track` took 3.3 min at ss, with dynamic gmin stepping failing at
