@@ -43,7 +43,8 @@ the DAC to TCODE and returns the raw decision on CMPO.
 
 All figures below are from the schematic (every analog block as hand-written transistors with
 estimated wire loads; no block is drawn yet, so none is extracted, and the model is not built yet).
-Run: `signoff run signoff/schavo.toml` as CI runs it (`.ci/run` on a clean clone, fixed seeds);
+Run: `signoff run signoff/schavo.toml` as CI runs it (`.ci/run` on a clean clone, 2026-12-23, fixed
+seeds), verdict SIGNOFF OPEN: every row that failed is one whose bench is not built yet (`signoff/pending`);
 corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 105 C, res and cap low).
 
 | Row | Limit | tt | ss | ff | Netlist | Status |
@@ -87,11 +88,12 @@ ff with VCMI 0.5 and 0.7 V converts all 8 inputs exactly (0 LSB); the least top-
 is at ss with VCMI 0.5 V (the upper side: 1.78 V against VDD + 0.2 V = 1.82 V). `testmode` at ss and ff
 with VCMI 0.5 and 0.7 V was not run.
 
-Run times (DR-6), as CI ran them, 8 jobs at once on 8 cores (the co-simulated decks each also keep an
-Icarus thread busy): `decision` 9 to 14 s a run, `offset` 19 to 35 s a sample (120 samples), `track` 20 to 22 s, `dacw` 17 to 20 s, `conv` 7.8 to 9.6 min, `testmode` up to 10.1 min, `power` 17.8 min (the longest single run); the whole of CI (`.ci/run`, wall): 25 min 12 s (of which `signoff run` 24.8 min). One bench alone at tt (`signoff sim`, machine otherwise
-idle or lightly loaded): `decision` ~10 s, `offset` ~21 s a sample, `track` ~12 to 30 s, `dacw` ~20 to
-26 s, `conv` ~7 min, `testmode` ~8 min, `power` (logic as kit gates at transistor level) ~17 min; the
-plan budgets 10 min for a whole-converter deck and 25 min for CI.
+Run times (DR-6), as CI ran them (the run above), 8 jobs at once on 8 cores (the co-simulated decks
+each also keep an Icarus thread busy): `decision` 9 to 13 s a run, `offset` 21 to 35 s a sample (120
+samples), `track` 20 to 25 s, `dacw` 17 to 18 s, `conv` 5.8 to 6.6 min, `testmode` 7.0 to 7.5 min,
+`power` 14.5 min (the longest single run); the whole of CI (`.ci/run`, wall): 21 min 0 s. The plan
+budgets 10 min for a whole-converter deck and 25 min for CI: `power` is over its budget (its 244
+synthesised gates at transistor level beside the converter), the rest within.
 
 ## Set-up
 
