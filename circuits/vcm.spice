@@ -4,8 +4,11 @@
 * divider draws about 1.3 uA at 1.8 V (<= 2 uA at 1.98 V and low resistance, the budget's 2 uA).
 * Equal halves of equal segments: the ratio holds VDD/2 at every corner and temperature.
 * Decoupling: four nfet_01v8 gates of 10 x 10 um (about 0.8 pF each, 3.3 pF in all) on VCM, in
-* inversion at VCM ~ 0.9 V: against the ~0.35 MOhm source they hold VCM through the top plates'
-* common-mode kicks at the start of each track phase, and recover in about 1.2 us.
+* inversion at VCM ~ 0.9 V. Alone with the ~0.35 MOhm source that is a 1.2 us time constant; while TOP
+* holds both top plates (~19 pF) on VCM it is ~8 us. In steady conversion the top plates return to VCM's
+* charge every track phase, so VCM moves little; after a large common-mode upset (the plates starting
+* far from VCM) it takes several conversions to recover, which is why the co-simulated logic's
+* operating point is the reset state, TOP = 1 (rtl/sar_cosim.sv).
 .subckt vcm VCM VDD VSS
 XRU1 VDD ru1 VSS sky130_fd_pr__res_high_po w=0.35 l=185
 XRU2 ru1 ru2 VSS sky130_fd_pr__res_high_po w=0.35 l=185
