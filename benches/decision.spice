@@ -59,7 +59,7 @@ CLA out 0 8f
 CLB outb 0 8f
 
 .control
-save vdd clki out outb tp tn xdut.op xdut.on xdut.lfire xdut.xcta.tail xdut.rst vddc#branch
+save vdd clki out outb tp tn xdut.op xdut.on xdut.lfire xdut.tail xdut.rst vddc#branch
 tran 0.1n 1572n
 meas tran vsup avg v(vdd) from=1n to=1500n
 let vh = vsup/2
@@ -143,8 +143,8 @@ if late = 0
   let cm_drop_mv = 1e3*(vsup - max((op2 + on2)/2, (op4 + on4)/2))
   let gain_trip = ((op2 - on2) - (op4 - on4))/((ip2 - in2) - (ip4 - in4))
   * least NMOS Vds during the transfer (kick to the latch's trip), either device, both cycles
-  let vdsp = v(xdut.op) - v(xdut.xcta.tail)
-  let vdsn = v(xdut.on) - v(xdut.xcta.tail)
+  let vdsp = v(xdut.op) - v(xdut.tail)
+  let vdsn = v(xdut.on) - v(xdut.tail)
   meas tran va2 min vdsp from=tc2 to=tf2
   meas tran vb2 min vdsn from=tc2 to=tf2
   meas tran va4 min vdsp from=tc4 to=tf4

@@ -1,7 +1,8 @@
 * cta: fully differential charge-transfer preamplifier (DR-2), the comparator's first stage.
 * Ports: INP INN (gates: the floating top plates), OUTP OUTN (OUTP - OUTN follows INP - INN),
 *        CLKC (1 = precharge: outputs to VDD), RST (1 = tail reset low; a pulse late in CLKC high),
-*        KICK (1 = evaluate: the kick capacitor's far plate steps from VDD to VSS), VDD, VSS.
+*        KICK (1 = evaluate: the kick capacitor's far plate steps from VDD to VSS), TAIL (the pair's
+*        common source, a port so that the core's benches can probe it), VDD, VSS.
 *
 * Precharge (CLKC = 1): OUTP/OUTN to VDD through MPP/MPN. The RST pulse drops the tail to VSS, then the
 * tail parks itself through the pair at the pair's own cutoff (tail ~ VCM - Vth), charging from the
@@ -16,7 +17,7 @@
 * strip 0.29 um long: ad = as = w * 0.29 um^2, pd = ps = 2 * (w + 0.29) um.
 * MIM capacitors: 2 x 2 um units (~9.3 fF each), m = mult so a bank's mismatch draw has its own sigma;
 * c0 (first pin) is the MIM's top plate.
-.subckt cta INP INN OUTP OUTN CLKC RST KICK VDD VSS
+.subckt cta INP INN OUTP OUTN CLKC RST KICK TAIL VDD VSS
 
 * Input pair: nfet_01v8 w=12 l=3 (W*L = 36 um^2: 3.36 mV um / sqrt(36) = 0.56 mV a device, 0.8 mV
 * for the pair, the plan's CTA budget). W/L = 4 (not 1.4 at w=7 l=5) keeps the kicked pair near weak

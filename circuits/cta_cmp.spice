@@ -26,7 +26,7 @@
 .subckt cta_cmp INP INN CLK EN OUT OUTB VDD VSS
 
 * --- the core ------------------------------------------------------------------------------------
-XCTA INP INN OP ON CLK RST KICK VDD VSS cta
+XCTA INP INN OP ON CLK RST KICK TAIL VDD VSS cta
 XLAT OP ON LP LN LFIRE VDD VSS latch
 
 * --- kick: KICK = not CLK and EN; CLK through a buffer so the kick follows the precharge's release --
