@@ -24,11 +24,16 @@ SEEDS ?= 40
 CODE ?=
 VIN ?=
 
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CORE_GDS := build/layout/cta_cmp.gds
+
 RTL := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 COSIM := build/cosim/sar_cosim.vvp
 GATES := build/synth/sar_logic.spice
 
-.PHONY: all logic typ conv mc testmode test pytest rtltest signoff layout pex model dnl sndr flow clean \
+.PHONY: all logic typ conv mc testmode test pytest rtltest signoff layout pex layout-png model dnl sndr flow clean \
   check-corner check-mc check-testmode
 .DELETE_ON_ERROR:
 
@@ -105,8 +110,27 @@ signoff: logic
 	  echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 	@echo "== signoff/pending (every row not met and every part not built yet)"; cat signoff/pending
 
+# --- the drawn core: layout, extraction and the decision bench on it ------------------------------
+# The Magic session that draws the core writes its GDS and extracts nothing: a res_high_po went
+# missing from a GDS written after an extraction in the same session.
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/cta_cmp.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cta_cmp.tcl \
+	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log >&2; exit 1; }
+	@test -s $@ || { echo "error: Magic wrote no $@ (see build/layout/magic.log)" >&2; exit 1; }
+	@grep '^cta_cmp:' build/layout/magic.log
+
+pex: $(CORE_GDS)
+	$(SIGNOFF) extract signoff/core.toml cta_cmp
+	$(SIGNOFF) sim signoff/core.toml decision --corner tt --out build/make/pex
+
+layout-png: $(CORE_GDS)
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $(CORE_GDS) doc/cta_cmp_layout.png
+
 # --- later work: not built yet --------------------------------------------------------------------
-layout pex model dnl sndr flow:
+model dnl sndr flow:
 	@echo "error: make $@ is not built yet (see signoff/pending)" >&2; exit 1
 
 clean:

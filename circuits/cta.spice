@@ -54,12 +54,4 @@ XCT TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=48 mult=48
 * Kick driver: a CMOS inverter from VDD, so the step is exactly VDD (KP = not KICK).
 XIKN KP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIKP KP KICK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire loads: outputs to the latch's gates (~15 um of met1 each), the tail between the pair's
-* sources, the kick plate and the reset drain (~20 um), the kick and precharge gate nets (~15 um)
-CwOP OUTP VSS 2f
-CwON OUTN VSS 2f
-CwT TAIL VSS 3f
-CwKP KP VSS 2f
-CwPB PCHB VSS 2f
 .ends cta

@@ -86,18 +86,4 @@ XRR RB VSS VSS VDD VDD R sky130_fd_sc_hd__inv_1
 * NOR pair: S = 1 sets OUT = 1, R = 1 clears it; S = R = 0 holds
 XSRA R OUTB VSS VSS VDD VDD OUT sky130_fd_sc_hd__nor2_1
 XSRB S OUT VSS VSS VDD VDD OUTB sky130_fd_sc_hd__nor2_1
-
-* wire loads: CTA to latch (~20 um a side), the phase nets across the core (~40 um each), the
-* delay nodes (~10 um), the inverter pairs (~5 um each), the SR cross-couple (~10 um each)
-CwOP OP VSS 3f
-CwON ON VSS 3f
-CwRST RST VSS 5f
-CwKICK KICK VSS 5f
-CwLF LFIRE VSS 5f
-CwD1 D1 VSS 1f
-CwD2 D2 VSS 1f
-CwSS S VSS 1f
-CwRR R VSS 1f
-CwSA OUT VSS 2f
-CwSB OUTB VSS 2f
 .ends cta_cmp

@@ -37,13 +37,4 @@ XMRP OUTP LFB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.1
 XMRN OUTN LFB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMXP XP LFB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMXN XN LFB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* wire loads: the outputs to the SR stage's inverters (~20 um each), the input drains (~8 um),
-* the tail (~8 um), LFB to five gates (~20 um)
-CwOP OUTP VSS 3f
-CwON OUTN VSS 3f
-CwXP XP VSS 1f
-CwXN XN VSS 1f
-CwLT LT VSS 1f
-CwLB LFB VSS 3f
 .ends latch

@@ -19,7 +19,7 @@ CASES = [
     (["testmode", "CODE=0x400", "VIN=+2LSB"], "outside 0..0x3FF"),
     (["testmode", "CODE=0x200", "VIN=two"], "is not an offset in LSB"),
     (["testmode", "CODE=0x200"], "give CODE="),
-    (["layout"], "not built yet"),
+    (["flow"], "not built yet"),
     (["model"], "not built yet"),
 ]
 
