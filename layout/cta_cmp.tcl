@@ -20,8 +20,8 @@ array set size {
 }
 # MIM banks {nx ny} of 2 x 2 um units (m = nx * ny; XCT is drawn as two such banks, one each side of
 # the output banks); res_high_po_0p35 serpentines {l nx}, l a piece
-array set mim {XCOP {2 5}  XCON {2 5}  XCK {7 2}  XCT {6 4}}
-array set res {XR1 {16.72 36}  XR2 {17.05 30}}
+array set mim {XCOP {2 5}  XCON {2 5}  XCK {7 2}  XCT {4 6}}
+array set res {XR1 {20.01 30}  XR2 {19.65 26}}
 
 # --- ROW, LEFT TO RIGHT ------------------------------------------------------------------------------
 # MOS: {n|p|pl NAME left-strip gate right-strip [r: gate wire right]}; pair: {pair n|pl NAME A-nets B-nets dummy-rail},
@@ -47,8 +47,8 @@ set row {
          {nor2_1 XRST N1S N2 RST}}
 }
 # bottom region, left to right: MIM banks {SIZE NAME top-plate bottom-plate mirrored}, then resistors
-set banks {{XCK XCK TAIL KP 0} {XCT XCTa TAIL VSS 0} {XCOP XCOP OP VSS 0} {XCON XCON ON VSS 1}
-  {XCT XCTb TAIL VSS 1}}
+set banks {{XCT XCTa TAIL VSS 0} {XCOP XCOP OP VSS 0} {XCON XCON ON VSS 1} {XCT XCTb TAIL VSS 1}
+  {XCK XCK TAIL KP 0}}
 set mirror {XCOP XCON}
 set matched {{OP ON} {INP INN} {TAIL} {XP XN} {LP LN}}
 set resistors {{XR2 RA2 D2} {XR1 RA1 D1}}
@@ -358,10 +358,12 @@ foreach r $resistors {
 # packed left to right above them.
 set ych [expr {$top + 0.6}]
 proc track {net k a b} {
-  global ych tpitch track pins
+  global ych tpitch track pins ends
   set ty [expr {$ych + 0.35 + $tpitch * $k}]
   set track($net) $ty
-  rect metal3 [expr {min($a - 0.2, ($a + $b) / 2. - 0.4)}] [expr {$ty - 0.17}] [expr {max($b + 0.2, ($a + $b) / 2. + 0.4)}] [expr {$ty + 0.17}]
+  set x1 [expr {max($b + 0.2, ($a + $b) / 2. + 0.4)}]
+  if {$k < [llength $ends]} {lset ends $k $x1} else {lappend ends $x1}
+  rect metal3 [expr {min($a - 0.2, ($a + $b) / 2. - 0.4)}] [expr {$ty - 0.17}] $x1 [expr {$ty + 0.17}]
   if {![info exists pins($net)]} return
   foreach p $pins($net) {
     lassign $p px py layer
@@ -381,6 +383,7 @@ proc span {nets} {
   return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
 set k 0
+set ends {}
 set shieldx [expr {[lindex [span [array names pins]] 0] - 0.8}]
 set prev [list $shieldx $shieldx]
 foreach g [concat $matched {{}}] {
@@ -394,8 +397,7 @@ foreach g [concat $matched {{}}] {
 rect metal2 [expr {$shieldx - 0.13}] 0 [expr {$shieldx + 0.13}] [expr {$track(VSS) + 0.185}]
 vias 1 $shieldx 0
 rect metal1 [expr {min($shieldx - 0.3, $at([lindex $bottom 0 1]) + $shift)}] -0.24 0 0.24
-set first $k
-set tracks {}
+# the other nets may also take the low tracks right of the matched ones
 set order {}
 foreach net [array names pins] {
   if {$net eq "VSS" || [lsearch [concat {*}$matched] $net] >= 0} continue
@@ -404,9 +406,8 @@ foreach net [array names pins] {
 foreach t [lsort -real -index 1 $order] {
   lassign $t net a b
   set k 0
-  while {$k < [llength $tracks] && [lindex $tracks $k] > $a - 0.8} {incr k}
-  if {$k == [llength $tracks]} {lappend tracks $b} else {lset tracks $k $b}
-  track $net [expr {$first + $k}] $a $b
+  while {$k < [llength $ends] && [lindex $ends $k] > $a - 0.8} {incr k}
+  track $net $k $a $b
 }
 
 # --- LABELS AND PORTS ----------------------------------------------------------------------------------
@@ -423,6 +424,6 @@ foreach net [concat $ports $labels] {
   if {[lsearch $ports $net] >= 0} {port make [incr i]}
 }
 select clear
-puts "cta_cmp: [format %.1f $xend] um row, [expr {$first + [llength $tracks]}] tracks"
+puts "cta_cmp: [format %.1f $xend] um row, [llength $ends] tracks"
 gds write cta_cmp.gds
 quit -noprompt
