@@ -151,6 +151,8 @@ if late = 0
   meas tran vb4 min vdsn from=tc4 to=tf4
   let vds_min_mv = 1e3*min(min(va2, vb2), min(va4, vb4))
   let tlat_ns = 1e9*max(tf2 - tc2, tf4 - tc4)
+  * the latch's own regeneration: LFIRE to OUT / OUTB crossing VDD/2
+  let tregen_ns = 1e9*max(to2 - tf2, to4 - tf4)
   let trst_ns = 1e9*min(tr2 - tk2, tr3 - tk3)
   let idd_core_ua = -1e6*isup
   echo "tdec_ns = $&tdec_ns"
@@ -158,6 +160,7 @@ if late = 0
   echo "vds_min_mv = $&vds_min_mv"
   echo "gain_trip = $&gain_trip"
   echo "tlatch_ns = $&tlat_ns"
+  echo "tregen_ns = $&tregen_ns"
   echo "trst_ns = $&trst_ns"
   echo "idd_core_ua = $&idd_core_ua"
 end

@@ -19,12 +19,12 @@
 * c0 (first pin) is the MIM's top plate.
 .subckt cta INP INN OUTP OUTN CLKC RST KICK TAIL VDD VSS
 
-* Input pair: nfet_01v8 w=12 l=3 (W*L = 36 um^2: 3.36 mV um / sqrt(36) = 0.56 mV a device, 0.8 mV
-* for the pair, the plan's CTA budget). W/L = 4 (not 1.4 at w=7 l=5) keeps the kicked pair near weak
-* inversion: gain at the latch's trip 10.5 to 12 instead of 6.5 at tt.
+* Input pair: nfet_01v8 w=18 l=4.5 (W*L = 81 um^2: 3.36 mV um / sqrt(81) = 0.37 mV a device, 0.53 mV
+* for the pair; at 12 / 3 the pair gave 1.03 of the core's 1.56 mV sigma at ff, doc/offset_split.md).
+* W/L = 4 (not 1.4 at w=7 l=5) keeps the kicked pair near weak inversion, where the gain is.
 * Separate instances (own mismatch draws), drawn common-centroid.
-XM1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=18 l=4.5 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XM2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=18 l=4.5 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * Output precharge to VDD while CLKC = 1: small pfets (1 um / 0.15) restore ~150 fF in a few ns and
 * inject little charge at release (both alike, so the residue is common mode).
@@ -45,12 +45,14 @@ XCON OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=10 mult=10
 * because the pair conducts from VDD while it lasts.
 XMR TAIL RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Kick capacitor: 14 units (~130 fF), top plate on the tail; the fixed charge C_kick * VDD.
-XCK TAIL KP sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=14 mult=14
-* Tail capacitor: ~450 fF (48 units) so the kick moves the tail only ~VDD * C_kick / (C_kick + C_tail)
-* below cutoff: the charge moves near weak inversion, where gm/I is high (the gain). 32 units left
-* the gain at the latch's trip at 10.5 at ff (budget >= 10); 48 give 11.4 there, 13.5 at ss.
-XCT TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=48 mult=48
+* Kick capacitor: 16 units (~150 fF), top plate on the tail; the fixed charge C_kick * VDD. 14 units
+* left a drop of 0.66 V at ss, 1.62 V, -40 C, so the latch's PMOS pair started with little overdrive
+* and regenerated for 30 to 47 ns; 16 give 0.71 V and 24 ns at the slowest crossing (doc/failures.md).
+XCK TAIL KP sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 mult=16
+* Tail capacitor: ~510 fF (55 units) so the kick moves the tail only ~VDD * C_kick / (C_kick + C_tail)
+* below cutoff: the charge moves near weak inversion, where gm/I is high (the gain). Scaled with the
+* kick (16 / 55 ~ 14 / 48) so the step below cutoff, and with it the gain, stays as it was.
+XCT TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=55 mult=55
 * Kick driver: a CMOS inverter from VDD, so the step is exactly VDD (KP = not KICK).
 XIKN KP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIKP KP KICK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -34,13 +34,14 @@ XENB EN VSS VSS VDD VDD ENB sky130_fd_sc_hd__inv_1
 XCKD CLK VSS VSS VDD VDD CKD sky130_fd_sc_hd__buf_1
 XKCK CKD ENB VSS VSS VDD VDD KICK sky130_fd_sc_hd__nor2_1
 
-* --- tail reset: a pulse ~80 ns after CLK rises, every cycle ------------------------------------
+* --- tail reset: a pulse ~95 ns after CLK rises, every cycle ------------------------------------
 XCKB CLK VSS VSS VDD VDD CKB sky130_fd_sc_hd__inv_1
-* RC delay 1: 0.69 * 560 kOhm * ~0.21 pF ~ 80 ns. res_high_po 0.35 x 600 um (325 Ohm/sq, ~1700 sq);
+* RC delay 1: 0.69 * 650 kOhm * ~0.21 pF ~ 95 ns. res_high_po 0.35 x 700 um (325 Ohm/sq, 2000 sq):
+* 600 um released the tail 61 ns after CLK at sf, 1.62 V, -40 C (>= 65 ns: tail_reset_release);
 * the capacitor a pfet gate 5 x 5 um (~8.3 fF/um^2) in inversion for D1 below VDD - |Vtp|, where the
 * crossing lies. Small C because the delay costs C * VDD every cycle (~0.4 pC: ~1.2 uA).
 XD1P RA1 CKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XR1 RA1 D1 VSS sky130_fd_pr__res_high_po w=0.35 l=600
+XR1 RA1 D1 VSS sky130_fd_pr__res_high_po w=0.35 l=700
 XD1N D1 CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC1 VDD D1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * threshold inverter: long channel for a small crossing current
@@ -59,13 +60,13 @@ XQ1C VSS Q1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58
 XN2 Q1 VSS VSS VDD VDD N2 sky130_fd_sc_hd__inv_1
 XRST N1S N2 VSS VSS VDD VDD RST sky130_fd_sc_hd__nor2_1
 
-* --- latch phase: LFIRE ~48 ns after KICK rises; falls at once when KICK falls --------------------
+* --- latch phase: LFIRE ~58 ns after KICK rises; falls at once when KICK falls --------------------
 XEVB KICK VSS VSS VDD VDD EVB sky130_fd_sc_hd__inv_1
-* RC delay 2: 0.69 * 475 kOhm * ~0.15 pF ~ 48 ns (res_high_po 0.35 x 510 um, pfet gate 4 x 4 um): the
-* CTA keeps transferring near cutoff, where its gain grows; at ff (0.69 RC shortest) 450 um gave a
-* gain at the trip of only 10.5, 510 um gives 11.4 while the ss decision stays under 60 ns
+* RC delay 2: 0.69 * 560 kOhm * ~0.15 pF ~ 58 ns (res_high_po 0.35 x 600 um, pfet gate 4 x 4 um): the
+* CTA keeps transferring near cutoff, where its gain grows; at ff, 1.62 V, 105 C (RC shortest, the
+* transfer slowest) 510 um fired at a gain of 9.95 (>= 10), 600 um at 11.8
 XD2P RA2 EVB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XR2 RA2 D2 VSS sky130_fd_pr__res_high_po w=0.35 l=510
+XR2 RA2 D2 VSS sky130_fd_pr__res_high_po w=0.35 l=600
 XD2N D2 EVB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC2 VDD D2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XT2N N3 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
