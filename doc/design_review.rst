@@ -1,36 +1,212 @@
-Design review: cases found on the plan after its first review
-=============================================================
+Design review
+=============
 
-Two cases were found by reading the plan (``architecture.md``) and the specification, after the
-first review (DR-1 to DR-9, in ``docs/review.md``). Both held for the plan as written; each is
-mended in the design and has a run in the project's configuration ``signoff/schavo.toml``. Their
-status stands in ``docs/review.md`` beside the first review's findings.
+The plan was reviewed before any circuit existed (DR-1 to DR-9), read again against the
+specification (R2-1, R2-2), and reviewed once more with the landed converter before the drawn core
+and the model (RV-1 to RV-7). Each finding was shown on a concrete failing case and then mended in
+the plan or the design. None eases a limit.
 
-R2-1: the CTA's tail must be reset after the top plates move
-------------------------------------------------------------
+The table below holds every finding with its severity, its fix and the bench, row of
+``signoff/schavo.toml`` or test that covers it. Severity is decided from the failing case:
 
-The plan lets the tail park at the pair's cutoff during track, with EN low, and starts the first
-evaluation without a new reset. At the falling edge of cycle 3 the bottom plates go from the input
-common mode (VCMI) to the DAC's mid-scale, so with VCMI = 0.7 V both top plates fall by about
-0.1 V. The pair can only pull the tail up, never down, so the tail stays high, above the new
-cutoff; the first kick then spends about 0.1 V restoring cutoff before any charge moves, and the
-latch may fire late or not at all: a stale MSB or CMPO. The benches that clock the core without
-stopping, or that keep VCMI at 0.6 V, would not show it.
+- high: the converter as planned fails a binding row.
+- medium: a row or a budget is at risk at some corner.
+- low: a gap in a test or in the tooling.
 
-Mend: the tail is reset low in every CLK-high phase, whatever EN is, and released only after the
-DAC has settled, by a transistor delay inside the core; EN gates only the kick and the latch. The
-converter benches ``conv`` and ``testmode`` run at VCMI 0.5 and 0.7 V as well as 0.6 V.
+Figures are from the schematic. Later findings and planted faults are added as rows at the end.
 
-R2-2: tester mode must return one code with that code's decision
----------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 7 27 24
 
-The plan says that DOUT = TCODE in tester mode but not when TCODE is read. A tester that writes the
-next code during a conversion would get DOUT of the new code beside the decision taken on the old
-one; and if CMPO were stored after the first bit cycle, it would change while DOUT still showed the
-previous code.
-
-Mend: the logic captures TCODE (and TEST) once a conversion, at the falling edge of cycle 3, drives
-the DAC from the captured code, and updates DOUT (that code) and CMPO together with DONE, holding
-both until the next DONE. The ``testmode`` bench writes each conversion's code in the middle of the
-previous conversion and checks that DOUT and CMPO still hold their values just before the next DONE;
-the logic's own bench (``tests/rtl/tb_sar_ctrl.sv``) changes TCODE after capture.
+   * - #
+     - Failing case
+     - Severity
+     - Fix (or the reason for none)
+     - Test or run
+   * - DR-1
+     - Vind = +0.8 V (code 853). At trial 0x200 the top plates give vxp - vxn < 0, so with
+       "XP above XN keeps the bit" every bit inverts and the code comes out 170.
+     - high
+     - A bit is kept when vxp < vxn, so XP drives the core's INN and XN its INP. ``vos_mv`` is
+       signed in the input's frame.
+     - ``conv`` on the 8 DC inputs, both halves of the range (rows ``code_error_typ``,
+       ``code_error``). ``dacw`` prints ``dr1_ratio``, 0.25 only with the right sign (row
+       ``dac_sign``). ``tests/test_adc.py`` checks the ideal-code formula's sign both ways. The
+       model's sign test is not built yet (with the model).
+   * - DR-2
+     - A tail reset to VSS moves C_tail (VCM - Vthn), which varies 3 to 6 times over the corners
+       and VCMI. At ss the standard PMOS latch never fires. At ff the drains reach the tail and
+       the gain at the latch's trip falls to 3 to 5.
+     - high
+     - The CTA parks its tail through its own pair at cutoff and moves a fixed charge
+       (C_kick dV) by a kick capacitor, whatever Vth, VCM and VCMI. The latch's input pair is
+       pfet_01v8_lvt.
+     - ``decision`` prints ``cm_drop_mv``, ``vds_min_mv`` and ``gain_trip`` beside ``tdec_ns``
+       at every corner and at VCMI 0.5, 0.6 and 0.7 V (rows ``cta_gain_at_trip``,
+       ``cta_vds_min``, ``decision_time_vcmi``). The crossings are under RV-1.
+   * - DR-3
+     - With body effect, Vthn + \|Vthp\| of standard devices is 1.8 to 2.1 V. At ss, 1.62 V,
+       -40 C neither device of the input TG conducts for inputs near 0.8 to 1.0 V, so codes 170,
+       255, 256 and 853 and tester codes 0x155 and 0x2AA would not track. The VREFP switch has
+       only 1.2 V of Vsg against a similar threshold.
+     - high
+     - The input TGs, the top-plate switches and the VREFP switch are low-Vt. The input path
+       stays within 500 Ohm at its worst input, body effect included.
+     - ``track`` prints ``ron_max_ohm`` (the MSB input path over 0 to 1.2 V) and
+       ``track_res_lsb`` (a near-Nyquist full-scale sine through 1 kOhm, after a fitted constant
+       delay) at every corner (rows ``input_tg_ron``, ``sampling_error``). Planted fault F-1.
+   * - DR-4
+     - A +1 mV evaluation after an earlier 1 gives no crossing, and a failed ``meas`` keeps its
+       old value, so ``decision`` and ``offset`` could pass on the SR stage's stale decision. A
+       run from an operating point starts the SR stage metastable.
+     - low
+     - Each measured decision follows one of the opposite sign and is timed from the CLK port to
+       OUT/OUTB crossing VDD/2. A missing crossing or a wrong +/-20 mV decision prints the whole
+       CLK-low phase (156.25 ns) and fails the row. A missing clock or phase crossing voids the
+       run. ``offset`` reads each decision the same way.
+     - ``decision`` and ``offset`` (rows ``decision_time``, ``offset_sigma``). The planted fault
+       ``latch_supply_cut`` cuts the latch's supply and ``decision_time`` reads 156.25 ns
+       (faults check). It goes blind once the core is drawn (RV-3).
+   * - DR-5
+     - Transition levels by bisection on a model with 0.15 LSB of decision noise give a DNL sigma
+       of about 0.2 LSB from noise alone. The peak over 1,022 codes reaches 0.7 to 0.8 LSB on some
+       of 20 seeds before any capacitor mismatch.
+     - medium
+     - DNL and INL from a code-density ramp (at least 64 samples a code, noise on) or from
+       transition levels with the noise off, the bench saying which. Noise stays on for SNDR.
+     - ``linearity`` (rows ``dnl``, ``inl``) and a script test in which a noisy model with ideal
+       weights gives a peak DNL well under 0.8 LSB. Not built yet (with the model).
+   * - DR-6
+     - 183 offset bisections with a ``reset`` per step, 10 whole-converter transients and 60
+       model runs take 40 to 55 min on 8 cores, against CI's 30-minute aim.
+     - medium
+     - Bisection by ``alter`` inside one ``.control`` loop, with no reset. Budgets a run:
+       ``offset`` 15 s, ``decision`` 20 s, whole-converter decks 10 min, ``linearity`` 30 s a
+       sample. CI aims at 25 min.
+     - The CI log's wall time and each bench's run time, in the README's results. Continued
+       under RV-5.
+   * - DR-7
+     - In co-simulation an SR output caught mid-transition becomes UNKNOWN at a two-threshold
+       bridge, then X in the SAR register.
+     - medium
+     - The bridge from the comparator to the logic has one threshold (in_low = in_high = VDD/2,
+       ``circuits/sar_logic_cosim.spice``).
+     - ``conv`` and ``testmode`` at ss (rows ``code_error``, ``testmode``). The logic's reset test
+       in Icarus (row ``logic_reset``) is not built yet (with the ``logic`` bench).
+   * - DR-8
+     - The kit's MIM gives 2 fF/um^2 on (2 um + dw)^2, so a unit is about 9.3 fF (11.2 fF at cap
+       high), not 8 fF, and a side is 9.5 to 11.5 pF.
+     - low
+     - The numbers are corrected. No circuit change is needed, because the sampling time constant
+       at ss (about 18 ns) still settles in the 1.56 us of track.
+     - ``dacw`` prints each bit's capacitance, the dummy's and the side's total at every corner,
+       and the MSB step's settling (row ``dac_settle``).
+   * - DR-9
+     - With VCMI 0.5 to 0.7 V the top plates swing VCM +/-0.7 V. The plan's 0.1 V margin to the
+       rails left VCM only 0.80 to 0.82 V at 1.62 V.
+     - medium
+     - The window is restated: for every in-range input, VCMI 0.5 to 0.7 V and every corner, the
+       top plates stay within -0.2 V and VDD + 0.2 V, with VCM about VDD/2.
+     - ``conv`` prints the top plates' extremes and ``top_window_v`` (rows ``top_plate_window``
+       at every corner, ``top_plate_window_vcmi`` at tt). VCMI 0.5 and 0.7 V at ss and ff run
+       with the crossings. Overrange inputs are under RV-7.
+   * - R2-1
+     - At the end of track the bottom plates move from VCMI to the DAC's mid-scale, so at
+       VCMI = 0.7 V both top plates fall by about 0.1 V. The pair can only pull the tail up, so
+       the tail stays above the new cutoff and the first kick spends its charge restoring it. The
+       latch then fires late or not at all (a stale MSB or CMPO). A bench that clocks the core
+       without stopping, or keeps VCMI at 0.6 V, does not show it.
+     - high
+     - The tail is reset low in every CLK-high phase, whatever EN, and released only after the
+       DAC has settled, by a transistor delay inside the core. EN gates only the kick and the
+       latch.
+     - ``decision`` prints ``trst_ns`` (row ``tail_reset_release``). ``conv`` and ``testmode`` at
+       VCMI 0.5 and 0.7 V (rows ``code_error_vcmi``, ``testmode_vcmi``, at tt).
+   * - R2-2
+     - The plan did not say when TCODE is read. A tester that writes the next code during a
+       conversion would get DOUT of the new code beside the decision taken on the old one, and a
+       CMPO stored after the first bit cycle would change while DOUT still showed the previous
+       code.
+     - high
+     - The logic captures TCODE and TEST once a conversion, at the falling edge of cycle 3,
+       drives the DAC from the captured code, and updates DOUT and CMPO together with DONE,
+       holding both until the next DONE.
+     - ``testmode`` writes each code mid-way through the previous conversion and checks DOUT and
+       CMPO just before the next DONE (row ``testmode``). ``tests/rtl/tb_sar_ctrl.sv`` changes
+       TCODE after capture.
+   * - RV-1
+     - The latch fires on a fixed poly-RC timer that does not track the NMOS transfer.
+       ``decision`` at 1 mV gives ``gain_trip`` 9.95 at ff, 1.62 V, 105 C and ``trst_ns`` 64.3 at
+       ff, -40 C. At sf, 1.62 V, -40 C with res and cap low, ``trst_ns`` is 61.1 and ``tdec_ns``
+       81.4 (47 ns of it regenerating on a small common-mode drop).
+     - medium
+     - The latch-fire and tail-reset timers are given margin or made to track the CTA's transfer.
+       The reachable cases are kept as rows ``at`` the ff and ss corners.
+     - ``decision`` at the crossings (``make crossings``, table in ``doc/crossings.md``) and the
+       rows ``cta_gain_at_trip`` and ``tail_reset_release`` at those points.
+       (figures: see the results)
+   * - RV-2
+     - Offset sigma is 1.60 mV of 2 mV at ff over 40 seeds, before extraction, and the estimate
+       itself is uncertain by about 11%. The latch's minimum regenerative devices, divided by a
+       gain of 11 to 13, weigh about as much as the CTA pair.
+     - medium
+     - The offset split between the CTA pair and the latch is measured, and the design is sized
+       toward the 1 mV stretch row.
+     - ``offset`` (rows ``offset_sigma``, ``offset_sigma_stretch``) and a latch-alone run.
+       (figures: see the results)
+   * - RV-3
+     - ``latch_supply_cut`` patches ``circuits/cta_cmp.spice``. With a layout key every bench
+       simulates the netlist extracted from the GDS, which the patch never reaches, so nothing
+       goes from pass to fail.
+     - low
+     - The layout fault is planted on the layout script with ``build = "make layout"``, and
+       ``latch_supply_cut`` is removed. Circuit faults stay on blocks that remain schematic
+       (F-1 on ``bpdrv``).
+     - ``signoff run`` faults check. (figures: see the results)
+   * - RV-4
+     - Without ``build`` the fault's copy keeps the old GDS, so neither the row nor LVS sees the
+       fault. With it, the decision bench's probes of ``lfire``, ``rst``, the tail and the CTA
+       outputs do not resolve, and a run that fails to run is no catch.
+     - low
+     - ``build = "make layout"``, and the inner probed nets are labelled on metal in the top
+       cell.
+     - ``signoff run signoff/core.toml`` faults check. (figures: see the results)
+   * - RV-5
+     - CI takes 21 min today (124 to 160 CPU-minutes, ``power`` alone 14.5 min). ``agree`` adds
+       three transistor conversions, ``linearity`` 60 model runs with their block simulations,
+       faults rerun their rows, and ``core.toml`` runs before the rest: 34 min at best and about
+       60 likely.
+     - medium
+     - ``power`` over one measured conversion. ``linearity`` takes the bit weights from a short
+       operating-point or charge run and needs no offset search, because an offset shifts every
+       code alike. The model fault is a command fault on one seed. The two configurations share
+       the cores.
+     - The CI log's wall time and each bench's run time, in the README's results
+       (figures: see the results). ``linearity``'s weights and the model fault are not built yet
+       (with the model).
+   * - RV-6
+     - A command bench gets only the ``SIGNOFF_*`` variables. ``$ROOT`` in
+       ``circuits/sar_logic_cosim.spice`` is not expanded there and the Icarus image is not
+       linked, and a schematic ``cta_cmp`` included ahead of ``$SIGNOFF_NETLIST`` wins, so
+       ``agree`` would compare the model against the schematic core.
+     - low
+     - The command writes its own deck (``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``, then the
+       converter with its paths expanded) and links the Icarus image into its run folder.
+     - ``agree`` at each corner (row ``model_agreement``). Not built yet (with the model).
+   * - RV-7
+     - An input of +/-1.30 V at ss with VCMI 0.5 V leaves 4 mV of the DR-9 margin, and a
+       monitor's input can reach the rails.
+     - medium
+     - A ``conv``-type run with rail inputs at ss and ff shows that the code is 0 or 1023 and the
+       next conversion is right. Where it is not, the converter is mended or the case listed.
+     - That run at ss and ff. (figures: see the results)
+   * - F-1
+     - Planted fault ``input_tg_phase_swap`` (guards DR-3). Every bottom-plate driver's input TG
+       has its enable phases swapped, so it is off while TRK is high and on during the
+       conversion.
+     - high
+     - None, because it is a deliberate test bug (``tests/faults/input_tg_phase_swap.patch``)
+       that signoff applies to a copy.
+     - ``track`` (row ``input_tg_ron``) in the faults check. ``ron_max_ohm`` at tt, ss and ff
+       is 118, 382 and 69 Ohm without the fault and 157, 166 and 143 kOhm with it.
