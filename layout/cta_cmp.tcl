@@ -8,7 +8,7 @@ load cta_cmp -force
 # --- DEVICE SIZES (um) -------------------------------------------------------------------------------
 # MOS: {w l}. The pairs XM (XM1, XM2) and XMI (XMIP, XMIN) are drawn as two fingers of w/2 each.
 array set size {
-  XM    {12 3}     XMI   {5 2}
+  XM    {18 4.5}   XMI   {5 2}
   XMPP  {1 0.15}   XMPN  {1 0.15}   XIPN  {0.5 0.15}   XIPP  {1 0.15}
   XMR   {2 0.15}   XIKN  {1 0.15}   XIKP  {2 0.15}
   XILN  {0.5 0.15} XILP  {1 0.15}   XMT   {2 0.15}
@@ -18,10 +18,10 @@ array set size {
   XQ1N  {0.42 8}   XQ1P  {0.42 2}   XQ1C  {2 2}
   XD2P  {0.42 0.15} XD2N {1 0.15}   XC2   {4 4}    XT2N  {0.42 4}   XT2P  {0.42 4}
 }
-# MIM banks {nx ny} of 2 x 2 um units (m = nx * ny; XCT is drawn as two such banks, one each side of
-# the output banks); res_high_po_0p35 serpentines {l nx}, l a piece
-array set mim {XCOP {2 5}  XCON {2 5}  XCK {7 2}  XCT {4 6}}
-array set res {XR1 {20.01 30}  XR2 {19.65 26}}
+# MIM banks {nx ny} of 2 x 2 um units (m = nx * ny; XCT, m = 55, is drawn as two banks of 30 and 25,
+# one each side of the output banks); res_high_po_0p35 serpentines {l nx}, l a piece
+array set mim {XCOP {2 5}  XCON {2 5}  XCK {8 2}  XCTa {6 5}  XCTb {5 5}}
+array set res {XR1 {20.6 34}  XR2 {20.01 30}}
 
 # --- ROW, LEFT TO RIGHT ------------------------------------------------------------------------------
 # MOS: {n|p|pl NAME left-strip gate right-strip [r: gate wire right]}; pair: {pair n|pl NAME A-nets B-nets dummy-rail},
@@ -47,7 +47,7 @@ set row {
          {nor2_1 XRST N1S N2 RST}}
 }
 # bottom region, left to right: MIM banks {SIZE NAME top-plate bottom-plate mirrored}, then resistors
-set banks {{XCT XCTa TAIL VSS 0} {XCOP XCOP OP VSS 0} {XCON XCON ON VSS 1} {XCT XCTb TAIL VSS 1}
+set banks {{XCTa XCTa TAIL VSS 0} {XCOP XCOP OP VSS 0} {XCON XCON ON VSS 1} {XCTb XCTb TAIL VSS 1}
   {XCK XCK TAIL KP 0}}
 set mirror {XCOP XCON}
 set matched {{OP ON} {INP INN} {TAIL} {XP XN} {LP LN}}
