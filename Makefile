@@ -104,7 +104,7 @@ rtltest: $(RTL) tests/rtl/tb_sar_ctrl.sv
 	vvp -n build/rtl/tb.vvp
 
 # Only a last line SIGNOFF PASS is signed off; OPEN means that all that failed is in signoff/pending.
-signoff: logic
+signoff: logic $(CORE_GDS)
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
@@ -118,7 +118,8 @@ layout: $(CORE_GDS)
 $(CORE_GDS): layout/cta_cmp.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cta_cmp.tcl \
-	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log >&2; exit 1; }
+	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log >&2; \
+	  echo "error: Magic could not draw the core (see build/layout/magic.log)" >&2; rm -f cta_cmp.gds; exit 1; }
 	@test -s $@ || { echo "error: Magic wrote no $@ (see build/layout/magic.log)" >&2; exit 1; }
 	@grep '^cta_cmp:' build/layout/magic.log
 

@@ -27,7 +27,7 @@ array set res {XR1 {20.6 34}  XR2 {20.01 30}}
 # MOS: {n|p|pl NAME left-strip gate right-strip [r: gate wire right]}; pair: {pair n|pl NAME A-nets B-nets dummy-rail},
 # drawn dummy A B B A dummy, the second half mirrored; cells: kit cells after one tap cell.
 set row {
-  {p XIKP KP KICK VDD}  {n XIKN KP KICK VSS}  {n XIPN PCHB CLK VSS}
+  {n XIPN PCHB CLK VSS}
   {p XMPP OP PCHB VDD}  {p XIPP PCHB CLK VDD}  {p XMPN VDD PCHB ON}
   {n XMR TAIL RST VSS}
   {pair n XM {TAIL INP ON} {OP INN TAIL} VSS}
@@ -35,6 +35,7 @@ set row {
   {n XMCNN VSS LP LN}  {n XMXN VSS LFB XN}  {n XMRN VSS LFB LN}
   {p XMCPP XP LN LP}  {pair pl XMI {LT ON XP} {XN OP LT} VDD}  {p XMCPN LN LP XN r}
   {n XILN LFB LFIRE VSS}  {p XMT LT LFB VDD}  {p XILP LFB LFIRE VDD}
+  {n XIKN KP KICK VSS}  {p XIKP KP KICK VDD}
   {cells {inv_1 XSB LP SB} {inv_1 XSS SB S} {nor2_1 XSRB S OUT OUTB} {nor2_1 XSRA R OUTB OUT}
          {inv_1 XRR RB R} {inv_1 XRB LN RB}
          {inv_1 XENB EN ENB} {buf_1 XCKD CLK CKD} {nor2_1 XKCK CKD ENB KICK} {inv_1 XEVB KICK EVB}

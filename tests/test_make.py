@@ -41,3 +41,22 @@ def test_bad_argument_stops_and_writes_nothing(tree, args, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert after == before
+
+
+# --- the drawn core: a Magic that fails leaves no layout, and no picture is made from none -----------
+@pytest.fixture()
+def layout_tree(tmp_path):
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    shutil.copytree(ROOT / "layout", tmp_path / "layout")
+    shutil.copytree(ROOT / "scripts", tmp_path / "scripts")
+    return tmp_path
+
+
+@pytest.mark.parametrize("target", ["layout", "layout-png"])
+def test_failing_magic_leaves_no_gds_and_no_png(layout_tree, target):
+    result = subprocess.run(["make", "-s", target, "MAGIC=false", "SIGNOFF=false"], cwd=layout_tree,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "Magic could not draw the core" in result.stderr
+    assert not (layout_tree / "build/layout/cta_cmp.gds").exists()
+    assert not (layout_tree / "doc/cta_cmp_layout.png").exists()

@@ -41,6 +41,23 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
   156.25 ns, which misses the 120 ns limit; only a missing clock or phase crossing voids the run. With
   the fault, `decision_time` reads 156.25 ns at tt; without it, 48.4 ns as before.
 
+## Comparator core layout (`layout/cta_cmp.tcl`)
+
+- **A timer resistor missing from the GDS.** Symptom: LVS found no `res_high_po` in a GDS that Magic
+  had written after an extraction in the same session. Cause: the extraction left the resistor's
+  generated cell out of the written stream. Fix: the Magic session that draws the core writes the GDS
+  and extracts nothing; `signoff` extracts from the GDS.
+- **An odd serpentine.** Symptom: LVS split D1 from the 700 um resistor's end, and DRC found a
+  local-interconnect island under the minimum area (li.6) at that end (`signoff run
+  signoff/core.toml --only drc,lvs`, 35 pieces of 20.01 um). Cause: a snake of an odd number of
+  pieces ends at the bottom, while the script contacts both ends at the top. Fix: an even number of
+  pieces, 34 of 20.6 um; Magic extracts 700.53 um.
+- **The latch-supply fault went blind.** Symptom: `latch_supply_cut` patched
+  `circuits/cta_cmp.spice`, and with the core's layout key every bench simulates the netlist
+  extracted from the GDS, which the patch never reaches. Fix: the fault removed; the core's layout
+  fault is planted on the layout script (`latch_gate_wrong_output`, rebuilt by `make layout`, caught
+  by LVS).
+
 ## DAC, switches and VCM (`circuits/tgate.spice`, `bpdrv.spice`, `cdac.spice`, `topsw.spice`, `vcm.spice`)
 
 - **Slow ss track run.** Symptom: `track` took 3.3 min at ss, with dynamic gmin stepping failing at
