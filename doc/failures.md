@@ -43,10 +43,10 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
 
 ## Comparator core layout (`layout/cta_cmp.tcl`)
 
-- **A timer resistor missing from the GDS.** Symptom: LVS found no `res_high_po` in a GDS that Magic
-  had written after an extraction in the same session. Cause: the extraction left the resistor's
-  generated cell out of the written stream. Fix: the Magic session that draws the core writes the GDS
-  and extracts nothing; `signoff` extracts from the GDS.
+- **A timer resistor missing from the GDS.** Symptom: a `res_high_po` was missing from a GDS that
+  Magic wrote after an extraction in the same session, so LVS could not match the timers. Cause: the
+  extraction in that session. Fix: the Magic session that draws the core writes the GDS and extracts
+  nothing; `signoff` extracts from the GDS.
 - **An odd serpentine.** Symptom: LVS split D1 from the 700 um resistor's end, and DRC found a
   local-interconnect island under the minimum area (li.6) at that end (`signoff run
   signoff/core.toml --only drc,lvs`, 35 pieces of 20.01 um). Cause: a snake of an odd number of
