@@ -26,6 +26,9 @@ array set res {XR1 {20.6 34}  XR2 {20.01 30}}
 # --- ROW, LEFT TO RIGHT ------------------------------------------------------------------------------
 # MOS: {n|p|pl NAME left-strip gate right-strip [r: gate wire right]}; pair: {pair n|pl NAME A-nets B-nets dummy-rail},
 # drawn dummy A B B A dummy, the second half mirrored; cells: kit cells after one tap cell.
+# The timers' slow nodes are kept short: each threshold inverter's two devices side by side with the
+# gate that reads them next, the pulse stage's devices beside the inverter that reads Q1. The kick
+# driver sits above its MIM bank.
 set row {
   {n XIPN PCHB CLK VSS}
   {p XMPP OP PCHB VDD}  {p XIPP PCHB CLK VDD}  {p XMPN VDD PCHB ON}
@@ -40,19 +43,22 @@ set row {
          {inv_1 XRR RB R} {inv_1 XRB LN RB}
          {inv_1 XENB EN ENB} {buf_1 XCKD CLK CKD} {nor2_1 XKCK CKD ENB KICK} {inv_1 XEVB KICK EVB}
          {inv_1 XLF N3 LFIRE}}
-  {n XD2N D2 EVB VSS}  {n XT2N N3 D2 VSS}
-  {p XD2P RA2 EVB VDD}  {p XC2 VDD D2 VDD}  {p XT2P N3 D2 VDD}
-  {p XQ1P Q1 P1 VDD}  {p XT1P N1 D1 VDD}  {p XC1 VDD D1 VDD}  {p XD1P RA1 CKB VDD}
-  {n XD1N D1 CKB VSS}  {n XT1N N1 D1 VSS}  {n XQ1N Q1 P1 VSS}  {n XQ1C VSS Q1 VSS}
-  {cells {inv_1 XCKB CLK CKB} {inv_1 XP1 N1 P1} {inv_1 XN1S P1 N1S} {inv_1 XN2 Q1 N2}
-         {nor2_1 XRST N1S N2 RST}}
+  {n XT2N N3 D2 VSS}  {n XD2N D2 EVB VSS}
+  {p XT2P N3 D2 VDD}  {p XC2 VDD D2 VDD}  {p XD2P RA2 EVB VDD}
+  {p XD1P RA1 CKB VDD}  {p XC1 VDD D1 VDD}  {p XT1P N1 D1 VDD}
+  {n XT1N N1 D1 VSS}  {n XD1N D1 CKB VSS}
+  {cells {inv_1 XP1 N1 P1} {inv_1 XN1S P1 N1S} {inv_1 XCKB CLK CKB}}
+  {n XQ1N Q1 P1 VSS}  {n XQ1C VSS Q1 VSS}
+  {p XQ1P Q1 P1 VDD}
+  {cells {inv_1 XN2 Q1 N2} {nor2_1 XRST N1S N2 RST}}
 }
 # bottom region, left to right: MIM banks {SIZE NAME top-plate bottom-plate mirrored}, then resistors
 set banks {{XCTa XCTa TAIL VSS 0} {XCOP XCOP OP VSS 0} {XCON XCON ON VSS 1} {XCTb XCTb TAIL VSS 1}
   {XCK XCK TAIL KP 0}}
 set mirror {XCOP XCON}
 set matched {{OP ON} {INP INN} {TAIL} {XP XN} {LP LN}}
-set resistors {{XR2 RA2 D2} {XR1 RA1 D1}}
+set resistors {{XR2 RA2 D2} {XR1 D1 RA1}}
+set quiet {D1 N1 Q1 D2 N3}
 set labels {OP ON LFIRE RST TAIL}
 set ports {INP INN CLK EN OUT OUTB VDD VSS}
 
@@ -358,12 +364,24 @@ foreach r $resistors {
 # nets take the lowest tracks, each pair of equal length between substrate tracks; the other nets are
 # packed left to right above them.
 set ych [expr {$top + 0.6}]
+# ends: the right end of what each track holds so far
+proc endat {k} {
+  global ends
+  if {$k < 0 || $k >= [llength $ends]} {return -1e9}
+  return [lindex $ends $k]
+}
+proc reserve {k x} {
+  global ends
+  if {$k < 0} return
+  while {$k >= [llength $ends]} {lappend ends -1e9}
+  lset ends $k [expr {max([lindex $ends $k], $x)}]
+}
 proc track {net k a b} {
   global ych tpitch track pins ends
   set ty [expr {$ych + 0.35 + $tpitch * $k}]
   set track($net) $ty
   set x1 [expr {max($b + 0.2, ($a + $b) / 2. + 0.4)}]
-  if {$k < [llength $ends]} {lset ends $k $x1} else {lappend ends $x1}
+  reserve $k $x1
   rect metal3 [expr {min($a - 0.2, ($a + $b) / 2. - 0.4)}] [expr {$ty - 0.17}] $x1 [expr {$ty + 0.17}]
   if {![info exists pins($net)]} return
   foreach p $pins($net) {
@@ -392,7 +410,16 @@ foreach g [concat $matched {{}}] {
   track VSS $k $shieldx [expr {max([lindex $prev 1], [lindex $s 1])}]
   vias 2 $shieldx $track(VSS)
   incr k
-  foreach net $g {track $net $k {*}$s; incr k}
+  # a free track between the two nets of a pair: a differential swing doubles their coupling
+  # (OP to ON 9 fF on adjacent tracks, 6 fF with a free one between)
+  foreach net $g {
+    if {$net ne [lindex $g 0]} {
+      reserve $k [expr {[lindex $s 1] + 0.2}]
+      incr k
+    }
+    track $net $k {*}$s
+    incr k
+  }
   set prev $s
 }
 rect metal2 [expr {$shieldx - 0.13}] 0 [expr {$shieldx + 0.13}] [expr {$track(VSS) + 0.185}]
@@ -404,11 +431,19 @@ foreach net [array names pins] {
   if {$net eq "VSS" || [lsearch [concat {*}$matched] $net] >= 0} continue
   lappend order [concat $net [span $net]]
 }
+# The timers' slow nodes (RC nodes, threshold inverters' outputs, the pulse stage's slow node) keep the
+# tracks beside theirs free: a neighbour that swings the other way is a Miller capacitance on a node
+# that a weak device drives.
 foreach t [lsort -real -index 1 $order] {
   lassign $t net a b
+  set q [expr {[lsearch $quiet $net] >= 0}]
   set k 0
-  while {$k < [llength $ends] && [lindex $ends $k] > $a - 0.8} {incr k}
+  while {[endat $k] > $a - 0.8 || ($q && max([endat [expr {$k - 1}]], [endat [expr {$k + 1}]]) > $a - 0.8)} {incr k}
   track $net $k $a $b
+  if {$q} {
+    reserve [expr {$k - 1}] [lindex $ends $k]
+    reserve [expr {$k + 1}] [lindex $ends $k]
+  }
 }
 
 # --- LABELS AND PORTS ----------------------------------------------------------------------------------
