@@ -122,10 +122,11 @@ set lastkind ""
 set islands {}     ;# pfet wells {x0 x1}
 set ptap {}        ;# substrate tap spans
 set top 0.0
+set tops {}        ;# {x0 x1 top} of each device and each run of kit cells
 set ptop 0.0
 
 proc drawmos {kind name w l left gate right {side l}} {
-  global inset diffy padtop model x lastcol pitch ny py top ptop
+  global inset diffy padtop model x lastcol pitch ny py top ptop tops
   set rail [expr {$kind eq "n" ? "VSS" : "VDD"}]
   box 0 0 0 0
   magic::gencell sky130::sky130_fd_pr__$model($kind) $name w $w l $l nf 1 guard 0 topc 1 botc 0
@@ -146,6 +147,7 @@ proc drawmos {kind name w l left gate right {side l}} {
   if {$cols ne {}} {set x0 [expr {max($x0, $lastcol + $pitch - [tcl::mathfunc::min {*}$cols])}]}
   set y0 [expr {$kind eq "n" ? $ny : $py}]
   set b [put $name $x0 $y0]
+  lappend tops [list $x0 [expr {$x0 + $width}] [expr {$y0 + $height}]]
   set x [expr {$x0 + max($width, $gx + 0.16)}]
   set top [expr {max($top, $y0 + $height)}]
   if {$kind ne "n"} {set ptop [expr {max($ptop, $y0 + $height)}]}
@@ -230,6 +232,7 @@ foreach item $row {
     cells {
       newgroup c
       set x [expr {max($x, $lastcol + $pitch)}]
+      set cx0 $x
       set n 0
       foreach c [lrange $item 1 end] {
         # a tap cell every few cells keeps each well within the latch-up distance of a tap
@@ -257,6 +260,7 @@ foreach item $row {
       }
       set lastcol [expr {$x - 0.1}]
       set top [expr {max($top, 3.0)}]
+      lappend tops [list $cx0 $x 3.0]
     }
   }
 }
@@ -361,8 +365,9 @@ foreach r $resistors {
 
 # --- CHANNEL -------------------------------------------------------------------------------------------
 # One metal3 track a net; stubs on metal2 and drops on metal4 come from below. The groups of matched
-# nets take the lowest tracks, each pair of equal length between substrate tracks; the other nets are
-# packed left to right above them.
+# nets take the lowest tracks, each pair of equal length between substrate tracks; the timers' slow
+# nodes run on low tracks of their own below the channel; the other nets are packed left to right
+# above the matched ones.
 set ych [expr {$top + 0.6}]
 # ends: the right end of what each track holds so far
 proc endat {k} {
@@ -377,11 +382,16 @@ proc reserve {k x} {
   lset ends $k [expr {max([lindex $ends $k], $x)}]
 }
 proc track {net k a b} {
-  global ych tpitch track pins ends
-  set ty [expr {$ych + 0.35 + $tpitch * $k}]
-  set track($net) $ty
+  global ych tpitch ends
   set x1 [expr {max($b + 0.2, ($a + $b) / 2. + 0.4)}]
   reserve $k $x1
+  wire $net [expr {$ych + 0.35 + $tpitch * $k}] $a $b
+}
+# a net's metal3 track at height ty over a..b, with its stubs and drops
+proc wire {net ty a b} {
+  global track pins
+  set track($net) $ty
+  set x1 [expr {max($b + 0.2, ($a + $b) / 2. + 0.4)}]
   rect metal3 [expr {min($a - 0.2, ($a + $b) / 2. - 0.4)}] [expr {$ty - 0.17}] $x1 [expr {$ty + 0.17}]
   if {![info exists pins($net)]} return
   foreach p $pins($net) {
@@ -434,7 +444,36 @@ foreach net [array names pins] {
 # The timers' slow nodes (RC nodes, threshold inverters' outputs, the pulse stage's slow node) keep the
 # tracks beside theirs free: a neighbour that swings the other way is a Miller capacitance on a node
 # that a weak device drives.
+# The slow nodes are wired low, just above their own devices and below the channel (other nets cross
+# there on metal2 and metal4 only), with two pitches between low tracks. (Other nets wired low too
+# brought their stubs nearer the slow nodes: D1 took 0.4 fF more.)
+set low {}         ;# {y x0 x1} of the low tracks
+set rest {}
 foreach t [lsort -real -index 1 $order] {
+  lassign $t net a b
+  if {[lsearch $quiet $net] < 0} {lappend rest $t; continue}
+  set x0 [expr {min($a - 0.2, ($a + $b) / 2. - 0.4)}]
+  set x1 [expr {max($b + 0.2, ($a + $b) / 2. + 0.4)}]
+  set ybase 0
+  foreach d $tops {
+    lassign $d d0 d1 dt
+    if {$d1 > $x0 - 0.5 && $d0 < $x1 + 0.5} {set ybase [expr {max($ybase, $dt)}]}
+  }
+  set y [expr {$ybase + 0.6}]
+  while {1} {
+    set clash 0
+    foreach w $low {
+      lassign $w wy w0 w1
+      if {abs($wy - $y) < 2 * $tpitch - 0.01 && $w1 > $x0 - 0.8 && $w0 < $x1 + 0.8} {set clash 1}
+    }
+    if {!$clash} break
+    set y [expr {$y + $tpitch}]
+  }
+  if {$y > $ych - 0.35} {lappend rest $t; continue}
+  lappend low [list $y $x0 $x1]
+  wire $net $y $a $b
+}
+foreach t $rest {
   lassign $t net a b
   set q [expr {[lsearch $quiet $net] >= 0}]
   set k 0

@@ -55,15 +55,15 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
 - **A late tail reset on the extracted core.** Symptom: at ss, 1.62 V, 105 C the reset ended 151 ns
   after CLK rose, 5 ns before the kick, and the -1 mV decision after +1 mV never came
   (`signoff sim signoff/schavo.toml decision --corner ss`, extracted layout: `decision_time_ss_hot`
-  and `cta_vds_min_ss_hot` not measured); the schematic ends it at 111 ns. Cause: the reset timer's
-  slow nodes took wiring the schematic does not hold: D1 18 fF, the threshold inverter's output N1
-  12 fF (3.4 fF of it to D1, a Miller capacitance across the inverter), the pulse stage's Q1 15 fF
-  (4.8 fF to P1). Simulating the same deck without the caps on N1 alone ended the reset at 127 ns;
-  without any wiring, at 111 ns. Fix (partial): each threshold inverter's devices side by side with
-  the gate that reads them, the resistor's D1 end towards the D1 devices, and free tracks beside the
-  slow nodes: N1 7.3 fF, Q1 10.6 fF, D1 14.6 fF, the reset's end at 140 ns there. The decision then
-  comes (89.3 ns, limit 100), but the tail parks for only ~16 ns and `cta_vds_min_ss_hot` reads 70 mV
-  (at least 100). The timer's resistor, set on the schematic, is to be set again on the extracted core.
+  and `cta_vds_min_ss_hot` not measured); the schematic ends it at 111 ns there. Cause: every net
+  ran up to one channel above the tallest device (the CTA pair), so the reset timer's slow nodes
+  took wiring that the schematic does not hold: D1 18 fF, the threshold inverter's output N1 12 fF
+  (3.4 fF of it to D1, a Miller capacitance across the inverter), the pulse stage's Q1 15 fF. The
+  same deck without the wiring on N1 alone ended the reset at 127 ns. A first fix (threshold
+  inverters beside their readers, free tracks beside the slow nodes) left the reset at 140 ns and
+  `cta_vds_min_ss_hot` at 70 mV (at least 100). Fix: the slow nodes (D1, N1, Q1, D2, N3) wired on
+  their own low tracks just above their devices: D1 11.1 fF, N1 3.4 fF, Q1 5.1 fF; the reset ends at
+  128.7 ns, `cta_vds_min_ss_hot` 205.8 mV, `decision_time_ss_hot` 82.3 ns.
 - **The latch-supply fault went blind.** Symptom: `latch_supply_cut` patched
   `circuits/cta_cmp.spice`, and with the core's layout key every bench simulates the netlist
   extracted from the GDS, which the patch never reaches. Fix: the fault removed; the core's layout
