@@ -56,7 +56,8 @@ set row {
 set banks {{XCTa XCTa TAIL VSS 0} {XCOP XCOP OP VSS 0} {XCON XCON ON VSS 1} {XCTb XCTb TAIL VSS 1}
   {XCK XCK TAIL KP 0}}
 set mirror {XCOP XCON}
-set matched {{OP ON} {INP INN} {TAIL} {XP XN} {LP LN}}
+set matched {{OP ON} {INP INN} {TAIL} {XP XN}}
+set lowpairs {{LP LN}}
 set resistors {{XR2 RA2 D2} {XR1 D1 RA1}}
 set quiet {D1 N1 Q1 D2 N3}
 set labels {OP ON LFIRE RST TAIL}
@@ -438,40 +439,57 @@ rect metal1 [expr {min($shieldx - 0.3, $at([lindex $bottom 0 1]) + $shift)}] -0.
 # the other nets may also take the low tracks right of the matched ones
 set order {}
 foreach net [array names pins] {
-  if {$net eq "VSS" || [lsearch [concat {*}$matched] $net] >= 0} continue
+  if {$net eq "VSS" || [lsearch [concat {*}$matched {*}$lowpairs] $net] >= 0} continue
   lappend order [concat $net [span $net]]
 }
 # The timers' slow nodes (RC nodes, threshold inverters' outputs, the pulse stage's slow node) keep the
 # tracks beside theirs free: a neighbour that swings the other way is a Miller capacitance on a node
 # that a weak device drives.
-# The slow nodes are wired low, just above their own devices and below the channel (other nets cross
-# there on metal2 and metal4 only), with two pitches between low tracks. (Other nets wired low too
-# brought their stubs nearer the slow nodes: D1 took 0.4 fF more.)
+# Low tracks: the timers' slow nodes and the latch's outputs run on metal3 just above their own pins,
+# below the channel (no other metal3 is there; other nets cross on metal2 and metal4), with two
+# pitches between low tracks: their stubs are short and no neighbour swings beside them. The two
+# outputs share one span. (Other nets wired low too brought their stubs nearer the slow nodes: D1
+# took 0.4 fF more. The latch's inner pair XP XN stays in the channel: low, one pitch pair apart,
+# their stubs differed by a tenth of their load, and that imbalance alone overrode a -1 mV input.)
 set low {}         ;# {y x0 x1} of the low tracks
-set rest {}
-foreach t [lsort -real -index 1 $order] {
-  lassign $t net a b
-  if {[lsearch $quiet $net] < 0} {lappend rest $t; continue}
+proc lowat {nets a b n} {
+  global low pins tpitch ych
   set x0 [expr {min($a - 0.2, ($a + $b) / 2. - 0.4)}]
   set x1 [expr {max($b + 0.2, ($a + $b) / 2. + 0.4)}]
-  set ybase 0
-  foreach d $tops {
-    lassign $d d0 d1 dt
-    if {$d1 > $x0 - 0.5 && $d0 < $x1 + 0.5} {set ybase [expr {max($ybase, $dt)}]}
+  set y 0.6
+  foreach net $nets {
+    foreach p $pins($net) {
+      lassign $p px py layer
+      if {$layer eq "metal2"} {set y [expr {max($y, $py + 0.6)}]}
+    }
   }
-  set y [expr {$ybase + 0.6}]
+  set y [expr {round($y / 0.05) * 0.05}]
   while {1} {
     set clash 0
     foreach w $low {
       lassign $w wy w0 w1
-      if {abs($wy - $y) < 2 * $tpitch - 0.01 && $w1 > $x0 - 0.8 && $w0 < $x1 + 0.8} {set clash 1}
+      for {set i 0} {$i < $n} {incr i} {
+        if {abs($wy - $y - 2 * $tpitch * $i) < 2 * $tpitch - 0.01 && $w1 > $x0 - 0.8 && $w0 < $x1 + 0.8} {set clash 1}
+      }
     }
     if {!$clash} break
     set y [expr {$y + $tpitch}]
   }
-  if {$y > $ych - 0.35} {lappend rest $t; continue}
-  lappend low [list $y $x0 $x1]
-  wire $net $y $a $b
+  if {$y + 2 * $tpitch * ($n - 1) > $ych - 0.35} {return -1}
+  for {set i 0} {$i < $n} {incr i} {lappend low [list [expr {$y + 2 * $tpitch * $i}] $x0 $x1]}
+  return $y
+}
+foreach g $lowpairs {
+  lassign [span $g] a b
+  set y [lowat $g $a $b [llength $g]]
+  if {$y < 0} {error "no room below the channel for $g"}
+  foreach net $g {wire $net $y $a $b; set y [expr {$y + 2 * $tpitch}]}
+}
+set rest {}
+foreach t [lsort -real -index 1 $order] {
+  lassign $t net a b
+  set y [expr {[lsearch $quiet $net] < 0 ? -1 : [lowat $net $a $b 1]}]
+  if {$y < 0} {lappend rest $t} else {wire $net $y $a $b}
 }
 foreach t $rest {
   lassign $t net a b

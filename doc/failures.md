@@ -64,6 +64,13 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
   `cta_vds_min_ss_hot` at 70 mV (at least 100). Fix: the slow nodes (D1, N1, Q1, D2, N3) wired on
   their own low tracks just above their devices: D1 11.1 fF, N1 3.4 fF, Q1 5.1 fF; the reset ends at
   128.7 ns, `cta_vds_min_ss_hot` 205.8 mV, `decision_time_ss_hot` 82.3 ns.
+- **A latch offset from its own wiring.** Symptom: with the latch's inner nodes XP and XN on low
+  tracks too (one above the other), the -1 mV decision after +1 mV never came, at tt, ss and ff
+  (`signoff run signoff/core.toml`, extracted layout). Cause: the upper net's stubs were longer; XP
+  took 7.9 fF and XN 9.8 fF on nodes of ~10 fF of devices, and XP rose first whatever the input.
+  Fix: XP and XN back in the channel as a matched pair, where their stubs are long and alike (16.6 fF
+  each); only the latch's outputs LP and LN, whose loads are larger, run low (12.5 and 13.6 fF, from
+  32 and 34 fF in the channel).
 - **The latch-supply fault went blind.** Symptom: `latch_supply_cut` patched
   `circuits/cta_cmp.spice`, and with the core's layout key every bench simulates the netlist
   extracted from the GDS, which the patch never reaches. Fix: the fault removed; the core's layout
