@@ -1,15 +1,30 @@
 """scripts/layout_png.py: a known layout gives a picture of its proportions; a missing, garbled or
-two-topped GDS stops with an error and writes no picture. KLayout's Python module is the one that
-the Makefile uses ($PYTHON_EXE, else python3); where it is missing these tests fail."""
+two-topped GDS stops with an error and writes no picture. The script runs under $PYTHON_EXE, else the
+first python3 on PATH that has KLayout's module; where there is none these tests fail."""
 
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-KPY = os.environ.get("PYTHON_EXE") or "python3"
+
+
+def klayout_python():
+    """$PYTHON_EXE, else the first python3 on PATH that imports KLayout (a test venv may not)."""
+    candidates = [os.environ.get("PYTHON_EXE", "")]
+    for folder in os.environ.get("PATH", "").split(os.pathsep):
+        candidates.append(str(Path(folder) / "python3"))
+    for exe in candidates:
+        if exe and shutil.which(exe) and subprocess.run([exe, "-c", "import klayout.lay"],
+                                                        capture_output=True).returncode == 0:
+            return exe
+    raise RuntimeError("no Python with KLayout's module: set PYTHON_EXE")
+
+
+KPY = klayout_python()
 
 MAKE_GDS = """
 import sys, klayout.db as db
