@@ -19,7 +19,8 @@ array set size {
   XD2P  {0.42 0.15} XD2N {1 0.15}   XC2   {4 4}    XT2N  {0.42 4}   XT2P  {0.42 4}
 }
 # MIM banks {nx ny} of 2 x 2 um units (m = nx * ny; XCT, m = 55, is drawn as two banks of 30 and 25,
-# one each side of the output banks); res_high_po_0p35 serpentines {l nx}, l a piece
+# one each side of the output banks); res_high_po_0p35 serpentines {l nx}, l a piece, nx even (both
+# ends at the top): Magic extracts XR1 700.53 um and XR2 599.91 um, for 700 and 600 in the schematic
 array set mim {XCOP {2 5}  XCON {2 5}  XCK {8 2}  XCTa {6 5}  XCTb {5 5}}
 array set res {XR1 {20.6 34}  XR2 {20.01 30}}
 
