@@ -19,18 +19,21 @@ XILP LFB CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 * Tail switch: on while firing
 XMT LT LFB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Input pair: pfet_01v8_lvt w=5 l=2 (10 um^2): 10.9 mV um / sqrt(10) = 3.4 mV a device, 4.9 mV
-* for the pair; over the CTA's gain (>= 12) that is <= 0.4 mV, the plan's latch budget.
-* Their gates (~80 fF each) are part of the CTA's output capacitance. Separate instances.
-XMIP XP INN LT VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMIN XN INP LT VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Input pair: pfet_01v8_lvt w=5 l=1.5 (7.5 um^2): 10.9 mV um / sqrt(7.5) = 4.0 mV a device, 5.6 mV
+* for the pair; over the CTA's gain (>= 12) ~0.25 mV (0.2 mV measured at ff, doc/offset_split.md).
+* l = 1.5, not 2: more current at the least drop (sf, 1.62 V, -40 C), 20 ns to regenerate, not 30.
+* Their gates are part of the CTA's output capacitance. Separate instances.
+XMIP XP INN LT VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMIN XN INP LT VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* Cross-coupled pfets (sources on the input drains) and nfets: the regenerative pair. Small, for a
-* regeneration time constant of ~1 ns on ~10 fF; their mismatch is divided by the input pair's gain.
-XMCPP OUTP OUTN XP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCPN OUTN OUTP XN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCNP OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMCNN OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Cross-coupled pfets (sources on the input drains) and nfets: the regenerative pair. pfet 3 / 0.3 and
+* nfet 1.5 / 0.3 (0.9 and 0.45 um^2): at 1 / 0.15 and 0.5 / 0.15 their mismatch was 0.84 mV of the
+* core's 1.26 mV sigma at ff (doc/offset_split.md); six times the area cuts that ~2.4x, and the
+* latch still regenerates within 21 ns at the slowest crossing.
+XMCPP OUTP OUTN XP VDD sky130_fd_pr__pfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMCPN OUTN OUTP XN VDD sky130_fd_pr__pfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMCNP OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMCNN OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Reset: outputs and input drains to VSS while CLKC = 0 (minimum nfets, mirror images)
 XMRP OUTP LFB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -41,6 +41,28 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
   156.25 ns, which misses the 120 ns limit; only a missing clock or phase crossing voids the run. With
   the fault, `decision_time` reads 156.25 ns at tt; without it, 48.4 ns as before.
 
+- **Timers that did not track the transfer (RV-1).** Symptom: at crossings outside the corners,
+  `gain_trip` 9.95 (ff, 1.62 V, 105 C, res and cap low), `trst_ns` 64.3 (ff, 1.98 V, -40 C) and 61.1
+  with `tdec_ns` 81.4, 47 ns of it the latch regenerating (sf, 1.62 V, -40 C, low) (`decision`,
+  schematic, 1 mV, VCMI 0.6 V). Cause: the latch fires on a poly-RC timer. Where the timer is fast
+  and the NMOS slow, it fires on a small common-mode drop, so the latch's PMOS pair starts with little
+  overdrive; where the supply is low, the transfer near cutoff is cut short. Fix, in three tries at the
+  same crossings: (1) kick 17, tail 58 units, R1 680 um, R2 600 um: gain >= 12.1, reset release
+  >= 67.7 ns, but the CTA pair's least Vds fell to 111 mV at ff, 1.98 V, 105 C, res and cap high, VCMI
+  0.5 V; (2) kick 16, tail 55 units, R1 700 um, R2 600 um: every crossing met (gain >= 11.6, release
+  >= 69.3 ns, decision <= 66 ns, least Vds 167 mV), though the latch still took 24 ns to regenerate
+  at sf, 1.62 V, -40 C; (3) with the latch sized for offset (below) and its input pair at l = 1.5 um
+  instead of 2, the latch regenerates within 21 ns there: decision 45 to 66 ns, gain >= 12.3, release
+  >= 69.3 ns at twelve corners and crossings. Kept as rows at the corners that `at` reaches
+  (`cta_gain_at_trip_ff_low_supply`, `tail_reset_release_ff_cold`, `decision_time_ss_hot`,
+  `cta_vds_min_ss_hot`, `latch_regeneration`); the rest in `make crossings`.
+- **Offset sigma 1.6 mV at ff, near the 2 mV limit (RV-2).** Symptom: `offset_sigma` 1.60 mV at ff
+  (40 seeds), against a 1 mV stretch row. Cause, measured by `scripts/offset_split.py`
+  (doc/offset_split.md): the CTA pair (12 / 3 um) and the latch's minimum cross-coupled devices gave
+  about equal shares, ~1 mV each. Fix: the CTA pair to 18 / 4.5 um (1.26 mV), then the latch's
+  cross-coupled devices to six times their area: 0.80 / 0.75 / 0.89 mV at tt / ss / ff on the
+  schematic, in the first of the three tries allowed.
+
 ## DAC, switches and VCM (`circuits/tgate.spice`, `bpdrv.spice`, `cdac.spice`, `topsw.spice`, `vcm.spice`)
 
 - **Slow ss track run.** Symptom: `track` took 3.3 min at ss, with dynamic gmin stepping failing at
