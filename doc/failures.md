@@ -52,8 +52,8 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
   0.5 V; (2) kick 16, tail 55 units, R1 700 um, R2 600 um: every crossing met (gain >= 11.6, release
   >= 69.3 ns, decision <= 66 ns, least Vds 167 mV), though the latch still took 24 ns to regenerate
   at sf, 1.62 V, -40 C; (3) with the latch sized for offset (below) and its input pair at l = 1.5 um
-  instead of 2, the latch regenerates within 21 ns there: decision 45 to 66 ns, gain >= 12.3, release
-  >= 69.3 ns at twelve corners and crossings. Kept as rows at the corners that `at` reaches
+  instead of 2, the latch regenerates within 21 ns there: decision 45 to 66 ns, gain >= 12.2, release
+  >= 69.3 ns, least Vds 155 mV at the three corners and nine crossings, VCMI 0.5, 0.6 and 0.7 V. Kept as rows at the corners that `at` reaches
   (`cta_gain_at_trip_ff_low_supply`, `tail_reset_release_ff_cold`, `decision_time_ss_hot`,
   `cta_vds_min_ss_hot`, `latch_regeneration`); the rest in `make crossings`.
 - **Offset sigma 1.6 mV at ff, near the 2 mV limit (RV-2).** Symptom: `offset_sigma` 1.60 mV at ff
