@@ -5,6 +5,7 @@
 #   make mc BLOCK=cta_cmp SEEDS=40            comparator offset with mismatch, at tt
 #   make testmode CODE=0x200 VIN=+2LSB        one forced-code decision at tt
 #   make test                                 builds the logic, runs the tests and signoff run, prints signoff/pending
+#   make crossings JOBS=6                     each block's shortest bench at the crossings, outside CI (doc/crossings.md)
 #
 # Every run goes through the sign-off tool `signoff` (see README.md); its runs land in build/.
 
@@ -28,8 +29,8 @@ RTL := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 COSIM := build/cosim/sar_cosim.vvp
 GATES := build/synth/sar_logic.spice
 
-.PHONY: all logic typ conv mc testmode test pytest rtltest signoff layout pex model dnl sndr flow clean \
-  check-corner check-mc check-testmode
+.PHONY: all logic typ conv mc testmode test pytest rtltest signoff crossings crossings-table layout pex model dnl \
+  sndr flow clean check-corner check-mc check-testmode check-crossings
 .DELETE_ON_ERROR:
 
 all: logic
@@ -104,6 +105,38 @@ signoff: logic
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 	@echo "== signoff/pending (every row not met and every part not built yet)"; cat signoff/pending
+
+# --- the crossings: outside CI, one signoff sim a bench and corner, each into build/crossings/BENCH-CORNER
+# JOBS runs at once (each one thread; a converter run keeps an Icarus thread busy too). BENCHES, CROSSINGS
+# (corner names of crossings/crossings.toml) or RUNS (BENCH-CORNER names) restrict the runs; the table
+# then marks the runs left out as missing and itself as partial.
+CROSS_CONFIG := crossings/crossings.toml
+JOBS ?= 6
+BENCHES ?=
+CROSSINGS ?=
+RUNS ?=
+CROSS_RUNS = $(shell $(PYTHON) scripts/crossings_table.py --runs --benches "$(BENCHES)" --corners "$(CROSSINGS)" --names "$(RUNS)")
+
+check-crossings:
+	@[[ "$(JOBS)" =~ ^[1-9][0-9]*$$ ]] || { echo "error: JOBS=$(JOBS) is not a count of runs" >&2; exit 2; }
+	@$(PYTHON) scripts/crossings_table.py --runs --benches "$(BENCHES)" --corners "$(CROSSINGS)" --names "$(RUNS)" >/dev/null
+
+crossings: check-crossings $(COSIM)
+	@mkdir -p build/crossings
+	@$(MAKE) --no-print-directory -k -j$(JOBS) $(addprefix crossing-run-,$(CROSS_RUNS)) || true
+	$(MAKE) --no-print-directory crossings-table
+
+crossings-table:
+	$(PYTHON) scripts/crossings_table.py
+
+# A run that fails or misses a row still leaves its folder; the table reads its exit code and CPU time.
+crossing-run-%:
+	@out=build/crossings/$*; bench=$${out#build/crossings/}; corner=$${bench#*-}; bench=$${bench%%-*}; \
+	  echo "== $$bench at $$corner"; rm -rf $$out $$out.log; rc=0; \
+	  cpu=$$( { ( $(SIGNOFF) sim $(CROSS_CONFIG) $$bench --corner $$corner -j 1 --out $$out > $$out.log 2>&1 || echo "exit $$?" > $$out.rc; times ) | tail -1; } ); \
+	  [ -f $$out.rc ] && rc=$$(cut -d' ' -f2 $$out.rc); rm -f $$out.rc; mkdir -p $$out; mv $$out.log $$out/sim.log; echo $$rc > $$out/exit; \
+	  $(PYTHON) -c 'import re, sys; t = re.findall(r"(\d+)m([\d.]+)s", sys.argv[1]); print(round(sum(60 * int(m) + float(s) for m, s in t), 1))' "$$cpu" > $$out/cpu_s; \
+	  echo "== $$bench at $$corner: exit $$rc, $$(cat $$out/cpu_s) CPU s"
 
 # --- later work: not built yet --------------------------------------------------------------------
 layout pex model dnl sndr flow:

@@ -10,6 +10,7 @@ one header line of names, then one time column and one column a vector.
 
 import csv
 import math
+import re
 from pathlib import Path
 
 BITS = 10
@@ -156,17 +157,62 @@ def read_cases(path, columns):
     return rows
 
 
-def code_errors(found, expected_codes, tolerance_lsb=0.05):
-    """abs(code - ideal) of each conversion, after checking that the run applied the cases' inputs."""
+def parse_side(text):
+    """One side's source in a case file: VDD, VSS, or VCMI+X / VCMI-X (volts from the common mode).
+    Returns ("VDD", 0.0), ("VSS", 0.0) or ("VCMI", X)."""
+    word = str(text).strip().upper()
+    if word in ("VDD", "VSS"):
+        return word, 0.0
+    match = re.fullmatch(r"VCMI\s*([+-])\s*(\d+(?:\.\d*)?(?:E[+-]?\d+)?)", word)
+    if not match:
+        raise RunError(f"input side {text!r} is not VDD, VSS or VCMI+X / VCMI-X")
+    value = float(match.group(2))
+    return "VCMI", -value if match.group(1) == "-" else value
+
+
+def side_vind(inp, inn, vdd):
+    """The differential input that a case's two sides ask for, at supply vdd."""
+    (kind_p, off_p), (kind_n, off_n) = parse_side(inp), parse_side(inn)
+    if (kind_p == "VCMI") != (kind_n == "VCMI"):
+        raise RunError(f"input sides {inp} and {inn}: one on the common mode and one on a rail, so the input depends on VCMI")
+    if not 1.0 < vdd < 2.5:
+        raise RunError(f"supply {vdd} V is not a supply of this macro")
+    level = {"VDD": vdd, "VSS": 0.0}
+    if kind_p == "VCMI":
+        return off_p - off_n
+    return level[kind_p] - level[kind_n]
+
+
+def check_case_codes(codes, asked):
+    """The case file against itself: each listed code must be the ideal code of the input it asks for."""
+    if len(codes) != len(asked):
+        raise RunError(f"{len(codes)} codes for {len(asked)} inputs in the cases")
+    for number, (code, vind) in enumerate(zip(codes, asked), start=1):
+        if ideal_code(vind) != code:
+            raise RunError(f"case {number}: code {code} is not the ideal code of {vind:+.6f} V ({ideal_code(vind)})")
+
+
+def code_errors(found, expected_codes, tolerance_lsb=0.05, asked=None):
+    """code - ideal_code(applied input) of each conversion, the applied input read from the run at its
+    sampling instant (so an overrange input expects 0 or 1023). Of DOUT read at DONE and read late,
+    the larger error counts. The run must have applied the cases' inputs: each applied input lies
+    within tolerance_lsb of the case's asked input (default: the centre of the case's code)."""
     if len(found) != len(expected_codes):
         raise RunError(f"{len(found)} conversions in the run where the cases list {len(expected_codes)}")
+    if asked is None:
+        asked = [code_centre(code) for code in expected_codes]
+    if len(asked) != len(expected_codes):
+        raise RunError(f"{len(asked)} asked inputs for {len(expected_codes)} cases")
     errors = []
-    for number, (one, expected) in enumerate(zip(found, expected_codes), start=1):
-        applied = (one["vind"] - code_centre(expected)) / LSB
-        if abs(applied) > tolerance_lsb:
-            raise RunError(f"conversion {number}: the bench applied {one['vind']:.6f} V, {applied:+.3f} LSB from code {expected}'s centre")
-        error = one["code"] - ideal_code(one["vind"])
-        late = one.get("code_late", one["code"]) - ideal_code(one["vind"])
+    for number, (one, vind) in enumerate(zip(found, asked), start=1):
+        if not math.isfinite(one["vind"]) or not math.isfinite(vind):
+            raise RunError(f"conversion {number}: the input is not a finite voltage")
+        away = (one["vind"] - vind) / LSB
+        if abs(away) > tolerance_lsb:
+            raise RunError(f"conversion {number}: the bench applied {one['vind']:+.6f} V where the case asks {vind:+.6f} V ({away:+.3f} LSB)")
+        ideal = ideal_code(one["vind"])
+        error = one["code"] - ideal
+        late = one.get("code_late", one["code"]) - ideal
         errors.append(error if abs(error) >= abs(late) else late)
     return errors
 

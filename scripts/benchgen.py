@@ -1,6 +1,6 @@
-"""Writes the whole-converter decks (conv, testmode, power) from the case files and the schedule.
+"""Writes the whole-converter decks (conv, testmode, overrange, power) from the case files and the schedule.
 
-    python3 scripts/benchgen.py                      # rewrites benches/conv.spice, testmode.spice, power.spice
+    python3 scripts/benchgen.py                      # rewrites benches/conv.spice, testmode.spice, overrange.spice, power.spice
     python3 scripts/benchgen.py --check              # exits non-zero if a committed deck differs
     python3 scripts/benchgen.py testmode --code 0x200 --vin +2LSB --out build/make/testmode.spice
 
@@ -12,6 +12,10 @@ and conversion n ends with DONE at rising edge 16 n. The input of conversion n i
 after DONE of conversion n - 1 (so 1.54 us before the sampling instant), through 1 kOhm a side.
 In tester mode the code of conversion n is written on TCODE in cycle 8 of conversion n - 1, in
 the middle of the conversion that is still running on the code it captured.
+The overrange deck drives each side's source on its own (at VDD, at VSS, or at the common mode plus
+or minus an offset), so that an input can sit at the rails.
+The power deck starts from the operating point in the logic's reset state (track, cycle 14) and
+measures the 16 cycles from CLK rising edge 1 to 17: one whole conversion, DONE included.
 """
 
 import argparse
@@ -28,6 +32,7 @@ FIRST_EDGE = 156.25e-9
 CYCLES = 16
 STEP_AFTER_DONE = 20e-9
 EDGE = 1e-9
+POWER_CODE = 170
 
 
 def rising_edge(k):
@@ -107,13 +112,22 @@ VRST rst_s 0 PWL(0 0 100n 0 101n {{vdd}})
 RRST rst_s rst_n 50
 VTEST test_s 0 {test}
 RTEST test_s test 50
+{inputs}RINP inp_s inp 1k
+RINN inn_s inn 1k
+"""
 
+INPUTS_CM = """
 * Input: common mode {{vcmi}} plus half the differential input on each side, through 1 kOhm.
 VCMI cmi 0 {{vcmi}}
 VDP inp_s cmi {pwl_p}
 VDN inn_s cmi {pwl_n}
-RINP inp_s inp 1k
-RINN inn_s inn 1k
+"""
+
+INPUTS_SIDES = """
+* Input: each side's source on its own (at VDD, at VSS, or at the common mode {{vcmi}} plus or minus an
+* offset), through 1 kOhm.
+VINP inp_s 0 {pwl_p}
+VINN inn_s 0 {pwl_n}
 """
 
 DUT = """
@@ -161,48 +175,96 @@ wrdata {bench}.dat done top cmpo vinp vinn dout0 dout1 dout2 dout3 dout4 dout5 d
 .end
 """
 
+CONTROL_RANGE = """
+* The top plates' extremes over each conversion (previous DONE to its own DONE).
+{per_conversion}"""
+
 CONTROL_POWER = """
 .control
-save i(VDD) i(VREF) v(done) v(vdd)
+save i(VDD) i(VREF) v(done) v(vdd) v(vrefp)
 tran 1n {tstop:.3f}u
-* Mean supply current over conversions 2 and 3 (DONE of conversion 1 to DONE of conversion 3, 10 us),
-* the VDD pin and the reference's charge both counted.
+* Mean supply current over the 16 cycles from CLK rising edge 1 to 17 (5 us), the VDD pin and the
+* reference pin's charge both counted. The run starts settled (operating point in the logic's reset
+* state: track, cycle 14), so these cycles are one whole conversion as in a steady stream of them.
 meas tran idd_avg avg i(VDD) from={t_from:.4f}u to={t_to:.4f}u
 meas tran iref_avg avg i(VREF) from={t_from:.4f}u to={t_to:.4f}u
-* The logic must have run: DONE's third pulse must be there (a missing crossing voids the run).
+* The reference pin's charge: the source's plus what the 100 nF gave up over the window (a single
+* conversion does not bring it back to its starting voltage).
+meas tran vref_from find v(vrefp) at={t_from:.4f}u
+meas tran vref_to find v(vrefp) at={t_to:.4f}u
+* The logic must have run: DONE must rise inside the window (a missing crossing voids the run).
 meas tran vsup avg v(vdd)
 let vhalf = vsup / 2
-meas tran t_done3 when v(done)=$&vhalf rise=3
-let done3_us = t_done3 * 1e6
-echo "done3_us = $&done3_us"
-let idd_ua = -(idd_avg + iref_avg) * 1e6
-let iref_ua = -iref_avg * 1e6
+meas tran t_done1 when v(done)=$&vhalf rise=1
+let done1_us = t_done1 * 1e6
+echo "done1_us = $&done1_us"
+if t_done1 < {t_from:.4f}e-6 | t_done1 > {t_to:.4f}e-6
+  echo "FAIL: DONE does not rise inside the measured window"
+  quit 1
+end
+let iref_pin = -iref_avg + {cref:g} * (vref_from - vref_to) / ({t_to:.4f}e-6 - {t_from:.4f}e-6)
+let idd_ua = (-idd_avg + iref_pin) * 1e6
+let iref_ua = iref_pin * 1e6
 echo "idd_ua = $&idd_ua"
 echo "iref_ua = $&iref_ua"
 .endc
 .end
 """
 
+CREF = 100e-9
+
+
+def input_starts(count):
+    return [0.0] + [done_time(n) + STEP_AFTER_DONE for n in range(1, count)]
+
 
 def input_pwl(vinds):
-    starts = [0.0] + [done_time(n) + STEP_AFTER_DONE for n in range(1, len(vinds))]
+    starts = input_starts(len(vinds))
     return pwl(steps([v / 2 for v in vinds], starts)), pwl(steps([-v / 2 for v in vinds], starts))
 
 
-def deck(bench, vinds, codes=None, source="", logic="cosim"):
-    """The deck text: one conversion a value of vinds; codes (tester mode) one a conversion."""
-    pwl_p, pwl_n = input_pwl(vinds)
+def side_expression(text):
+    """A case's side as a PWL value of the deck: {vdd}, 0 or {vcmi+X}."""
+    kind, offset = adc.parse_side(text)
+    if kind == "VDD":
+        return "{vdd}"
+    if kind == "VSS":
+        return "0"
+    return f"{{vcmi{offset:+.10f}}}"
+
+
+def sides_pwl(sides):
+    starts = input_starts(len(sides))
+    out = []
+    for index in (0, 1):
+        points = steps([side_expression(pair[index]) for pair in sides], starts)
+        out.append(wrap([f"{t * 1e9:.3f}n {v}" for t, v in points]))
+    return out
+
+
+def deck(bench, vinds=None, codes=None, source="", logic="cosim", sides=None):
+    """The deck text: one conversion a value of vinds (or a pair of sides); codes (tester mode) one a
+    conversion."""
+    if sides:
+        pwl_p, pwl_n = sides_pwl(sides)
+        inputs = INPUTS_SIDES.format(pwl_p=pwl_p, pwl_n=pwl_n)
+        count = len(sides)
+    else:
+        pwl_p, pwl_n = input_pwl(vinds)
+        inputs = INPUTS_CM.format(pwl_p=pwl_p, pwl_n=pwl_n)
+        count = len(vinds)
     logic_file = {"cosim": "circuits/sar_logic_cosim.spice", "gates": "build/synth/sar_logic.spice"}[logic]
     what = {
         "conv": "the 8 DC inputs, converted in normal mode; prints each code and code_err_lsb (scripts/conv_post.py)",
         "testmode": "forced codes at +/-2 LSB from their thresholds; prints wrong_decisions (scripts/conv_post.py)",
-        "power": "supply current at 200 kS/s over two conversions after a settling one; prints idd_ua",
+        "overrange": "inputs at the rails, each followed by an in-range input; prints each code and code_err_lsb (scripts/conv_post.py)",
+        "power": "supply current at 200 kS/s over one conversion from a settled start; prints idd_ua",
     }.get(bench, "one forced code (make testmode)")
     text = HEAD.format(
         bench=bench, what=what, source=source,
         logic="co-simulated in Icarus (d_cosim)" if logic == "cosim" else "as the kit's standard cells at transistor level (synthesised by make)",
         logic_file=logic_file, first_edge=FIRST_EDGE * 1e9, high=PERIOD / 2 * 1e9 - 1, period=PERIOD * 1e9,
-        test="{vdd}" if codes else "0", pwl_p=pwl_p, pwl_n=pwl_n)
+        test="{vdd}" if codes else "0", inputs=inputs)
     if codes:
         # The code of conversion n goes on TCODE in cycle 8 of conversion n - 1 (rising edge 16(n-2)+10,
         # plus 20 ns); conversion 1's code is there from the start.
@@ -218,12 +280,28 @@ def deck(bench, vinds, codes=None, source="", logic="cosim"):
         text += "\n* TCODE unused in normal mode: held low.\nVTC tc 0 0\n"
         tcode = " ".join(["tc"] * adc.BITS)
     text += DUT.format(tcode=tcode)
-    tstop = (done_time(len(vinds)) + 100e-9) * 1e6
     if bench == "power":
-        text += CONTROL_POWER.format(tstop=tstop, t_from=done_time(1) * 1e6, t_to=done_time(3) * 1e6)
-    else:
-        text += CONTROL_DATA.format(tstop=tstop, bench=bench)
-    return text
+        t_from, t_to = rising_edge(1), rising_edge(CYCLES + 1)
+        text += CONTROL_POWER.format(tstop=(t_to + 50e-9) * 1e6, t_from=t_from * 1e6, t_to=t_to * 1e6, cref=CREF)
+        return text
+    control = CONTROL_DATA.format(tstop=(done_time(count) + 100e-9) * 1e6, bench=bench)
+    if bench == "overrange":
+        lines = []
+        for n in range(1, count + 1):
+            start = 0.0 if n == 1 else done_time(n - 1)
+            window = f"from={start * 1e6:.4f}u to={done_time(n) * 1e6:.4f}u"
+            lines += [f"meas tran xp_max{n} max v(xdut.xp) {window}",
+                      f"meas tran xn_max{n} max v(xdut.xn) {window}",
+                      f"meas tran xp_min{n} min v(xdut.xp) {window}",
+                      f"meas tran xn_min{n} min v(xdut.xn) {window}",
+                      f"let top_max{n}_v = max(xp_max{n}, xn_max{n})",
+                      f"let top_min{n}_v = min(xp_min{n}, xn_min{n})",
+                      f'echo "top_max{n}_v = $&top_max{n}_v"',
+                      f'echo "top_min{n}_v = $&top_min{n}_v"']
+        marker = "linearize "
+        at = control.index(marker)
+        control = control[:at] + CONTROL_RANGE.format(per_conversion="\n".join(lines) + "\n")[1:] + control[at:]
+    return text + control
 
 
 def conv_deck():
@@ -239,15 +317,28 @@ def testmode_deck(cases=None, name="testmode", source="tests/cases/testmode_case
     return deck(name, vinds, codes=[code for code, _ in cases], source=source)
 
 
+def overrange_cases(path=None):
+    """The overrange case file's rows: (code, inp, inn)."""
+    rows = adc.read_cases(path or ROOT / "tests/cases/overrange.csv", ["code", "inp", "inn"])
+    cases = [(parse_code(row["code"]), row["inp"].strip(), row["inn"].strip()) for row in rows]
+    for inp, inn in ((inp, inn) for _, inp, inn in cases):
+        adc.parse_side(inp), adc.parse_side(inn)
+    return cases
+
+
+def overrange_deck():
+    cases = overrange_cases()
+    return deck("overrange", sides=[(inp, inn) for _, inp, inn in cases], source="tests/cases/overrange.csv")
+
+
 def power_deck():
-    # Three of the DC inputs (codes 853, 170, 512): the first conversion settles the reference.
-    vinds = [adc.code_centre(code) for code in (853, 170, 512)]
-    return deck("power", vinds, source="the code centres of 853, 170 and 512", logic="gates")
+    vinds = [adc.code_centre(POWER_CODE)]
+    return deck("power", vinds, source=f"the code centre of {POWER_CODE}", logic="gates")
 
 
 def committed():
     return {"benches/conv.spice": conv_deck(), "benches/testmode.spice": testmode_deck(),
-            "benches/power.spice": power_deck()}
+            "benches/overrange.spice": overrange_deck(), "benches/power.spice": power_deck()}
 
 
 def main(argv=None):

@@ -1,7 +1,12 @@
 """Figures of the whole-converter decks, read from the data that the deck wrote.
 
     python3 scripts/conv_post.py conv       # code_err_lsb and each code, against tests/cases/dc_inputs.csv
+    python3 scripts/conv_post.py overrange  # the same against tests/cases/overrange.csv, and rail_err_lsb
     python3 scripts/conv_post.py testmode   # wrong_decisions, against tests/cases/testmode_cases.csv
+
+Each conversion is scored against the ideal code of the differential input that the run applied at its
+sampling instant (clamped to 0..1023, so a rail input expects 0 or 1023); the case file's own code
+column is checked against the input that the case asks for.
 
 Run by signoff after each run of the deck (the bench's `post`), with SIGNOFF_DIR (the run's folder,
 where the deck wrote BENCH.dat) and SIGNOFF_VDD set. Or by hand: --data FILE --vdd V.
@@ -20,17 +25,41 @@ ROOT = Path(__file__).resolve().parent.parent
 NAMES = ["done", "top", "cmpo", "vinp", "vinn"] + [f"dout{k}" for k in range(adc.BITS)]
 
 
-def conv(found, cases_path):
-    cases = adc.read_cases(cases_path, ["code", "vind_v"])
-    expected = [int(row["code"]) for row in cases]
-    errors = adc.code_errors(found, expected)
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise adc.RunError(f"{what} {text!r} is not a number") from None
+    return value
+
+
+def scored(found, codes, asked):
+    adc.check_case_codes(codes, asked)
+    errors = adc.code_errors(found, codes, asked=asked)
     lines = [f"code{n} = {one['code']}" for n, one in enumerate(found, start=1)]
     lines += [f"err{n} = {error}" for n, error in enumerate(errors, start=1)]
     lines.append(f"code_err_lsb = {adc.worst_abs(errors)}")
+    return lines, errors
+
+
+def conv(found, cases_path, vdd):
+    rows = adc.read_cases(cases_path, ["code", "vind_v"])
+    codes = [int(number(row["code"], "code")) for row in rows]
+    asked = [number(row["vind_v"], "input") for row in rows]
+    return scored(found, codes, asked)[0]
+
+
+def overrange(found, cases_path, vdd):
+    rows = adc.read_cases(cases_path, ["code", "inp", "inn"])
+    codes = [int(number(row["code"], "code")) for row in rows]
+    asked = [adc.side_vind(row["inp"], row["inn"], vdd) for row in rows]
+    lines, errors = scored(found, codes, asked)
+    rails = [error for error, vind in zip(errors, asked) if abs(vind) >= adc.FULL_SCALE / 2]
+    lines.append(f"rail_err_lsb = {adc.worst_abs(rails)}")
     return lines
 
 
-def testmode(found, cases_path):
+def testmode(found, cases_path, vdd):
     rows = adc.read_cases(cases_path, ["code", "offset_lsb"])
     cases = [(int(row["code"], 0), float(row["offset_lsb"])) for row in rows]
     wrong = adc.decision_errors(found, cases)
@@ -42,10 +71,10 @@ def testmode(found, cases_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=["conv", "testmode"])
+    parser.add_argument("bench", choices=["conv", "overrange", "testmode"])
     parser.add_argument("--data", help="the deck's wrdata file (default: $SIGNOFF_DIR/BENCH.dat)")
     parser.add_argument("--vdd", type=float, help="the supply (default: $SIGNOFF_VDD)")
-    parser.add_argument("--cases", help="the case file (default: tests/cases/dc_inputs.csv or testmode_cases.csv)")
+    parser.add_argument("--cases", help="the case file (default: tests/cases/dc_inputs.csv, overrange.csv or testmode_cases.csv)")
     args = parser.parse_args(argv)
     try:
         folder = os.environ.get("SIGNOFF_DIR")
@@ -55,11 +84,11 @@ def main(argv=None):
         vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
         if not 1.0 < vdd < 2.5:
             raise adc.RunError(f"supply {vdd} V is not a supply of this macro: give --vdd or SIGNOFF_VDD")
-        default = {"conv": "dc_inputs.csv", "testmode": "testmode_cases.csv"}[args.bench]
+        default = {"conv": "dc_inputs.csv", "overrange": "overrange.csv", "testmode": "testmode_cases.csv"}[args.bench]
         cases = args.cases or str(ROOT / "tests" / "cases" / default)
         times, values = adc.read_wrdata(data, NAMES)
         found = adc.conversions(times, values, vdd)
-        lines = (conv if args.bench == "conv" else testmode)(found, cases)
+        lines = {"conv": conv, "overrange": overrange, "testmode": testmode}[args.bench](found, cases, vdd)
     except adc.RunError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -73,11 +73,12 @@ def test_dc_cases_are_code_centres():
 
 # --- reading a run -----------------------------------------------------------------------------
 
-def waveform(conversions, vdd=VDD, step=5e-9, late_change=None):
+def waveform(conversions, vdd=VDD, step=5e-9, late_change=None, sides=None):
     """A wrdata text with one DONE pulse a conversion. Each conversion is (code, cmpo, vind): TOP falls
     at 1 us into the conversion (the input is there from its start), DONE pulses at 4.5 us for 0.3 us
     and DOUT/CMPO change 1 ns after DONE rises. late_change = (index, code) moves that conversion's
-    DOUT to another code 2 us after its DONE (a pair that does not hold)."""
+    DOUT to another code 2 us after its DONE (a pair that does not hold). sides: one (vinp, vinn) a
+    conversion, or None for 0.6 V +/- vind / 2."""
     names = conv_post.NAMES
     rows = []
     span = 5e-6
@@ -94,7 +95,8 @@ def waveform(conversions, vdd=VDD, step=5e-9, late_change=None):
         if late_change and shown == late_change[0] and t >= shown * span + 4.5e-6 + 2e-6:
             code = late_change[1]
         vind = conversions[n][2]
-        row = {"done": done, "top": top, "cmpo": vdd * cmpo, "vinp": 0.6 + vind / 2, "vinn": 0.6 - vind / 2}
+        vinp, vinn = sides[n] if sides and sides[n] else (0.6 + vind / 2, 0.6 - vind / 2)
+        row = {"done": done, "top": top, "cmpo": vdd * cmpo, "vinp": vinp, "vinn": vinn}
         row.update({f"dout{k}": vdd * ((code >> k) & 1) for k in range(10)})
         rows.append(f"{t:.9e} " + " ".join(f"{row[name]:.9e}" for name in names))
         t += step
@@ -248,3 +250,126 @@ def test_steps_hold_each_value_until_the_next_start():
 
 def test_committed_decks_are_as_generated():
     assert benchgen.main(["--check"]) == 0
+
+
+# --- scoring against the input that the run applied ------------------------------------------------
+
+def test_sides_known_answers():
+    assert adc.side_vind("VDD", "VSS", 1.62) == pytest.approx(1.62)
+    assert adc.side_vind("VSS", "VDD", 1.98) == pytest.approx(-1.98)
+    assert adc.side_vind("VCMI+0.3", "VCMI-0.3", 1.8) == pytest.approx(0.6)
+    assert adc.side_vind("vcmi-0.0005859375", "VCMI+0.0005859375", 1.8) == pytest.approx(adc.code_centre(511))
+
+
+@pytest.mark.parametrize("inp, inn", [("VDD", "VCMI-0.3"), ("VDDX", "VSS"), ("VCMI*0.3", "VCMI-0.3"), ("", "VSS"), ("0.6", "VSS")])
+def test_sides_refuse_garbled_or_mixed(inp, inn):
+    with pytest.raises(adc.RunError):
+        adc.side_vind(inp, inn, 1.8)
+
+
+def test_a_threshold_near_input_is_scored(tmp_path):
+    near = adc.threshold(600) + 0.02 * LSB
+    below = adc.threshold(600) - 0.02 * LSB
+    found = read(waveform([(600, 1, near), (599, 0, near), (599, 0, below), (601, 0, below)]), tmp_path)
+    assert adc.code_errors(found, [600, 600, 599, 599], asked=[near, near, below, below]) == [0, -1, 0, 2]
+
+
+def test_overrange_inputs_expect_the_end_codes(tmp_path):
+    rails = [(VDD, 0.0), (0.0, VDD), (VDD, 0.0), (0.0, VDD)]
+    found = read(waveform([(1023, 1, VDD), (0, 0, -VDD), (1020, 1, VDD), (2, 0, -VDD)], sides=rails), tmp_path)
+    assert [one["vind"] for one in found] == pytest.approx([VDD, -VDD, VDD, -VDD], abs=1e-9)
+    assert adc.code_errors(found, [1023, 0, 1023, 0], asked=[VDD, -VDD, VDD, -VDD]) == [0, 0, -3, 2]
+
+
+def test_a_swapped_sign_fails(tmp_path):
+    # a run that applied the opposite input is refused
+    found = read(waveform([(853, 1, -adc.code_centre(853))]), tmp_path)
+    with pytest.raises(adc.RunError):
+        adc.code_errors(found, [853], asked=[adc.code_centre(853)])
+    rails = read(waveform([(0, 0, -VDD)], sides=[(0.0, VDD)]), tmp_path)
+    with pytest.raises(adc.RunError):
+        adc.code_errors(rails, [1023], asked=[VDD])
+    # a converter whose sign is swapped scores its whole distance
+    found = read(waveform([(170, 1, adc.code_centre(853)), (0, 1, VDD)], sides=[None, (VDD, 0.0)]), tmp_path)
+    assert adc.code_errors(found, [853, 1023], asked=[adc.code_centre(853), VDD]) == [-683, -1023]
+
+
+def test_a_garbled_or_missing_input_fails(tmp_path):
+    good = waveform([(1023, 1, VDD)], sides=[(VDD, 0.0)])
+    with pytest.raises(adc.RunError):
+        read(good.replace("vinn", "vin_n", 1), tmp_path)
+    lines = good.splitlines()
+    column = lines[0].split().index("vinp")
+    words = lines[30].split()
+    words[column] = "nan"
+    lines[30] = " ".join(words)
+    with pytest.raises(adc.RunError):
+        read("\n".join(lines) + "\n", tmp_path)
+    found = read(good, tmp_path)
+    with pytest.raises(adc.RunError):
+        adc.code_errors(found, [1023], asked=[float("nan")])
+    with pytest.raises(adc.RunError):
+        adc.code_errors(found, [1023], asked=[])
+
+
+def test_case_codes_checked_against_their_inputs():
+    adc.check_case_codes([1023, 0, 600], [1.62, -1.98, adc.threshold(600) + 1e-6])
+    with pytest.raises(adc.RunError):
+        adc.check_case_codes([1022], [1.62])
+    with pytest.raises(adc.RunError):
+        adc.check_case_codes([600], [adc.threshold(600) - 1e-6])
+
+
+def test_committed_overrange_cases():
+    cases = benchgen.overrange_cases()
+    assert [code for code, _, _ in cases] == [1023, 511, 0, 1020]
+    for vdd in (1.62, 1.8, 1.98):
+        asked = [adc.side_vind(inp, inn, vdd) for _, inp, inn in cases]
+        adc.check_case_codes([code for code, _, _ in cases], asked)
+        assert asked[0] == pytest.approx(vdd) and asked[2] == pytest.approx(-vdd)
+
+
+def test_conv_post_overrange_end_to_end(tmp_path, capsys):
+    cases = benchgen.overrange_cases()
+    sides, conversions = [], []
+    for code, inp, inn in cases:
+        vind = adc.side_vind(inp, inn, VDD)
+        sides.append((VDD, 0.0) if vind >= VDD else (0.0, VDD) if vind <= -VDD else None)
+        conversions.append((code, 0, vind))
+    data = tmp_path / "overrange.dat"
+    data.write_text(waveform(conversions, sides=sides))
+    assert conv_post.main(["overrange", "--data", str(data), "--vdd", "1.8"]) == 0
+    out = capsys.readouterr().out
+    assert "code_err_lsb = 0" in out and "rail_err_lsb = 0" in out and "code1 = 1023" in out and "code3 = 0" in out
+    conversions[2] = (3, 0, conversions[2][2])
+    conversions[3] = (1019, 0, conversions[3][2])
+    data.write_text(waveform(conversions, sides=sides))
+    assert conv_post.main(["overrange", "--data", str(data), "--vdd", "1.8"]) == 0
+    out = capsys.readouterr().out
+    assert "err3 = 3" in out and "err4 = -1" in out and "rail_err_lsb = 3" in out and "code_err_lsb = 3" in out
+    # the run's supply differs from the one given: the rail inputs are not the cases'
+    assert conv_post.main(["overrange", "--data", str(data), "--vdd", "1.62"]) == 1
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("code,inp,inn\n1023,VDD,VSS\n511,VCMI-0.0005859375,VCMI+0.0005859375\n0,VSS,VDD\n1020,VCMI+0.5958984375,VCMX\n")
+    assert conv_post.main(["overrange", "--data", str(data), "--vdd", "1.8", "--cases", str(garbled)]) == 1
+    wrong_code = tmp_path / "wrong.csv"
+    wrong_code.write_text("code,inp,inn\n1022,VDD,VSS\n511,VCMI-0.0005859375,VCMI+0.0005859375\n0,VSS,VDD\n1020,VCMI+0.5958984375,VCMI-0.5958984375\n")
+    assert conv_post.main(["overrange", "--data", str(data), "--vdd", "1.8", "--cases", str(wrong_code)]) == 1
+
+
+def test_overrange_deck_drives_the_sides():
+    pwl_p, pwl_n = benchgen.sides_pwl([("VDD", "VSS"), ("VCMI+0.1", "VCMI-0.1"), ("VSS", "VDD")])
+    assert pwl_p.startswith("PWL(0.000n {vdd} ") and pwl_n.startswith("PWL(0.000n 0 ")
+    assert "{vcmi+0.1000000000}" in pwl_p and "{vcmi-0.1000000000}" in pwl_n
+    assert pwl_p.rstrip(")").endswith(" 0") and pwl_n.rstrip(")").endswith("{vdd}")
+    text = benchgen.overrange_deck()
+    assert "VINP inp_s 0 PWL(0.000n {vdd}" in text and "VINN inn_s 0 PWL(0.000n 0" in text
+    assert "VDP " not in text and "wrdata overrange.dat" in text
+
+
+def test_power_deck_measures_one_conversion():
+    text = benchgen.power_deck()
+    start, end = benchgen.rising_edge(1), benchgen.rising_edge(17)
+    assert end - start == pytest.approx(5e-6)
+    assert f"from={start * 1e6:.4f}u to={end * 1e6:.4f}u" in text
+    assert "rise=1" in text and "idd_ua" in text and "iref_ua" in text

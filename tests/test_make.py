@@ -19,6 +19,10 @@ CASES = [
     (["testmode", "CODE=0x400", "VIN=+2LSB"], "outside 0..0x3FF"),
     (["testmode", "CODE=0x200", "VIN=two"], "is not an offset in LSB"),
     (["testmode", "CODE=0x200"], "give CODE="),
+    (["crossings", "JOBS=x"], "JOBS=x is not a count of runs"),
+    (["crossings", "RUNS=decision-tt"], "not a planned run: decision-tt"),
+    (["crossings", "BENCHES=power"], "not a planned bench: power"),
+    (["crossings", "CROSSINGS=tt"], "not a planned corner: tt"),
     (["layout"], "not built yet"),
     (["model"], "not built yet"),
 ]
@@ -28,6 +32,7 @@ CASES = [
 def tree(tmp_path):
     shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
     shutil.copytree(ROOT / "scripts", tmp_path / "scripts")
+    shutil.copytree(ROOT / "crossings", tmp_path / "crossings")
     return tmp_path
 
 

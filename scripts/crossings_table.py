@@ -1,0 +1,290 @@
+"""The crossings' runs and their table (doc/crossings.md).
+
+    python3 scripts/crossings_table.py --runs [--benches "decision dacw"] [--corners "ss_hot"]
+    python3 scripts/crossings_table.py [--build build/crossings] [--out doc/crossings.md]
+
+The plan is read from crossings/crossings.toml: a bench runs at the union of its rows' corners. Each
+run is one `signoff sim` into build/crossings/BENCH-CORNER/, beside which `make crossings` keeps its
+console output (sim.log), its exit code (exit) and its CPU seconds (cpu_s). The table takes each
+row's values from the run's spec/values.csv and its verdict from the `row NAME, ...` line that
+signoff printed; a run that is missing or left no value shows so, and the whole table is then
+marked partial. Exit status 1 when any cell is not met.
+"""
+
+import argparse
+import csv
+import datetime
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "crossings/crossings.toml"
+BUILD = "build/crossings"
+OUT = "doc/crossings.md"
+COMMAND = "make crossings"
+
+# Figures printed beside the rows, read from the run logs
+ALSO = {"decision": [("cm_drop_mv", "CTA output common-mode drop at the latch's trip", "mV"),
+                     ("tdec_ns", "decision time, 1 mV", "ns"),
+                     ("trst_ns", "CLK rising to the end of the tail reset", "ns"),
+                     ("tlatch_ns", "CLK falling to the latch firing", "ns")],
+        "conv": [("top_min_v", "lowest top plate", "V"), ("top_max_v", "highest top plate", "V")],
+        "overrange": [("top_min_v", "lowest top plate, rail inputs included", "V"),
+                      ("top_max_v", "highest top plate, rail inputs included", "V"),
+                      ("top_window_v", "margin inside -0.2 V .. VDD + 0.2 V, rail inputs included", "V")]}
+
+VERDICT = re.compile(r"^row (\S+), (met|missed)\b[^:]*:")
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+class TableError(Exception):
+    """The plan or an asked run cannot be read."""
+
+
+def load_plan(config=None):
+    """(rows, runs): the [[spec]] rows in file order, and {bench: [corner, ...]} in corner order."""
+    path = Path(config or ROOT / CONFIG)
+    if not path.is_file():
+        raise TableError(f"{path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise TableError(f"{path}: {error}") from None
+    corners = [corner["name"] for corner in data.get("corner", [])]
+    rows = data.get("spec", [])
+    if not corners or not rows:
+        raise TableError(f"{path} has no corners or no rows")
+    runs = {}
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        for corner in row.get("corners", corners):
+            if corner not in corners:
+                raise TableError(f"row {row['name']}: corner {corner} is not a corner of {path}")
+            runs.setdefault(bench, [])
+            if corner not in runs[bench]:
+                runs[bench].append(corner)
+    for bench in runs:
+        runs[bench].sort(key=corners.index)
+    return rows, runs
+
+
+def run_names(runs, benches=None, corners=None, names=None):
+    """BENCH-CORNER for every planned run, or for those asked; an asked run outside the plan is an error."""
+    planned = [f"{bench}-{corner}" for bench, list_ in runs.items() for corner in list_]
+    if names:
+        unknown = [name for name in names if name not in planned]
+        if unknown:
+            raise TableError(f"not a planned run: {', '.join(unknown)}")
+        return [name for name in planned if name in names]
+    for asked, known, what in ((benches, runs, "bench"), (corners, {c for l in runs.values() for c in l}, "corner")):
+        unknown = [item for item in (asked or []) if item not in known]
+        if unknown:
+            raise TableError(f"not a planned {what}: {', '.join(unknown)}")
+    chosen = [name for name in planned
+              if (not benches or name.split("-", 1)[0] in benches)
+              and (not corners or name.split("-", 1)[1] in corners)]
+    if not chosen:
+        raise TableError("no planned run matches")
+    return chosen
+
+
+def read_run(folder):
+    """What one run left: values {row: [(where, value, unit, netlist)]}, verdicts {row: met/missed},
+    exit code, CPU seconds, and a problem (None when the run left its values)."""
+    folder = Path(folder)
+    run = {"values": {}, "verdicts": {}, "exit": None, "cpu_s": None, "problem": None, "folder": folder}
+    if not folder.is_dir():
+        run["problem"] = "no run"
+        return run
+    for name, kind in (("exit", int), ("cpu_s", float)):
+        path = folder / name
+        if path.is_file():
+            try:
+                run[name] = kind(path.read_text().strip())
+            except ValueError:
+                run["problem"] = f"unreadable {name} file"
+    log = folder / "sim.log"
+    if log.is_file():
+        for line in log.read_text(errors="replace").splitlines():
+            match = VERDICT.match(line)
+            if match:
+                run["verdicts"][match.group(1)] = match.group(2)
+    values = folder / "spec" / "values.csv"
+    if not values.is_file():
+        run["problem"] = run["problem"] or ("run failed" + (f" (exit {run['exit']})" if run["exit"] is not None else ""))
+        return run
+    run["made"] = datetime.datetime.fromtimestamp(values.stat().st_mtime, datetime.timezone.utc)
+    with values.open() as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            run["problem"] = "unreadable values.csv"
+            return run
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                run["problem"] = "unreadable values.csv"
+                return run
+            run["values"].setdefault(line["row"], []).append(
+                (line["where"], value, line.get("unit", ""), line.get("netlist", "")))
+    return run
+
+
+def read_also(folder, bench, corner):
+    """[{figure: value}, ...] that the bench printed in its logs at this corner, one a parameter point
+    (spec/BENCH/CORNER for the plain run, spec/BENCH/CORNER_NAME_VALUE for each point of a row's at)."""
+    found = []
+    base = Path(folder) / "spec" / bench
+    logs = sorted(base.glob(f"{corner}_*/run.log")) if not (base / corner).is_dir() else [base / corner / "run.log"]
+    for log in logs:
+        printed = {}
+        if log.is_file():
+            for line in log.read_text(errors="replace").splitlines():
+                match = FIGURE.match(line.strip())
+                if match:
+                    try:
+                        printed[match.group(1)] = float(match.group(2))
+                    except ValueError:
+                        pass
+        found.append(printed)
+    return found
+
+
+def number(value):
+    return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
+
+
+def cell(row, run, corner):
+    """(text, ok) of one row at one corner."""
+    if run["problem"]:
+        return f"FAIL: {run['problem']}", False
+    found = run["values"].get(row["name"])
+    if not found:
+        return "FAIL: no value", False
+    verdict = run["verdicts"].get(row["name"])
+    if len(found) == 1:
+        text = number(found[0][1])
+    else:
+        text = " / ".join(number(value) for _, value, _, _ in found)
+    if verdict == "met":
+        return text, True
+    if verdict == "missed":
+        return f"**{text} missed**", False
+    return f"{text} (no verdict)", False
+
+
+def bound(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} .. {high:g}"
+    return f">= {low:g}" if low is not None else f"<= {high:g}"
+
+
+def where_note(row):
+    at = row.get("at")
+    if not at:
+        return ""
+    return ", " + "; ".join(f"{name} {' / '.join(str(v) for v in values)}" for name, values in at.items())
+
+
+def table(rows, runs, build, now=None):
+    """The text of doc/crossings.md, and whether every cell is met."""
+    build = Path(build)
+    read = {}
+    for bench, corners in runs.items():
+        for corner in corners:
+            read[(bench, corner)] = read_run(build / f"{bench}-{corner}")
+    present = [key for key, run in read.items() if not run["problem"]]
+    netlists = {netlist for run in read.values() for found in run["values"].values() for *_, netlist in found}
+    if not netlists:
+        netlist = "none (no run left values)"
+    elif netlists == {"schematic"}:
+        netlist = "schematic (every block, the comparator core included, as hand-written transistors)"
+    else:
+        netlist = ", ".join(sorted(netlists))
+    stamp = (now or datetime.datetime.now(datetime.timezone.utc)).strftime("%Y-%m-%d %H:%M UTC")
+    made = sorted(run["made"] for run in read.values() if run.get("made"))
+    span = f"{made[0]:%Y-%m-%d %H:%M} to {made[-1]:%Y-%m-%d %H:%M} UTC" if made else "none"
+    partial = len(present) < len(read)
+    lines = [
+        f"<!-- GENERATED by scripts/crossings_table.py ({COMMAND}) from {BUILD}/; do not edit by hand. -->",
+        "# Crossings",
+        "",
+        f"Generated by `{COMMAND}` on {stamp}, netlist: {netlist}.",
+        f"Configuration `{CONFIG}`; {len(present)} of {len(read)} planned runs left their values (runs ended {span})."
+        + (" PARTIAL: the runs marked FAIL: no run were not run." if partial else ""),
+        "",
+        "Each cell is the run's value, in bold when its row missed; FAIL marks a run or value that is missing.",
+        "",
+    ]
+    all_ok = not partial
+    groups = {}
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        key = tuple(runs[bench])
+        groups.setdefault(key, []).append(row)
+    for corners, group in groups.items():
+        lines.append("| Row | Bound | " + " | ".join(corners) + " |")
+        lines.append("|---|---|" + "---|" * len(corners))
+        for row in group:
+            bench = row["figure"].split(".")[0]
+            cells = []
+            for corner in corners:
+                text, ok = cell(row, read[(bench, corner)], corner)
+                all_ok &= ok
+                cells.append(text)
+            unit = f" {row['unit']}" if row.get("unit") else ""
+            label = f"`{row['name']}`" + where_note(row)
+            lines.append(f"| {label} | {bound(row)}{unit} | " + " | ".join(cells) + " |")
+        for bench, figures in ALSO.items():
+            if bench not in runs or tuple(runs[bench]) != corners:
+                continue
+            for figure, about, unit in figures:
+                cells = []
+                for corner in corners:
+                    run = read[(bench, corner)]
+                    values = [printed.get(figure) for printed in read_also(run["folder"], bench, corner)]
+                    missing = not values or None in values
+                    all_ok &= not missing
+                    cells.append("FAIL: not printed" if missing else " / ".join(number(value) for value in values))
+                lines.append(f"| `{bench}.{figure}` ({about}) | printed, {unit} | " + " | ".join(cells) + " |")
+        lines.append("")
+    lines += ["CPU time of each run (signoff and its simulators, minutes):", ""]
+    lines.append("| Run | CPU min | Exit |")
+    lines.append("|---|---|---|")
+    for (bench, corner), run in read.items():
+        cpu = "-" if run["cpu_s"] is None else f"{run['cpu_s'] / 60:.1f}"
+        code = "not run" if run["problem"] == "no run" else "-" if run["exit"] is None else str(run["exit"])
+        lines.append(f"| {bench} at {corner} | {cpu} | {code} |")
+    return "\n".join(lines) + "\n", all_ok
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--config", default=str(ROOT / CONFIG))
+    parser.add_argument("--build", default=str(ROOT / BUILD))
+    parser.add_argument("--out", default=str(ROOT / OUT))
+    parser.add_argument("--runs", action="store_true", help="print the planned runs as BENCH-CORNER, write nothing")
+    parser.add_argument("--benches", default="", help="with --runs: only these benches")
+    parser.add_argument("--corners", default="", help="with --runs: only these corners")
+    parser.add_argument("--names", default="", help="with --runs: only these BENCH-CORNER runs")
+    args = parser.parse_args(argv)
+    try:
+        rows, runs = load_plan(args.config)
+        if args.runs:
+            chosen = run_names(runs, args.benches.split(), args.corners.split(), args.names.split())
+            print("\n".join(chosen))
+            return 0
+        text, ok = table(rows, runs, args.build)
+    except (TableError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
