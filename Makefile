@@ -109,7 +109,8 @@ signoff: logic
 # --- the crossings: outside CI, one signoff sim a bench and corner, each into build/crossings/BENCH-CORNER
 # JOBS runs at once (each one thread; a converter run keeps an Icarus thread busy too). BENCHES, CROSSINGS
 # (corner names of crossings/crossings.toml) or RUNS (BENCH-CORNER names) restrict the runs; the table
-# then marks the runs left out as missing and itself as partial.
+# then names the runs left out and marks itself partial. crossings/crossings.toml must name the same cells,
+# schematics and layouts as signoff/schavo.toml, or nothing runs (scripts/crossings_table.py checks).
 CROSS_CONFIG := crossings/crossings.toml
 JOBS ?= 6
 BENCHES ?=
@@ -121,7 +122,11 @@ check-crossings:
 	@[[ "$(JOBS)" =~ ^[1-9][0-9]*$$ ]] || { echo "error: JOBS=$(JOBS) is not a count of runs" >&2; exit 2; }
 	@$(PYTHON) scripts/crossings_table.py --runs --benches "$(BENCHES)" --corners "$(CROSSINGS)" --names "$(RUNS)" >/dev/null
 
+# When the cells name a layout (the drawn core: CORE_GDS and its rule), it is built before any run; a
+# layout with no rule to build it stops here. With no layout key there is nothing to build.
 crossings: check-crossings $(COSIM)
+	@layouts="$$($(PYTHON) scripts/crossings_table.py --layouts)"; \
+	  if [ -n "$$layouts" ]; then $(MAKE) --no-print-directory $$layouts; fi
 	@mkdir -p build/crossings
 	@$(MAKE) --no-print-directory -k -j$(JOBS) $(addprefix crossing-run-,$(CROSS_RUNS)) || true
 	$(MAKE) --no-print-directory crossings-table

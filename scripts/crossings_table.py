@@ -1,6 +1,7 @@
 """The crossings' runs and their table (doc/crossings.md).
 
     python3 scripts/crossings_table.py --runs [--benches "decision dacw"] [--corners "ss_hot"]
+    python3 scripts/crossings_table.py --layouts
     python3 scripts/crossings_table.py [--build build/crossings] [--out doc/crossings.md]
 
 The plan is read from crossings/crossings.toml: a bench runs at the union of its rows' corners. Each
@@ -8,7 +9,11 @@ run is one `signoff sim` into build/crossings/BENCH-CORNER/, beside which `make 
 console output (sim.log), its exit code (exit) and its CPU seconds (cpu_s). The table takes each
 row's values from the run's spec/values.csv and its verdict from the `row NAME, ...` line that
 signoff printed; a run that is missing or left no value shows so, and the whole table is then
-marked partial. Exit status 1 when any cell is not met.
+marked partial, with the runs that did not run named. Exit status 1 when any cell is not met.
+
+The crossings simulate the same netlists as the sign-off: crossings/crossings.toml must name the
+same cells as signoff/schavo.toml with the same schematic, layout and extraction keys, or nothing
+runs. --layouts prints the layouts that its cells name (the files `make crossings` builds first).
 """
 
 import argparse
@@ -21,6 +26,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/crossings.toml"
+SIGNOFF_CONFIG = "signoff/schavo.toml"
 BUILD = "build/crossings"
 OUT = "doc/crossings.md"
 COMMAND = "make crossings"
@@ -41,6 +47,79 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 class TableError(Exception):
     """The plan or an asked run cannot be read."""
+
+
+# The keys that decide which netlist a cell is simulated from: they must agree between the two files.
+NETLIST_KEYS = ("schematic", "layout", "mag_path", "extracted", "parasitics", "netlist")
+
+
+def read_config(path):
+    """A configuration's tables, its include files' added in (paths relative to the project's root)."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise TableError(f"{path}: {error}") from None
+    includes = data.pop("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        added = read_config(ROOT / include)
+        for key, value in added.items():
+            if isinstance(value, list):
+                data[key] = data.get(key, []) + value
+            elif isinstance(value, dict):
+                data[key] = {**value, **data.get(key, {})}
+            else:
+                data.setdefault(key, value)
+    return data
+
+
+def cell_keys(data):
+    """{cell: {key: value}} for every cell of a configuration, [library] defaults with each [[cell]]'s
+    own values over them ("" takes a default away), {cell} filled in, for the NETLIST_KEYS."""
+    library = data.get("library", {})
+    names = list(library.get("cells", []))
+    own = {}
+    for entry in data.get("cell", []):
+        own[entry["name"]] = entry
+        if entry["name"] not in names:
+            names.append(entry["name"])
+    found = {}
+    for name in names:
+        keys = {}
+        for key in NETLIST_KEYS:
+            value = own.get(name, {}).get(key, library.get(key, ""))
+            if isinstance(value, str):
+                value = value.replace("{cell}", name)
+            if value not in ("", None, []):
+                keys[key] = value
+        found[name] = keys
+    return found
+
+
+def out_of_step(crossings=None, signoff=None):
+    """The differences between the cells of the crossings' configuration and the sign-off's, one line
+    each (an empty list when they agree)."""
+    ours = cell_keys(read_config(crossings or ROOT / CONFIG))
+    theirs = cell_keys(read_config(signoff or ROOT / SIGNOFF_CONFIG))
+    lines = []
+    for name in sorted(set(ours) | set(theirs)):
+        if name not in ours:
+            lines.append(f"cell {name} is in the sign-off's configuration only")
+        elif name not in theirs:
+            lines.append(f"cell {name} is in the crossings' configuration only")
+        else:
+            for key in NETLIST_KEYS:
+                if ours[name].get(key) != theirs[name].get(key):
+                    lines.append(f"cell {name}: {key} is {ours[name].get(key, 'unset')!r} in the crossings' "
+                                 f"configuration, {theirs[name].get(key, 'unset')!r} in the sign-off's")
+    return lines
+
+
+def layouts(config=None):
+    """The layout files (GDS or .mag) that the configuration's cells name, in cell order."""
+    return [keys["layout"] for keys in cell_keys(read_config(config or ROOT / CONFIG)).values() if "layout" in keys]
 
 
 def load_plan(config=None):
@@ -208,14 +287,27 @@ def table(rows, runs, build, now=None):
     made = sorted(run["made"] for run in read.values() if run.get("made"))
     span = f"{made[0]:%Y-%m-%d %H:%M} to {made[-1]:%Y-%m-%d %H:%M} UTC" if made else "none"
     partial = len(present) < len(read)
+    not_run = {}
+    for (bench, corner), run in read.items():
+        if run["problem"] == "no run":
+            not_run.setdefault(bench, []).append(corner)
+    count = sum(len(corners) for corners in not_run.values())
+    failed = [f"{bench} at {corner}" for (bench, corner), run in read.items() if run["problem"] not in (None, "no run")]
     lines = [
         f"<!-- GENERATED by scripts/crossings_table.py ({COMMAND}) from {BUILD}/; do not edit by hand. -->",
         "# Crossings",
         "",
         f"Generated by `{COMMAND}` on {stamp}, netlist: {netlist}.",
         f"Configuration `{CONFIG}`; {len(present)} of {len(read)} planned runs left their values (runs ended {span})."
-        + (" PARTIAL: the runs marked FAIL: no run were not run." if partial else ""),
+        + (" PARTIAL: this table does not judge the whole configuration." if partial else ""),
         "",
+    ]
+    if not_run:
+        lines += [f"Not run ({count} of {len(read)}; their cells say FAIL: no run): "
+                  + "; ".join(f"{bench} at {', '.join(corners)}" for bench, corners in not_run.items()) + ".", ""]
+    if failed:
+        lines += [f"Run but left no values ({len(failed)}): {', '.join(failed)}.", ""]
+    lines += [
         "Each cell is the run's value, in bold when its row missed; FAIL marks a run or value that is missing.",
         "",
     ]
@@ -245,6 +337,10 @@ def table(rows, runs, build, now=None):
                 cells = []
                 for corner in corners:
                     run = read[(bench, corner)]
+                    if run["problem"]:
+                        all_ok = False
+                        cells.append(f"FAIL: {run['problem']}")
+                        continue
                     values = [printed.get(figure) for printed in read_also(run["folder"], bench, corner)]
                     missing = not values or None in values
                     all_ok &= not missing
@@ -270,8 +366,17 @@ def main(argv=None):
     parser.add_argument("--benches", default="", help="with --runs: only these benches")
     parser.add_argument("--corners", default="", help="with --runs: only these corners")
     parser.add_argument("--names", default="", help="with --runs: only these BENCH-CORNER runs")
+    parser.add_argument("--layouts", action="store_true", help="print the layouts that the cells name, write nothing")
+    parser.add_argument("--signoff-config", default=str(ROOT / SIGNOFF_CONFIG),
+                        help="the sign-off's configuration, whose cells the crossings must share")
     args = parser.parse_args(argv)
     try:
+        differences = out_of_step(args.config, args.signoff_config)
+        if differences:
+            raise TableError(f"{args.config} is out of step with {args.signoff_config}: " + "; ".join(differences))
+        if args.layouts:
+            print("\n".join(layouts(args.config)))
+            return 0
         rows, runs = load_plan(args.config)
         if args.runs:
             chosen = run_names(runs, args.benches.split(), args.corners.split(), args.names.split())

@@ -151,6 +151,28 @@ def test_a_missing_or_failed_run_is_a_failure(plan, tmp_path):
     assert cells(text, "`decision_time`") == ["50", "FAIL: run failed (exit 1)"]
     assert cells(text, "`code_error`, vcmi 0.5 / 0.7") == ["FAIL: no run"]
     assert "PARTIAL" in text and "1 of 3 planned runs" in text
+    assert "Not run (1 of 3; their cells say FAIL: no run): conv at ss." in text
+    assert cells(text, "`decision.cm_drop_mv`") == ["FAIL: not printed", "FAIL: run failed (exit 1)"]
+    assert cells(text, "`conv.top_min_v`") == ["FAIL: no run"]
+    assert "Run but left no values (1): decision at cold." in text
+    assert "| conv at ss | - | not run |" in text
+
+
+def test_the_runs_not_run_are_named_by_bench(plan, tmp_path):
+    rows, runs = plan
+    text, ok = crossings_table.table(rows, runs, tmp_path / "none")
+    assert not ok and "Not run (3 of 3; their cells say FAIL: no run): decision at hot, cold; conv at ss." in text
+    assert "| decision at cold | - | not run |" in text
+
+
+def test_a_whole_run_names_nothing_as_not_run(plan, tmp_path):
+    rows, runs = plan
+    build = tmp_path / "build"
+    for name in ("decision-hot", "decision-cold"):
+        write_run(build, name, [("decision_time", name.split("-")[1], 50)], {"decision_time": "met"})
+    write_run(build, "conv-ss", [("code_error", "ss vcmi=0.5", 0)], {"code_error": "met"})
+    text, ok = crossings_table.table(rows, runs, build)
+    assert "PARTIAL" not in text and "Not run" not in text and "left no values" not in text
 
 
 def test_a_value_without_a_verdict_or_a_row_without_a_value_fails(plan, tmp_path):
@@ -176,9 +198,10 @@ def test_main_writes_the_table_and_fails_on_a_missing_run(tmp_path):
     config = tmp_path / "crossings.toml"
     config.write_text(CONFIG)
     out = tmp_path / "doc" / "crossings.md"
-    assert crossings_table.main(["--config", str(config), "--build", str(tmp_path / "none"), "--out", str(out)]) == 1
+    same = ["--signoff-config", str(config)]
+    assert crossings_table.main(["--config", str(config), "--build", str(tmp_path / "none"), "--out", str(out), *same]) == 1
     assert "FAIL: no run" in out.read_text()
-    assert crossings_table.main(["--config", str(tmp_path / "missing.toml"), "--out", str(out)]) == 2
+    assert crossings_table.main(["--config", str(tmp_path / "missing.toml"), "--out", str(out), *same]) == 2
 
 
 def test_the_committed_configuration_plans_the_crossings():
@@ -190,3 +213,83 @@ def test_the_committed_configuration_plans_the_crossings():
     for bench in ("conv", "testmode", "overrange"):
         assert runs[bench] == ["ss", "ff"]
     assert "include" not in crossings_table.tomllib.loads((ROOT / "crossings" / "crossings.toml").read_text())
+
+
+# The crossings must simulate the sign-off's netlists: the same cells, schematics and layouts.
+SIGNOFF_CELLS = """
+kind = "analog"
+kit = "sky130"
+[library]
+cells = ["tgate", "cta_cmp"]
+schematic = "circuits/{cell}.spice"
+"""
+
+
+def write_pair(tmp_path, crossings_extra="", signoff_extra="", crossings_cells=None):
+    crossings = tmp_path / "crossings.toml"
+    signoff = tmp_path / "schavo.toml"
+    text = SIGNOFF_CELLS if crossings_cells is None else SIGNOFF_CELLS.replace('["tgate", "cta_cmp"]', crossings_cells)
+    crossings.write_text(text + crossings_extra)
+    signoff.write_text(SIGNOFF_CELLS + signoff_extra)
+    return crossings, signoff
+
+
+LAYOUT = '\n[[cell]]\nname = "cta_cmp"\nlayout = "build/layout/cta_cmp.gds"\n'
+
+
+def test_the_committed_configurations_name_the_same_cells():
+    assert crossings_table.out_of_step() == []
+    signoff = crossings_table.cell_keys(crossings_table.read_config(ROOT / "signoff" / "schavo.toml"))
+    assert "cta_cmp" in signoff
+    assert crossings_table.layouts() == [keys["layout"] for keys in signoff.values() if "layout" in keys]
+
+
+def test_the_same_cells_and_layouts_are_in_step(tmp_path):
+    assert crossings_table.out_of_step(*write_pair(tmp_path)) == []
+    assert crossings_table.out_of_step(*write_pair(tmp_path, LAYOUT, LAYOUT)) == []
+    # a {cell} default and the same path written out are the same layout
+    spelled = '\n[[cell]]\nname = "tgate"\nlayout = ""\n' + LAYOUT
+    templated = SIGNOFF_CELLS.replace('schematic =', 'layout = "build/layout/{cell}.gds"\nschematic =') + \
+        '\n[[cell]]\nname = "tgate"\nlayout = ""\n'
+    crossings, signoff = write_pair(tmp_path, spelled)
+    signoff.write_text(templated)
+    assert crossings_table.out_of_step(crossings, signoff) == []
+    assert crossings_table.layouts(crossings) == ["build/layout/cta_cmp.gds"]
+
+
+@pytest.mark.parametrize("crossings_extra,signoff_extra,where", [(LAYOUT, "", "crossings"), ("", LAYOUT, "sign-off")])
+def test_a_layout_key_on_one_side_only_is_out_of_step(tmp_path, crossings_extra, signoff_extra, where):
+    lines = crossings_table.out_of_step(*write_pair(tmp_path, crossings_extra, signoff_extra))
+    assert len(lines) == 1 and lines[0].startswith("cell cta_cmp: layout is")
+    assert "'build/layout/cta_cmp.gds' in the " + where in lines[0]
+
+
+def test_a_different_layout_path_is_out_of_step(tmp_path):
+    other = LAYOUT.replace("build/layout", "layout")
+    lines = crossings_table.out_of_step(*write_pair(tmp_path, other, LAYOUT))
+    assert lines == ["cell cta_cmp: layout is 'layout/cta_cmp.gds' in the crossings' configuration, "
+                     "'build/layout/cta_cmp.gds' in the sign-off's"]
+
+
+@pytest.mark.parametrize("cells,side", [('["tgate"]', "sign-off's"), ('["tgate", "cta_cmp", "vcm"]', "crossings'")])
+def test_a_cell_on_one_side_only_is_out_of_step(tmp_path, cells, side):
+    lines = crossings_table.out_of_step(*write_pair(tmp_path, crossings_cells=cells))
+    assert len(lines) == 1 and lines[0].endswith(f"in the {side} configuration only")
+
+
+def test_main_refuses_configurations_out_of_step(tmp_path, capsys):
+    crossings, signoff = write_pair(tmp_path, "", LAYOUT)
+    crossings.write_text(crossings.read_text() + CONFIG.replace('kind = "models"\nkit = "sky130"\n', ""))
+    out = tmp_path / "doc" / "crossings.md"
+    args = ["--config", str(crossings), "--signoff-config", str(signoff), "--out", str(out)]
+    assert crossings_table.main(args) == 2
+    assert crossings_table.main(["--runs", *args]) == 2
+    assert crossings_table.main(["--layouts", *args]) == 2
+    assert "out of step" in capsys.readouterr().err and not out.exists()
+
+
+def test_garbled_configuration_fails(tmp_path):
+    crossings, signoff = write_pair(tmp_path)
+    crossings.write_text("[library\ncells = [")
+    with pytest.raises(crossings_table.TableError):
+        crossings_table.out_of_step(crossings, signoff)

@@ -33,6 +33,7 @@ def tree(tmp_path):
     shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
     shutil.copytree(ROOT / "scripts", tmp_path / "scripts")
     shutil.copytree(ROOT / "crossings", tmp_path / "crossings")
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
     return tmp_path
 
 
@@ -46,3 +47,41 @@ def test_bad_argument_stops_and_writes_nothing(tree, args, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert after == before
+
+
+def make(tree, *args):
+    return subprocess.run(["make", "-s", *args, "SIGNOFF=false", "PYTHON=python3"], cwd=tree,
+                          capture_output=True, text=True, timeout=60)
+
+
+def add_core_layout(tree, *configs):
+    for config in configs:
+        path = tree / config
+        path.write_text(path.read_text() + '\n[[cell]]\nname = "cta_cmp"\nlayout = "build/layout/cta_cmp.gds"\n')
+
+
+def test_crossings_out_of_step_with_the_signoff_stop_before_any_run(tree):
+    add_core_layout(tree, "signoff/schavo.toml")
+    result = make(tree, "crossings", "RUNS=decision-ss_hot", "COSIM=")
+    assert result.returncode != 0
+    assert "out of step" in result.stderr and "layout" in result.stderr
+    assert not (tree / "build").exists()
+
+
+def test_crossings_build_the_core_layout_first(tree):
+    # As the Makefile will have it once the core is drawn; this stand-in rule fails loudly to prove it ran.
+    add_core_layout(tree, "signoff/schavo.toml", "crossings/crossings.toml")
+    with open(tree / "Makefile", "a") as handle:
+        handle.write("\nCORE_GDS := build/layout/cta_cmp.gds\n$(CORE_GDS):\n\t@echo building the core layout >&2; exit 3\n")
+    result = make(tree, "crossings", "RUNS=decision-ss_hot", "COSIM=")
+    assert result.returncode != 0
+    assert "building the core layout" in result.stderr
+    assert not (tree / "build" / "crossings").exists()
+
+
+def test_crossings_with_a_layout_and_no_rule_to_build_it_stop(tree):
+    add_core_layout(tree, "signoff/schavo.toml", "crossings/crossings.toml")
+    result = make(tree, "crossings", "RUNS=decision-ss_hot", "COSIM=")
+    assert result.returncode != 0
+    assert "build/layout/cta_cmp.gds" in result.stderr
+    assert not (tree / "build" / "crossings").exists()

@@ -55,7 +55,7 @@ corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 105 
 | `code_error_typ`: 8 DC inputs | <= 1.5 LSB | 0 LSB | | | transistors, logic co-simulated | met |
 | `code_error`: 8 DC inputs | <= 3 LSB | 0 LSB | 0 LSB | 0 LSB | transistors, logic co-simulated | met |
 | `testmode`: wrong decisions at +/-2 LSB | 0 | 0 | 0 | 0 | transistors, logic co-simulated | met |
-| `supply_current` at 200 kS/s | <= 50 uA | 15.2 uA (3.7 uA of it reference charge) | | | transistors, logic as kit gates | met |
+| `supply_current` at 200 kS/s | <= 50 uA | 15.8 uA (3.9 uA of it reference charge; by hand, one conversion, RV-1 comparator) | | | transistors, logic as kit gates | met |
 | `dnl`, `inl`, `sndr`, `model_agreement` | | | | | model | pending: the model is not built yet |
 | `logic_bench`, `logic_reset`, `flow_*` | | | | | | pending: the logic's command benches are not built yet |
 
@@ -88,12 +88,51 @@ ff with VCMI 0.5 and 0.7 V converts all 8 inputs exactly (0 LSB); the least top-
 is at ss with VCMI 0.5 V (the upper side: 1.78 V against VDD + 0.2 V = 1.82 V). `testmode` at ss and ff
 with VCMI 0.5 and 0.7 V was not run.
 
+`supply_current` is from the one-conversion `power` deck, run by hand on the schematic with the RV-1
+comparator (`signoff sim signoff/schavo.toml power --corner tt -j 1`, 2026-12-23): 15.77 uA for code
+170, the deck's input (3.87 uA of it reference charge). Before the RV-1 timers the same deck gave
+15.40 uA at code 170 and 14.74 uA at code 512, whose mean, 15.07 uA, stood within 1% of the
+two-conversion deck's 15.2 uA over the same codes (the CI run above). The deck starts from the
+operating point in the logic's reset state and averages over CLK rising edges 1 to 17, one whole
+conversion, DONE included.
+
 Run times (DR-6), as CI ran them (the run above), 8 jobs at once on 8 cores (the co-simulated decks
 each also keep an Icarus thread busy): `decision` 9 to 13 s a run, `offset` 21 to 35 s a sample (120
 samples), `track` 20 to 25 s, `dacw` 17 to 18 s, `conv` 5.8 to 6.6 min, `testmode` 7.0 to 7.5 min,
-`power` 14.5 min (the longest single run); the whole of CI (`.ci/run`, wall): 21 min 0 s. The plan
-budgets 10 min for a whole-converter deck and 25 min for CI: `power` is over its budget (its 244
-synthesised gates at transistor level beside the converter), the rest within.
+`power` 14.5 min (the longest single run, on the two-conversion deck); the whole of CI (`.ci/run`,
+wall): 21 min 0 s. The plan budgets 10 min for a whole-converter deck and 25 min for CI. The
+two-conversion `power` deck was over its budget (its 244 synthesised gates at transistor level beside
+the converter). The one-conversion deck takes 6.7 CPU min (user plus system time of the run above
+under `time`; 7.2 min wall on a loaded machine), within the budget; the two-conversion deck's
+14.5 min is the CI run's figure above, quoted, not rerun.
+
+## Overrange and the crossings
+
+`overrange` (generated from `tests/cases/overrange.csv`) converts INP at VDD with INN at VSS, an input
+near mid-scale (code 511), INN at VDD with INP at VSS, then an input near full scale (code 1020), the
+sources at the rails behind their 1 kOhm. It runs with the crossings, outside CI. Schematic, the
+comparator with the RV-1 timers, run by `make crossings RUNS="decision-ff_lowv overrange-ff overrange-ss"
+JOBS=2` (2026-12-23; each run is `signoff sim crossings/crossings.toml overrange --corner ss` or `ff`):
+
+| Corner | Codes | `code_err_lsb` | Top plates, lowest / highest | Lowest with in-range inputs only |
+|---|---|---|---|---|
+| ss (1.62 V, -40 C) | 1023, 511, 0, 1020 | 0 | -0.17 / 1.64 V | 0.11 V |
+| ff (1.98 V, 105 C) | 1023, 511, 0, 1020 | 0 | -0.31 / 1.68 V | 0.24 V |
+
+Every code is right, and the conversion after each overload is unharmed. With a rail input the
+first trial takes the input-side top plate to about VCM + (0.6 V - VDD) Ct/(Ct + Cp), below
+-0.2 V at ff: the DR-9 window, which is set for in-range inputs, does not hold for inputs at the
+rails (`top_window_v` -0.11 V at ff, 0.03 V at ss).
+
+`make crossings` runs each block's shortest bench once at the crossings of
+`crossings/crossings.toml` (its own corners and the project's bounds, no locked file), one
+`signoff sim` a bench and corner into `build/crossings/`, `JOBS` at a time (default 6), and writes
+`doc/crossings.md` with `scripts/crossings_table.py`. `decision`, `offset` (10 seeds), `track` and
+`dacw` run at 13 crossings; `conv` and `testmode` at ss and ff with VCMI 0.5 and 0.7 V, and
+`overrange` at ss and ff. `BENCHES=`, `CROSSINGS=` or `RUNS=` (BENCH-CORNER) restrict the runs, and
+the table then marks itself partial and names the runs that did not run. `crossings/crossings.toml`
+must name the same cells, schematics and layouts as `signoff/schavo.toml` (else nothing runs), and a
+layout that its cells name is built first. The whole table waits for the drawn core.
 
 ## Set-up
 
@@ -113,6 +152,7 @@ Other commands of the specification:
     make conv CORNER=ss VDD=1.62 TEMP=-40    # the 8 DC inputs at one corner
     make mc BLOCK=cta_cmp SEEDS=40           # comparator offset over mismatch seeds, at tt
     make testmode CODE=0x200 VIN=+2LSB       # one forced-code decision (after one of the other sign)
+    make crossings JOBS=6                    # each block's shortest bench at the crossings (doc/crossings.md)
 
 `make layout`, `make pex`, `make model`, `make dnl`, `make sndr` and `make flow` are not built yet:
 they say so and exit non-zero. CI is `.ci/run`, which installs what it uses and runs `make test`.
@@ -124,10 +164,12 @@ they say so and exit non-zero. CI is `.ci/run`, which installs what it uses and 
 - `rtl/`, `synth/`: the SAR logic; `synth/sar_ctrl.ys` and `synth/gates2spice.py` make the
   transistor-level view of the synthesised gates for the `power` bench (`build/synth/sar_logic.spice`,
   built by `make logic`, not committed).
-- `benches/`: plain ngspice decks; `conv`, `testmode` and `power` are generated by
+- `benches/`: plain ngspice decks; `conv`, `testmode`, `overrange` and `power` are generated by
   `scripts/benchgen.py` from `tests/cases/` and say so.
 - `layout/`: the Magic script that draws the comparator core (`cta_cmp`) from the kit's device
   generators; `make layout` writes its GDS under `build/`.
+- `crossings/crossings.toml`: the crossings' configuration (outside CI), with the same cells, schematics
+  and layouts as `signoff/schavo.toml` (a test holds the two in step).
 - `scripts/`: the project's measurement code (code extraction from a run, the ideal-code formula);
   `tests/`: its tests, the Makefile's argument checks and the logic's self-checking bench;
   `tests/faults/`: the planted faults, each a patch that `signoff run` applies to a copy.
@@ -136,4 +178,5 @@ they say so and exit non-zero. CI is `.ci/run`, which installs what it uses and 
 - `doc/design_review.rst`: the review table, with every finding of the design reviews and every
   planted fault, its severity, its fix and the test or run that covers it.
 - `doc/failures.md`: the design failures met, each with its cause and fix.
-- `doc/crossings.md`: the runs at the specification's crossings, a table generated by `make crossings`.
+- `doc/crossings.md`: the runs at the specification's crossings, a table generated by `make crossings`
+  (`scripts/crossings_table.py`); it is committed from the whole run, on the drawn core.
