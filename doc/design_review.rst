@@ -44,7 +44,8 @@ Figures are from the schematic. Later findings and planted faults are added as r
        pfet_01v8_lvt.
      - ``decision`` prints ``cm_drop_mv``, ``vds_min_mv`` and ``gain_trip`` beside ``tdec_ns``
        at every corner and at VCMI 0.5, 0.6 and 0.7 V (rows ``cta_gain_at_trip``,
-       ``cta_vds_min``, ``decision_time_vcmi``). The crossings are under RV-1.
+       ``cta_vds_min``, ``decision_time_vcmi``). The crossings are under RV-1; they are built
+       (``make crossings``, outside CI).
    * - DR-3
      - With body effect, Vthn + \|Vthp\| of standard devices is 1.8 to 2.1 V. At ss, 1.62 V,
        -40 C neither device of the input TG conducts for inputs near 0.8 to 1.0 V, so codes 170,
@@ -55,7 +56,8 @@ Figures are from the schematic. Later findings and planted faults are added as r
        stays within 500 Ohm at its worst input, body effect included.
      - ``track`` prints ``ron_max_ohm`` (the MSB input path over 0 to 1.2 V) and
        ``track_res_lsb`` (a near-Nyquist full-scale sine through 1 kOhm, after a fitted constant
-       delay) at every corner (rows ``input_tg_ron``, ``sampling_error``). Planted fault F-1.
+       delay) at every corner (rows ``input_tg_ron``, ``sampling_error``), and at the crossings
+       (``make crossings``, outside CI). Planted fault F-1.
    * - DR-4
      - A +1 mV evaluation after an earlier 1 gives no crossing, and a failed ``meas`` keeps its
        old value, so ``decision`` and ``offset`` could pass on the SR stage's stale decision. A
@@ -110,7 +112,9 @@ Figures are from the schematic. Later findings and planted faults are added as r
        top plates stay within -0.2 V and VDD + 0.2 V, with VCM about VDD/2.
      - ``conv`` prints the top plates' extremes and ``top_window_v`` (rows ``top_plate_window``
        at every corner, ``top_plate_window_vcmi`` at tt). VCMI 0.5 and 0.7 V at ss and ff run
-       with the crossings. Overrange inputs are under RV-7.
+       with the crossings (``make crossings``, outside CI). Overrange inputs are under RV-7:
+       ``overrange`` prints the same extremes and margin with inputs at the rails, where the
+       window is not held.
    * - R2-1
      - At the end of track the bottom plates move from VCMI to the DAC's mid-scale, so at
        VCMI = 0.7 V both top plates fall by about 0.1 V. The pair can only pull the tail up, so
@@ -200,7 +204,9 @@ Figures are from the schematic. Later findings and planted faults are added as r
      - medium
      - A ``conv``-type run with rail inputs at ss and ff shows that the code is 0 or 1023 and the
        next conversion is right. Where it is not, the converter is mended or the case listed.
-     - That run at ss and ff. (figures: see the results)
+     - ``overrange`` (from ``tests/cases/overrange.csv``) at ss and ff with the crossings (rows
+       ``overrange`` and ``overrange_rails`` of ``crossings/crossings.toml``). (figures: see the
+       results)
    * - F-1
      - Planted fault ``input_tg_phase_swap`` (guards DR-3). Every bottom-plate driver's input TG
        has its enable phases swapped, so it is off while TRK is high and on during the
