@@ -145,20 +145,27 @@ Figures are from the schematic. Later findings and planted faults are added as r
        ff, -40 C. At sf, 1.62 V, -40 C with res and cap low, ``trst_ns`` is 61.1 and ``tdec_ns``
        81.4 (47 ns of it regenerating on a small common-mode drop).
      - medium
-     - The latch-fire and tail-reset timers are given margin or made to track the CTA's transfer.
-       The reachable cases are kept as rows ``at`` the ff and ss corners.
-     - ``decision`` at the crossings (``make crossings``, table in ``doc/crossings.md``) and the
-       rows ``cta_gain_at_trip`` and ``tail_reset_release`` at those points.
-       (figures: see the results)
+     - A drop and timers with margin at the slowest crossing: kick and tail capacitors 16 and 55
+       units (from 14 and 48), reset delay R1 700 um (from 600), latch-fire delay R2 600 um (from
+       510), the latch's input pair at l = 1.5 um (from 2). Three tries, in ``doc/failures.md``. On
+       the schematic, at the three corners and nine crossings with VCMI 0.5 to 0.7 V: gain at the
+       trip >= 12.2, reset release >= 69.3 ns, decision 45 to 66 ns, regeneration <= 21 ns.
+     - Rows ``cta_gain_at_trip_ff_low_supply`` (ff at 1.62 V), ``tail_reset_release_ff_cold`` (ff at
+       -40 C), ``decision_time_ss_hot`` (<= 100 ns) and ``cta_vds_min_ss_hot`` (ss at 105 C), and
+       ``latch_regeneration`` (``decision.tregen_ns`` <= 30 ns) at every corner; the other crossings
+       in ``make crossings`` (``doc/crossings.md``).
    * - RV-2
      - Offset sigma is 1.60 mV of 2 mV at ff over 40 seeds, before extraction, and the estimate
        itself is uncertain by about 11%. The latch's minimum regenerative devices, divided by a
        gain of 11 to 13, weigh about as much as the CTA pair.
      - medium
-     - The offset split between the CTA pair and the latch is measured, and the design is sized
-       toward the 1 mV stretch row.
-     - ``offset`` (rows ``offset_sigma``, ``offset_sigma_stretch``) and a latch-alone run.
-       (figures: see the results)
+     - The split, measured by removing one device group's mismatch at a time with the same seeds
+       (``scripts/offset_split.py``, ``doc/offset_split.md``): at ff the CTA pair gave 1.03 mV and
+       the latch 1.00 mV of 1.56 mV, most of the latch's from its cross-coupled devices. The pair
+       went to 18 / 4.5 um and the cross-coupled devices to six times their area: 0.80 / 0.75 /
+       0.89 mV at tt / ss / ff on the schematic, first of three tries.
+     - ``offset`` (rows ``offset_sigma``, ``offset_sigma_stretch``) on the extracted core;
+       ``tests/test_offset_split.py`` for the split's script.
    * - RV-3
      - ``latch_supply_cut`` patches ``circuits/cta_cmp.spice``. With a layout key every bench
        simulates the netlist extracted from the GDS, which the patch never reaches, so nothing
