@@ -44,7 +44,8 @@ Figures are from the schematic. Later findings and planted faults are added as r
        pfet_01v8_lvt.
      - ``decision`` prints ``cm_drop_mv``, ``vds_min_mv`` and ``gain_trip`` beside ``tdec_ns``
        at every corner and at VCMI 0.5, 0.6 and 0.7 V (rows ``cta_gain_at_trip``,
-       ``cta_vds_min``, ``decision_time_vcmi``). The crossings are under RV-1.
+       ``cta_vds_min``, ``decision_time_vcmi``). The crossings are under RV-1; they are built
+       (``make crossings``, outside CI).
    * - DR-3
      - With body effect, Vthn + \|Vthp\| of standard devices is 1.8 to 2.1 V. At ss, 1.62 V,
        -40 C neither device of the input TG conducts for inputs near 0.8 to 1.0 V, so codes 170,
@@ -55,7 +56,8 @@ Figures are from the schematic. Later findings and planted faults are added as r
        stays within 500 Ohm at its worst input, body effect included.
      - ``track`` prints ``ron_max_ohm`` (the MSB input path over 0 to 1.2 V) and
        ``track_res_lsb`` (a near-Nyquist full-scale sine through 1 kOhm, after a fitted constant
-       delay) at every corner (rows ``input_tg_ron``, ``sampling_error``). Planted fault F-1.
+       delay) at every corner (rows ``input_tg_ron``, ``sampling_error``), and at the crossings
+       (``make crossings``, outside CI). Planted fault F-1.
    * - DR-4
      - A +1 mV evaluation after an earlier 1 gives no crossing, and a failed ``meas`` keeps its
        old value, so ``decision`` and ``offset`` could pass on the SR stage's stale decision. A
@@ -110,7 +112,9 @@ Figures are from the schematic. Later findings and planted faults are added as r
        top plates stay within -0.2 V and VDD + 0.2 V, with VCM about VDD/2.
      - ``conv`` prints the top plates' extremes and ``top_window_v`` (rows ``top_plate_window``
        at every corner, ``top_plate_window_vcmi`` at tt). VCMI 0.5 and 0.7 V at ss and ff run
-       with the crossings. Overrange inputs are under RV-7.
+       with the crossings (``make crossings``, outside CI). Overrange inputs are under RV-7:
+       ``overrange`` prints the same extremes and margin with inputs at the rails, where the
+       window is not held.
    * - R2-1
      - At the end of track the bottom plates move from VCMI to the DAC's mid-scale, so at
        VCMI = 0.7 V both top plates fall by about 0.1 V. The pair can only pull the tail up, so
@@ -141,20 +145,27 @@ Figures are from the schematic. Later findings and planted faults are added as r
        ff, -40 C. At sf, 1.62 V, -40 C with res and cap low, ``trst_ns`` is 61.1 and ``tdec_ns``
        81.4 (47 ns of it regenerating on a small common-mode drop).
      - medium
-     - The latch-fire and tail-reset timers are given margin or made to track the CTA's transfer.
-       The reachable cases are kept as rows ``at`` the ff and ss corners.
-     - ``decision`` at the crossings (``make crossings``, table in ``doc/crossings.md``) and the
-       rows ``cta_gain_at_trip`` and ``tail_reset_release`` at those points.
-       (figures: see the results)
+     - A drop and timers with margin at the slowest crossing: kick and tail capacitors 16 and 55
+       units (from 14 and 48), reset delay R1 700 um (from 600), latch-fire delay R2 600 um (from
+       510), the latch's input pair at l = 1.5 um (from 2). Three tries, in ``doc/failures.md``. On
+       the schematic, at the three corners and nine crossings with VCMI 0.5 to 0.7 V: gain at the
+       trip >= 12.2, reset release >= 69.3 ns, decision 45 to 66 ns, regeneration <= 21 ns.
+     - Rows ``cta_gain_at_trip_ff_low_supply`` (ff at 1.62 V), ``tail_reset_release_ff_cold`` (ff at
+       -40 C), ``decision_time_ss_hot`` (<= 100 ns) and ``cta_vds_min_ss_hot`` (ss at 105 C), and
+       ``latch_regeneration`` (``decision.tregen_ns`` <= 30 ns) at every corner; the other crossings
+       in ``make crossings`` (``doc/crossings.md``).
    * - RV-2
      - Offset sigma is 1.60 mV of 2 mV at ff over 40 seeds, before extraction, and the estimate
        itself is uncertain by about 11%. The latch's minimum regenerative devices, divided by a
        gain of 11 to 13, weigh about as much as the CTA pair.
      - medium
-     - The offset split between the CTA pair and the latch is measured, and the design is sized
-       toward the 1 mV stretch row.
-     - ``offset`` (rows ``offset_sigma``, ``offset_sigma_stretch``) and a latch-alone run.
-       (figures: see the results)
+     - The split, measured by removing one device group's mismatch at a time with the same seeds
+       (``scripts/offset_split.py``, ``doc/offset_split.md``): at ff the CTA pair gave 1.03 mV and
+       the latch 1.00 mV of 1.56 mV, most of the latch's from its cross-coupled devices. The pair
+       went to 18 / 4.5 um and the cross-coupled devices to six times their area: 0.80 / 0.75 /
+       0.89 mV at tt / ss / ff on the schematic, first of three tries.
+     - ``offset`` (rows ``offset_sigma``, ``offset_sigma_stretch``) on the extracted core;
+       ``tests/test_offset_split.py`` for the split's script.
    * - RV-3
      - ``latch_supply_cut`` patches ``circuits/cta_cmp.spice``. With a layout key every bench
        simulates the netlist extracted from the GDS, which the patch never reaches, so nothing
@@ -200,7 +211,9 @@ Figures are from the schematic. Later findings and planted faults are added as r
      - medium
      - A ``conv``-type run with rail inputs at ss and ff shows that the code is 0 or 1023 and the
        next conversion is right. Where it is not, the converter is mended or the case listed.
-     - That run at ss and ff. (figures: see the results)
+     - ``overrange`` (from ``tests/cases/overrange.csv``) at ss and ff with the crossings (rows
+       ``overrange`` and ``overrange_rails`` of ``crossings/crossings.toml``). (figures: see the
+       results)
    * - F-1
      - Planted fault ``input_tg_phase_swap`` (guards DR-3). Every bottom-plate driver's input TG
        has its enable phases swapped, so it is off while TRK is high and on during the

@@ -8,11 +8,11 @@ load cta_cmp -force
 # --- DEVICE SIZES (um) -------------------------------------------------------------------------------
 # MOS: {w l}. The pairs XM (XM1, XM2) and XMI (XMIP, XMIN) are drawn as two fingers of w/2 each.
 array set size {
-  XM    {18 4.5}   XMI   {5 2}
+  XM    {18 4.5}   XMI   {5 1.5}
   XMPP  {1 0.15}   XMPN  {1 0.15}   XIPN  {0.5 0.15}   XIPP  {1 0.15}
   XMR   {2 0.15}   XIKN  {1 0.15}   XIKP  {2 0.15}
   XILN  {0.5 0.15} XILP  {1 0.15}   XMT   {2 0.15}
-  XMCPP {1 0.15}   XMCPN {1 0.15}   XMCNP {0.5 0.15}   XMCNN {0.5 0.15}
+  XMCPP {3 0.3}    XMCPN {3 0.3}    XMCNP {1.5 0.3}    XMCNN {1.5 0.3}
   XMRP  {0.42 0.15} XMRN {0.42 0.15} XMXP {0.42 0.15}  XMXN  {0.42 0.15}
   XD1P  {0.42 0.15} XD1N {1 0.15}   XC1   {5 5}    XT1N  {0.42 4}   XT1P  {0.42 4}
   XQ1N  {0.42 8}   XQ1P  {0.42 2}   XQ1C  {2 2}

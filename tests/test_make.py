@@ -19,7 +19,10 @@ CASES = [
     (["testmode", "CODE=0x400", "VIN=+2LSB"], "outside 0..0x3FF"),
     (["testmode", "CODE=0x200", "VIN=two"], "is not an offset in LSB"),
     (["testmode", "CODE=0x200"], "give CODE="),
-    (["flow"], "not built yet"),
+    (["crossings", "JOBS=x"], "JOBS=x is not a count of runs"),
+    (["crossings", "RUNS=decision-tt"], "not a planned run: decision-tt"),
+    (["crossings", "BENCHES=power"], "not a planned bench: power"),
+    (["crossings", "CROSSINGS=tt"], "not a planned corner: tt"),
     (["model"], "not built yet"),
 ]
 
@@ -28,6 +31,8 @@ CASES = [
 def tree(tmp_path):
     shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
     shutil.copytree(ROOT / "scripts", tmp_path / "scripts")
+    shutil.copytree(ROOT / "crossings", tmp_path / "crossings")
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
     return tmp_path
 
 
@@ -41,6 +46,52 @@ def test_bad_argument_stops_and_writes_nothing(tree, args, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert after == before
+
+
+def make(tree, *args):
+    return subprocess.run(["make", "-s", *args, "SIGNOFF=false", "PYTHON=python3"], cwd=tree,
+                          capture_output=True, text=True, timeout=60)
+
+
+CORE_KEY = 'layout = "build/layout/cta_cmp.gds"'
+
+
+def set_core_layout(tree, configs, layout):
+    """Point the core's layout key of each configuration at LAYOUT, or drop the key (None)."""
+    for config in configs:
+        path = tree / config
+        text = path.read_text()
+        assert CORE_KEY in text
+        if layout is None:
+            text = text.replace('[[cell]]\nname = "cta_cmp"\n' + CORE_KEY + "\n", "")
+        else:
+            text = text.replace(CORE_KEY, f'layout = "{layout}"')
+        path.write_text(text)
+
+
+def test_crossings_out_of_step_with_the_signoff_stop_before_any_run(tree):
+    set_core_layout(tree, ["crossings/crossings.toml"], None)
+    result = make(tree, "crossings", "RUNS=decision-ss_hot", "COSIM=")
+    assert result.returncode != 0
+    assert "out of step" in result.stderr and "layout" in result.stderr
+    assert not (tree / "build").exists()
+
+
+def test_crossings_build_the_core_layout_first(tree):
+    # The Makefile's own rule draws the core; a Magic that fails stops the crossings before any run.
+    shutil.copytree(ROOT / "layout", tree / "layout")
+    result = make(tree, "crossings", "RUNS=decision-ss_hot", "COSIM=", "MAGIC=false")
+    assert result.returncode != 0
+    assert "Magic could not draw the core" in result.stderr
+    assert not (tree / "build" / "crossings").exists()
+
+
+def test_crossings_with_a_layout_and_no_rule_to_build_it_stop(tree):
+    set_core_layout(tree, ["signoff/schavo.toml", "crossings/crossings.toml"], "build/other/cta_cmp.gds")
+    result = make(tree, "crossings", "RUNS=decision-ss_hot", "COSIM=")
+    assert result.returncode != 0
+    assert "build/other/cta_cmp.gds" in result.stderr
+    assert not (tree / "build" / "crossings").exists()
 
 
 # --- the drawn core: a Magic that fails leaves no layout, and no picture is made from none -----------
