@@ -85,8 +85,8 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
   inverters beside their readers, free tracks beside the slow nodes) left the reset at 140 ns and
   `cta_vds_min_ss_hot` at 70 mV (at least 100). Fix: the slow nodes (D1, N1, Q1, D2, N3) wired on
   their own low tracks just above their devices: D1 11.1 fF, N1 3.4 fF, Q1 5.1 fF. With the latch's
-  outputs low as well (below), the reset ends at 127.7 ns there, `cta_vds_min_ss_hot` reads 218.9 mV
-  and `decision_time_ss_hot` 79.7 ns.
+  outputs low as well (below) and the latch's cross-coupled devices at 3 / 0.3 and 1.5 / 0.3 um, the
+  reset ends at 127.8 ns there, `cta_vds_min_ss_hot` reads 189.2 mV and `decision_time_ss_hot` 79.4 ns.
 - **A latch offset from its own wiring.** Symptom: with the latch's inner nodes XP and XN on low
   tracks too (one above the other), the -1 mV decision after +1 mV never came, at tt, ss and ff
   (`signoff run signoff/core.toml`, extracted layout). Cause: the upper net's stubs were longer; XP
