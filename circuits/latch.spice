@@ -19,12 +19,13 @@ XILP LFB CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 * Tail switch: on while firing
 XMT LT LFB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Input pair: pfet_01v8_lvt w=5 l=1.5 (7.5 um^2): 10.9 mV um / sqrt(7.5) = 4.0 mV a device, 5.6 mV
-* for the pair; over the CTA's gain (>= 12) ~0.25 mV (0.2 mV measured at ff, doc/offset_split.md).
-* l = 1.5, not 2: more current at the least drop (sf, 1.62 V, -40 C), 20 ns to regenerate, not 30.
-* Their gates are part of the CTA's output capacitance. Separate instances.
-XMIP XP INN LT VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMIN XN INP LT VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Input pair: pfet_01v8_lvt w=5 l=0.8 (4 um^2): 10.9 mV um / sqrt(4) = 5.5 mV a device, 7.7 mV for
+* the pair; over the CTA's gain (>= 12) ~0.35 mV (0.2 mV measured at 5 / 2, doc/offset_split.md).
+* l = 0.8: current at the least drop (sf, 1.62 V, -40 C, res and cap low); the extracted core
+* regenerates there in 22 ns (44 ns at l = 1.5, doc/failures.md). Their gates load the CTA's outputs.
+* Separate instances.
+XMIP XP INN LT VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMIN XN INP LT VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Cross-coupled pfets (sources on the input drains) and nfets: the regenerative pair. pfet 3 / 0.3 and
 * nfet 1.5 / 0.3 (0.9 and 0.45 um^2): at 1 / 0.15 and 0.5 / 0.15 their mismatch was 0.84 mV of the

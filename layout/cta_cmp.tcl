@@ -8,7 +8,7 @@ load cta_cmp -force
 # --- DEVICE SIZES (um) -------------------------------------------------------------------------------
 # MOS: {w l}. The pairs XM (XM1, XM2) and XMI (XMIP, XMIN) are drawn as two fingers of w/2 each.
 array set size {
-  XM    {18 4.5}   XMI   {5 1.5}
+  XM    {18 4.5}   XMI   {5 0.8}
   XMPP  {1 0.15}   XMPN  {1 0.15}   XIPN  {0.5 0.15}   XIPP  {1 0.15}
   XMR   {2 0.15}   XIKN  {1 0.15}   XIKP  {2 0.15}
   XILN  {0.5 0.15} XILP  {1 0.15}   XMT   {2 0.15}

@@ -52,5 +52,13 @@ Result, first try (`signoff sim` of the offset bench, 40 seeds, schematic):
 |---|---|---|---|
 | sigma, mV | 0.799 | 0.750 | 0.894 |
 
-The figures that the specification judges are those of the extracted core (`signoff/schavo.toml`,
-with the core's layout key); the README names that run.
+The extracted core regenerated too slowly at the crossing with the least drop, so the latch's input
+pair went on to 5 / 0.8 um (doc/failures.md): its share ~0.2 x sqrt(10 / 4) ~ 0.32 mV expected. The
+figures that the specification judges are those of the extracted core (`signoff/schavo.toml`, with
+the core's layout key; `signoff sim signoff/schavo.toml offset --corner C --samples 40`, extracted
+layout, input pair 5 / 0.8 um):
+
+| Corner | tt | ss | ff |
+|---|---|---|---|
+| sigma, mV | 0.808 | 0.786 | 0.846 |
+| mean, mV | 0.036 | 0.007 | 0.078 |
