@@ -99,7 +99,6 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
   extracted from the GDS, which the patch never reaches. Fix: the fault removed; the core's layout
   fault is planted on the layout script (`latch_gate_wrong_output`, rebuilt by `make layout`, caught
   by LVS).
-
 - **Slow regeneration on the extracted core (RV-1).** Symptom: on the extracted core, at sf, 1.62 V,
   -40 C, res and cap low, the latch took 44.4 ns to regenerate (`tregen_ns`, 30 ns allowed) and the
   decision 91.4 ns; 20.5 ns and 60 ns on the schematic (`decision` at the crossing `sf_rclo` of
@@ -108,8 +107,9 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
   so the latch's input pair has the least current to charge them. Tries on the extracted core: the
   input pair at l = 1 um: 28.3 ns; at w = 6, l = 1: 29.6 ns; more kick (18 and 60 units): 13.9 ns, but
   at ss, 1.62 V, 105 C the drop grew to 1.27 V and the CTA pair's least Vds fell to 66 mV with a gain
-  of 7.5 (rows `cta_vds_min_ss_hot` and `cta_gain_at_trip` lost); a later latch fire (R2 700 and 800
-  um): 38.8 and 21.0 ns, with the decision at ss, 105 C at 90.7 and 101.4 ns. Fix: the input pair at
+  of 7.5 (rows `cta_vds_min_ss_hot` and `cta_gain_at_trip` lost); a later latch fire, R2 700 um: 38.8 ns,
+  and R2 800 um with the input pair at l = 1 um: 21.0 ns, with the decision at ss, 105 C at 90.7 and
+  101.4 ns (100 ns allowed). Fix: the input pair at
   w = 5, l = 0.8 um: 21.7 ns, decision 69 ns; at ss, 105 C the least Vds is 142 mV and the gain 11.5.
   Left: at ss, 105 C with VCMI 0.5 V (no row; a crossing beyond the specification's corners) the
   pair's least Vds is 81 mV and the gain at the trip 8.1; the comparator still decides within 79 ns.
