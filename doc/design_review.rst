@@ -223,3 +223,60 @@ Figures are from the schematic. Later findings and planted faults are added as r
        that signoff applies to a copy.
      - ``track`` (row ``input_tg_ron``) in the faults check. ``ron_max_ohm`` at tt, ss and ff
        is 118, 382 and 69 Ohm without the fault and 157, 166 and 143 kOhm with it.
+   * - F-2
+     - Planted fault ``latch_gate_wrong_output`` (guards DR-4 and RV-3 on the drawn core). One of
+       the latch's input-pair fingers is drawn with its gate on the CTA output ON instead of OP, so
+       both latch inputs hang on ON.
+     - high
+     - None, because it is a deliberate test bug (``tests/faults/latch_gate_wrong_output.patch``,
+       a patch to ``layout/cta_cmp.tcl``) that signoff applies to a copy, rebuilt by
+       ``make layout``.
+     - ``signoff run signoff/core.toml`` faults check: ``lvs`` fails on it (nets ``op`` and ``on``
+       unmatched) and passes without it.
+   * - CX-1
+     - Extracted core, sf, 1.62 V, -40 C, res and cap low: the latch takes 44.4 ns to regenerate
+       (20.5 ns on the schematic) and the decision 91.4 ns. The routing adds ~17 fF to each of the
+       latch's inner nodes, and this crossing fires the latch on the least drop (0.73 V).
+     - medium
+     - The latch's input pair at 5 / 0.8 um (from 5 / 1.5): 21.7 ns and 69 ns. More kick, or a
+       later fire, cost the CTA pair's Vds and gain at ss, 105 C (tries in ``doc/failures.md``).
+     - ``latch_regeneration`` at every corner of ``signoff/schavo.toml`` and at the 13 crossings
+       (``make crossings``, ``doc/crossings.md``).
+   * - CX-2
+     - Extracted core, ss, 1.62 V, 105 C with VCMI 0.5 V: the CTA pair's least Vds is 81 mV and the
+       gain at the trip 8.1. The drop there is the largest (1.17 V), since the slow timer lets the
+       transfer finish; the decision still comes in 79 ns.
+     - low
+     - None yet: a crossing beyond the specification's corners and VCMI beyond the rows'. A larger
+       drop for CX-1 would deepen it; a timer that tracks the transfer would mend both.
+     - ``signoff sim crossings/crossings.toml decision --corner ss_hot --at vcmi=0.5`` (run by hand,
+       extracted layout); listed in ``signoff/pending``.
+   * - CX-3
+     - Extracted core: the reset timer's slow nodes (D1, N1, Q1) took 12 to 18 fF of channel
+       wiring, so at ss, 105 C the tail reset ended 151 ns after CLK rose, 5 ns before the kick,
+       and the -1 mV decision did not come.
+     - high
+     - The slow nodes run on their own short tracks above their devices: the reset ends at
+       127.8 ns there (``doc/failures.md``).
+     - ``decision_time_ss_hot``, ``cta_vds_min_ss_hot`` and ``tail_reset_release`` on the
+       extracted core.
+   * - CX-4
+     - Extracted core: the latch's inner nodes XP and XN on tracks of unequal length (7.9 and
+       9.8 fF) made the -1 mV decision fail at tt, ss and ff.
+     - high
+     - XP and XN run in the channel as a matched pair (16.6 fF each).
+     - ``decision_time`` in ``signoff run signoff/core.toml`` (tt, ss, ff), and ``offset``'s mean.
+   * - CX-5
+     - ``scripts/conv_post.py`` refused any input more than 0.05 LSB from a code centre, so a
+       user's case file with an input at a threshold or beyond the range could not be scored.
+     - low
+     - Each input is judged against the ideal code of the input actually applied.
+     - ``tests/test_adc.py``; ``overrange`` with inputs at the rails.
+   * - CX-6
+     - An input at the rails (INP at VDD, INN at VSS, or the reverse) takes the input-side top
+       plate to -0.31 V at ff and -0.17 V at ss in the first trial, outside DR-9's window of
+       -0.2 V .. VDD + 0.2 V, which is set for in-range inputs.
+     - low
+     - None needed for the codes: 1023 or 0, and the next in-range conversion exact, at ss and ff.
+       The window is kept as a row for in-range inputs only.
+     - ``overrange`` at ss and ff (``make crossings``, ``doc/crossings.md``).
