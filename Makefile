@@ -105,11 +105,23 @@ rtltest: $(RTL) tests/rtl/tb_sar_ctrl.sv
 	vvp -n build/rtl/tb.vvp
 
 # Only a last line SIGNOFF PASS is signed off; OPEN means that all that failed is in signoff/pending.
+# The configurations run side by side and share the cores: JOBS_<name> cores each (default 6; the
+# core alone runs three decision decks and its checks on 2). Each log is printed whole when its run
+# ends; a configuration that fails fails the target after all have ended.
+JOBS_core ?= 2
+JOBS_schavo ?= 6
 signoff: logic $(CORE_GDS)
-	@for config in signoff/*.toml; do \
+	@mkdir -p build/make/signoff; pids=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
-	@echo "== signoff/pending (every row not met and every part not built yet)"; cat signoff/pending
+	  name=$$(basename $$config .toml); jobs=$$(case $$name in core) echo $(JOBS_core);; *) echo $(JOBS_schavo);; esac); \
+	  echo "== signoff run $$config -j $$jobs (log build/make/signoff/$$name.log)"; \
+	  ( start=$$(date +%s); $(SIGNOFF) run $$config -j $$jobs > build/make/signoff/$$name.log 2>&1; rc=$$?; \
+	    echo "== signoff run $$config: exit $$rc, $$(( $$(date +%s) - start )) s wall"; \
+	    cat build/make/signoff/$$name.log; exit $$rc ) & pids="$$pids $$!"; \
+	done; fail=0; for pid in $$pids; do wait $$pid || fail=1; done; \
+	echo "== signoff/pending (every row not met and every part not built yet)"; cat signoff/pending; \
+	exit $$fail
 
 # --- the drawn core: layout, extraction and the decision bench on it ------------------------------
 # The Magic session that draws the core writes its GDS and extracts nothing: a res_high_po went
