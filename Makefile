@@ -120,6 +120,8 @@ signoff: logic $(CORE_GDS)
 	    echo "== signoff run $$config: exit $$rc, $$(( $$(date +%s) - start )) s wall"; \
 	    cat build/make/signoff/$$name.log; exit $$rc ) & pids="$$pids $$!"; \
 	done; fail=0; for pid in $$pids; do wait $$pid || fail=1; done; \
+	echo "== run times of the benches (scripts/run_times.py)"; \
+	$(PYTHON) scripts/run_times.py $$(for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) echo build/signoff/$$(basename $$c .toml);; esac; done) || fail=1; \
 	echo "== signoff/pending (every row not met and every part not built yet)"; cat signoff/pending; \
 	exit $$fail
 
