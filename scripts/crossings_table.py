@@ -42,6 +42,10 @@ ALSO = {"decision": [("cm_drop_mv", "CTA output common-mode drop at the latch's 
                       ("top_window_v", "margin inside -0.2 V .. VDD + 0.2 V, rail inputs included", "V")]}
 
 VERDICT = re.compile(r"^row (\S+), (met|missed)\b[^:]*:")
+# signoff writes the cells a run simulated into each run folder's cells.spice, a heading a cell; an
+# extracted cell's heading says so. (values.csv names a run's netlist "schematic" whenever any block
+# of the deck is schematic, so it can't tell an extracted core.)
+EXTRACTED = re.compile(r"^\* (\S+), extracted\b", re.MULTILINE)
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
@@ -173,10 +177,13 @@ def read_run(folder):
     """What one run left: values {row: [(where, value, unit, netlist)]}, verdicts {row: met/missed},
     exit code, CPU seconds, and a problem (None when the run left its values)."""
     folder = Path(folder)
-    run = {"values": {}, "verdicts": {}, "exit": None, "cpu_s": None, "problem": None, "folder": folder}
+    run = {"values": {}, "verdicts": {}, "exit": None, "cpu_s": None, "problem": None, "folder": folder,
+           "extracted": set()}
     if not folder.is_dir():
         run["problem"] = "no run"
         return run
+    for cells_file in folder.glob("spec/*/*/cells.spice"):
+        run["extracted"] |= set(EXTRACTED.findall(cells_file.read_text(errors="replace")))
     for name, kind in (("exit", int), ("cpu_s", float)):
         path = folder / name
         if path.is_file():
@@ -277,8 +284,13 @@ def table(rows, runs, build, now=None):
             read[(bench, corner)] = read_run(build / f"{bench}-{corner}")
     present = [key for key, run in read.items() if not run["problem"]]
     netlists = {netlist for run in read.values() for found in run["values"].values() for *_, netlist in found}
+    extracted = sorted({cell for run in read.values() for cell in run.get("extracted", ())})
     if not netlists:
         netlist = "none (no run left values)"
+    elif netlists == {"schematic"} and extracted:
+        with_cells = sum(1 for run in read.values() if run.get("extracted"))
+        netlist = (f"{', '.join(extracted)} extracted from its layout in the {with_cells} runs that simulate it "
+                   "(as each run's cells.spice says), every other block schematic (hand-written transistors)")
     elif netlists == {"schematic"}:
         netlist = "schematic (every block, the comparator core included, as hand-written transistors)"
     else:

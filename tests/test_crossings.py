@@ -293,3 +293,16 @@ def test_garbled_configuration_fails(tmp_path):
     crossings.write_text("[library\ncells = [")
     with pytest.raises(crossings_table.TableError):
         crossings_table.out_of_step(crossings, signoff)
+
+
+def test_an_extracted_core_is_named_in_the_heading(plan, tmp_path):
+    rows, runs = plan
+    build = tmp_path / "build"
+    folder = write_run(build, "decision-hot", [("decision_time", "hot", 50), ("cta_gain_at_trip", "hot", 12)],
+                       {"decision_time": "met", "cta_gain_at_trip": "met"})
+    (folder / "spec" / "decision" / "hot").mkdir(parents=True)
+    (folder / "spec" / "decision" / "hot" / "cells.spice").write_text(
+        "* The cells of bench decision\n* cta_cmp, extracted by Magic\n.subckt cta_cmp a b\n.ends\n* topsw\n")
+    text, _ = crossings_table.table(rows, runs, build)
+    assert "netlist: cta_cmp extracted from its layout in the 1 runs" in text
+    assert "netlist: schematic (every block" not in text
