@@ -274,7 +274,7 @@ Figures are from the schematic. Later findings and planted faults are added as r
      - ``tests/test_adc.py``; ``overrange`` with inputs at the rails.
    * - CX-6
      - An input at the rails (INP at VDD, INN at VSS, or the reverse) takes the input-side top
-       plate to -0.31 V at ff and -0.17 V at ss in the first trial, outside DR-9's window of
+       plate to -0.30 V at ff and -0.17 V at ss in the first trial, outside DR-9's window of
        -0.2 V .. VDD + 0.2 V, which is set for in-range inputs.
      - low
      - None needed for the codes: 1023 or 0, and the next in-range conversion exact, at ss and ff.

@@ -39,6 +39,14 @@ the DAC to TCODE and returns the raw decision on CMPO.
 | `schavo` | `circuits/schavo.spice` | the macro: all of the above, the clock buffer and the SAR logic |
 | `sar_ctrl` | `rtl/sar_ctrl.sv` | the SAR logic (normal and tester modes); `rtl/sar_cosim.sv` wraps it for ngspice's d_cosim |
 
+The comparator core `cta_cmp` is drawn (`layout/cta_cmp.tcl`, Magic, the kit's device generators and
+standard cells, routed by the script): the CTA pair (upper left, five MIM banks below it: tail,
+the two mirrored output banks, tail, kick) and the latch's PMOS pair are common-centroid with dummies,
+the two timer resistors lower right. Layout of `build/layout/cta_cmp.gds`, 189.7 x 45.6 um,
+rendered by `make layout-png` (`scripts/layout_png.py`):
+
+![cta_cmp layout](doc/cta_cmp_layout.png)
+
 ## Results
 
 All figures below are from the schematic (every analog block as hand-written transistors with
@@ -154,8 +162,12 @@ Other commands of the specification:
     make testmode CODE=0x200 VIN=+2LSB       # one forced-code decision (after one of the other sign)
     make crossings JOBS=6                    # each block's shortest bench at the crossings (doc/crossings.md)
 
-`make layout`, `make pex`, `make model`, `make dnl`, `make sndr` and `make flow` are not built yet:
-they say so and exit non-zero. CI is `.ci/run`, which installs what it uses and runs `make test`.
+    make layout                              # the comparator core's GDS, build/layout/cta_cmp.gds (Magic)
+    make pex                                 # its extraction and the decision bench on the extracted core, tt
+    make layout-png                          # doc/cta_cmp_layout.png from the built GDS (KLayout's Python module)
+
+`make model`, `make dnl`, `make sndr` and `make flow` are not built yet: they say so and exit
+non-zero. CI is `.ci/run`, which installs what it uses and runs `make test`.
 
 ## Layout of the repository
 
@@ -173,8 +185,11 @@ they say so and exit non-zero. CI is `.ci/run`, which installs what it uses and 
 - `scripts/`: the project's measurement code (code extraction from a run, the ideal-code formula);
   `tests/`: its tests, the Makefile's argument checks and the logic's self-checking bench;
   `tests/faults/`: the planted faults, each a patch that `signoff run` applies to a copy.
-- `signoff/`: `schavo.limits.toml` (the specification's locked limits, copied unchanged),
-  `schavo.toml` (the configuration), `pending`.
+- `signoff/`: `schavo.limits.toml` and `core.limits.toml` (the specification's locked limits, copied
+  unchanged), `schavo.toml` (the converter's configuration: every bench simulates the extracted core),
+  `core.toml` (the drawn core alone: DRC, LVS, extraction, the decision bench), `pending`.
+- `doc/offset_split.md`: the comparator's offset split by device group (`scripts/offset_split.py`)
+  and how the core was sized from it.
 - `doc/design_review.rst`: the review table, with every finding of the design reviews and every
   planted fault, its severity, its fix and the test or run that covers it.
 - `doc/failures.md`: the design failures met, each with its cause and fix.
