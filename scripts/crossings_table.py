@@ -57,15 +57,20 @@ class TableError(Exception):
 NETLIST_KEYS = ("schematic", "layout", "mag_path", "extracted", "parasitics", "netlist")
 
 
-def read_config(path):
-    """A configuration's tables, its include files' added in (paths relative to the project's root)."""
-    path = Path(path)
+def read_toml(path):
+    """One TOML file's tables; a missing or garbled file is an error, never an empty table."""
     if not path.is_file():
         raise TableError(f"{path} is missing")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise TableError(f"{path}: {error}") from None
+
+
+def read_config(path):
+    """A configuration's tables, its include files' added in (paths relative to the project's root)."""
+    path = Path(path)
+    data = read_toml(path)
     includes = data.pop("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
         added = read_config(ROOT / include)
@@ -129,12 +134,7 @@ def layouts(config=None):
 def load_plan(config=None):
     """(rows, runs): the [[spec]] rows in file order, and {bench: [corner, ...]} in corner order."""
     path = Path(config or ROOT / CONFIG)
-    if not path.is_file():
-        raise TableError(f"{path} is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise TableError(f"{path}: {error}") from None
+    data = read_toml(path)
     corners = [corner["name"] for corner in data.get("corner", [])]
     rows = data.get("spec", [])
     if not corners or not rows:
