@@ -13,7 +13,8 @@ The table below holds every finding with its severity, its fix and the bench, ro
 - medium: a row or a budget is at risk at some corner.
 - low: a gap in a test or in the tooling.
 
-Figures are from the schematic. Later findings and planted faults are added as rows at the end.
+A figure is from the schematic unless it says "extracted" (the comparator core extracted from its
+layout). Later findings and planted faults are added as rows at the end.
 
 .. list-table::
    :header-rows: 1
@@ -150,6 +151,9 @@ Figures are from the schematic. Later findings and planted faults are added as r
        510), the latch's input pair at l = 1.5 um (from 2). Three tries, in ``doc/failures.md``. On
        the schematic, at the three corners and nine crossings with VCMI 0.5 to 0.7 V: gain at the
        trip >= 12.2, reset release >= 69.3 ns, decision 45 to 66 ns, regeneration <= 21 ns.
+       Extracted, with the latch's input pair at 5 / 0.8 um (CX-1), at the 13 crossings of
+       ``doc/crossings.md``: gain >= 11.5, release >= 81 ns, decision <= 78.5 ns, regeneration
+       <= 21.7 ns, least Vds 142 mV.
      - Rows ``cta_gain_at_trip_ff_low_supply`` (ff at 1.62 V), ``tail_reset_release_ff_cold`` (ff at
        -40 C), ``decision_time_ss_hot`` (<= 100 ns) and ``cta_vds_min_ss_hot`` (ss at 105 C), and
        ``latch_regeneration`` (``decision.tregen_ns`` <= 30 ns) at every corner; the other crossings
@@ -163,7 +167,8 @@ Figures are from the schematic. Later findings and planted faults are added as r
        (``scripts/offset_split.py``, ``doc/offset_split.md``): at ff the CTA pair gave 1.03 mV and
        the latch 1.00 mV of 1.56 mV, most of the latch's from its cross-coupled devices. The pair
        went to 18 / 4.5 um and the cross-coupled devices to six times their area: 0.80 / 0.75 /
-       0.89 mV at tt / ss / ff on the schematic, first of three tries.
+       0.89 mV at tt / ss / ff on the schematic, first of three tries; extracted, with the
+       latch's input pair at 5 / 0.8 um (CX-1): 0.81 / 0.79 / 0.85 mV (CI run in the README).
      - ``offset`` (rows ``offset_sigma``, ``offset_sigma_stretch``) on the extracted core;
        ``tests/test_offset_split.py`` for the split's script.
    * - RV-3
@@ -174,7 +179,9 @@ Figures are from the schematic. Later findings and planted faults are added as r
      - The layout fault is planted on the layout script with ``build = "make layout"``, and
        ``latch_supply_cut`` is removed. Circuit faults stay on blocks that remain schematic
        (F-1 on ``bpdrv``).
-     - ``signoff run`` faults check. (figures: see the results)
+     - ``signoff run`` faults checks: ``latch_gate_wrong_output`` caught by ``lvs`` in
+       ``signoff/core.toml`` (F-2), ``input_tg_phase_swap`` by ``input_tg_ron`` in
+       ``signoff/schavo.toml`` (F-1), both in the CI run named in the README.
    * - RV-4
      - Without ``build`` the fault's copy keeps the old GDS, so neither the row nor LVS sees the
        fault. With it, the decision bench's probes of ``lfire``, ``rst``, the tail and the CTA
@@ -182,7 +189,9 @@ Figures are from the schematic. Later findings and planted faults are added as r
      - low
      - ``build = "make layout"``, and the inner probed nets are labelled on metal in the top
        cell.
-     - ``signoff run signoff/core.toml`` faults check. (figures: see the results)
+     - ``signoff run signoff/core.toml`` faults check (F-2 rebuilt by ``make layout``). OP, ON,
+       LFIRE, RST and TAIL are labelled on metal in the top cell; the decision bench on the
+       extracted core reads every probe at tt, ss and ff.
    * - RV-5
      - CI takes 21 min today (124 to 160 CPU-minutes, ``power`` alone 14.5 min). ``agree`` adds
        three transistor conversions, ``linearity`` 60 model runs with their block simulations,
@@ -193,9 +202,10 @@ Figures are from the schematic. Later findings and planted faults are added as r
        operating-point or charge run and needs no offset search, because an offset shifts every
        code alike. The model fault is a command fault on one seed. The two configurations share
        the cores.
-     - The CI log's wall time and each bench's run time, in the README's results
-       (figures: see the results). ``linearity``'s weights and the model fault are not built yet
-       (with the model).
+     - The CI log's wall time and each bench's run time (``scripts/run_times.py``), in the
+       README's results: 26 min 15 s wall with the drawn core, ``power`` 5.5 min, the longest run
+       ``testmode`` 8.2 min, about 138 run-minutes. ``linearity``'s weights and the model fault are
+       not built yet (with the model).
    * - RV-6
      - A command bench gets only the ``SIGNOFF_*`` variables. ``$ROOT`` in
        ``circuits/sar_logic_cosim.spice`` is not expanded there and the Icarus image is not
@@ -212,8 +222,8 @@ Figures are from the schematic. Later findings and planted faults are added as r
      - A ``conv``-type run with rail inputs at ss and ff shows that the code is 0 or 1023 and the
        next conversion is right. Where it is not, the converter is mended or the case listed.
      - ``overrange`` (from ``tests/cases/overrange.csv``) at ss and ff with the crossings (rows
-       ``overrange`` and ``overrange_rails`` of ``crossings/crossings.toml``). (figures: see the
-       results)
+       ``overrange`` and ``overrange_rails`` of ``crossings/crossings.toml``): codes 1023, 511, 0,
+       1020 at ss and ff, 0 LSB, core extracted (``doc/crossings.md``; CX-6 for the window).
    * - F-1
      - Planted fault ``input_tg_phase_swap`` (guards DR-3). Every bottom-plate driver's input TG
        has its enable phases swapped, so it is off while TRK is high and on during the

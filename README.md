@@ -49,88 +49,101 @@ rendered by `make layout-png` (`scripts/layout_png.py`):
 
 ## Results
 
-All figures below are from the schematic (every analog block as hand-written transistors with
-estimated wire loads; no block is drawn yet, so none is extracted, and the model is not built yet).
-Run: `signoff run signoff/schavo.toml` as CI runs it (`.ci/run` on a clean clone, 2026-12-23, fixed
-seeds), verdict SIGNOFF OPEN: every row that failed is one whose bench is not built yet (`signoff/pending`);
-corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 105 C, res and cap low).
+Run: `.ci/run` on a clean clone of commit 2963179 (2026-12-23, fixed seeds), which runs `signoff run
+signoff/core.toml` and `signoff run signoff/schavo.toml` side by side. The comparator core `cta_cmp`
+is extracted from its layout (`make layout`; wiring capacitance, 518 fF in all) in every bench that
+simulates it: `offset`, `decision`, `conv`, `testmode` and `power`. The other blocks are
+hand-written transistors (schematic); the model is not built yet. signoff's table calls a deck's
+netlist "schematic" whenever any block of it is, so its rows here say "on the schematic"; each run's
+`cells.spice` says "cta_cmp, extracted by Magic". Verdicts: `SIGNOFF PASS core`; `SIGNOFF OPEN
+schavo`, every row that failed being one whose bench is not built yet (`signoff/pending`). Corners
+tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 105 C, res and cap low).
 
 | Row | Limit | tt | ss | ff | Netlist | Status |
 |---|---|---|---|---|---|---|
-| `offset_sigma`: offset sigma, 40 seeds | <= 2 mV (extracted) | 1.26 mV | 1.10 mV | 1.60 mV | schematic | met on the schematic; the extracted core is pending |
-| `offset_sigma_stretch` | <= 1 mV | 1.26 mV | 1.10 mV | 1.60 mV | schematic | stretch, not met (gates nothing) |
-| `decision_time`: 1 mV input | <= 120 ns (extracted) | 48.4 ns | 56.9 ns | 42.4 ns | schematic | met on the schematic; the extracted core is pending |
-| `code_error_typ`: 8 DC inputs | <= 1.5 LSB | 0 LSB | | | transistors, logic co-simulated | met |
-| `code_error`: 8 DC inputs | <= 3 LSB | 0 LSB | 0 LSB | 0 LSB | transistors, logic co-simulated | met |
-| `testmode`: wrong decisions at +/-2 LSB | 0 | 0 | 0 | 0 | transistors, logic co-simulated | met |
-| `supply_current` at 200 kS/s | <= 50 uA | 15.8 uA (3.9 uA of it reference charge; by hand, one conversion, RV-1 comparator) | | | transistors, logic as kit gates | met |
+| `offset_sigma`: offset sigma, 40 seeds | <= 2 mV (extracted) | 0.81 mV | 0.79 mV | 0.85 mV | core extracted | met |
+| `offset_sigma_stretch` | <= 1 mV | 0.81 mV | 0.79 mV | 0.85 mV | core extracted | stretch, met (gates nothing) |
+| `decision_time`: 1 mV input | <= 120 ns (extracted) | 64.1 ns | 73.0 ns | 56.0 ns | core extracted | met |
+| `decision_time` in `signoff/core.toml` (the core alone) | <= 120 ns | 64.1 ns | 73.0 ns | 56.0 ns | core extracted | met; DRC 0 errors, LVS match (83 devices, 8 ports) |
+| `code_error_typ`: 8 DC inputs | <= 1.5 LSB | 0 LSB | | | core extracted, logic co-simulated | met |
+| `code_error`: 8 DC inputs | <= 3 LSB | 0 LSB | 0 LSB | 0 LSB | core extracted, logic co-simulated | met |
+| `testmode`: wrong decisions at +/-2 LSB | 0 | 0 | 0 | 0 | core extracted, logic co-simulated | met |
+| `supply_current` at 200 kS/s | <= 50 uA | 17.9 uA (3.9 uA of it reference charge) | | | core extracted, logic as kit gates | met |
 | `dnl`, `inl`, `sndr`, `model_agreement` | | | | | model | pending: the model is not built yet |
 | `logic_bench`, `logic_reset`, `flow_*` | | | | | | pending: the logic's command benches are not built yet |
 
-The project's own rows (design review and budgets), same run:
+The project's own rows (design review and budgets), same run, core extracted:
 
 | Row | Bound | tt | ss | ff |
 |---|---|---|---|---|
-| `cta_gain_at_trip` (DR-2), VCMI 0.5 / 0.6 / 0.7 V | >= 10 | 12.68 / 12.65 / 12.61 | 13.57 / 13.53 / 13.46 | 11.38 / 11.35 / 11.32 |
-| `cta_vds_min` (DR-2), VCMI 0.5 / 0.6 / 0.7 V | >= 100 mV | 544 / 624 / 704 mV | 534 / 615 / 697 mV | 590 / 670 / 750 mV |
-| `decision_time_vcmi`, VCMI 0.5 / 0.7 V | <= 120 ns | 48.4 / 48.4 ns | 56.8 / 57.1 ns | 42.4 / 42.4 ns |
-| `tail_reset_release` (R2-1) | >= 65 ns | 79.4 ns | 84.9 ns | 72.0 ns |
-| `code_error_vcmi` (R2-1), VCMI 0.5 / 0.7 V | <= 1.5 LSB | 0 / 0 LSB | 0 / 0 LSB (by hand) | 0 / 0 LSB (by hand) |
-| `testmode_vcmi` (R2-1), VCMI 0.5 / 0.7 V | 0 | 0 / 0 | not run | not run |
-| `top_plate_window` (DR-9): margin inside -0.2 V .. VDD + 0.2 V | >= 0 V | 0.32 V | 0.11 V | 0.49 V |
-| `top_plate_window_vcmi` (DR-9), VCMI 0.5 / 0.7 V | >= 0 V | 0.26 / 0.39 V | 0.04 / 0.18 V (by hand) | 0.42 / 0.48 V (by hand) |
+| `cta_gain_at_trip` (DR-2), VCMI 0.5 / 0.6 / 0.7 V | >= 10 | 14.71 / 14.73 / 14.70 | 16.11 / 16.10 / 15.99 | 13.00 / 13.01 / 12.99 |
+| `cta_vds_min` (DR-2), VCMI 0.5 / 0.6 / 0.7 V | >= 100 mV | 347 / 428 / 510 mV | 325 / 409 / 501 mV | 415 / 494 / 574 mV |
+| `decision_time_vcmi`, VCMI 0.5 / 0.7 V | <= 120 ns | 64.1 / 64.1 ns | 72.9 / 73.1 ns | 56.0 / 56.0 ns |
+| `tail_reset_release` (R2-1) | >= 65 ns | 103.3 ns | 112.4 ns | 92.7 ns |
+| `latch_regeneration` (RV-1): LFIRE to OUT or OUTB at VDD/2 | <= 30 ns | 3.7 ns | 6.6 ns | 2.5 ns |
+| `cta_gain_at_trip_ff_low_supply` (RV-1), ff at 1.62 V | >= 10 | | | 11.56 |
+| `tail_reset_release_ff_cold` (RV-1), ff at -40 C | >= 65 ns | | | 83.3 ns |
+| `decision_time_ss_hot` (RV-1), ss at 105 C | <= 100 ns | | 78.5 ns | |
+| `cta_vds_min_ss_hot` (RV-1), ss at 105 C | >= 100 mV | | 142 mV | |
+| `code_error_vcmi` (R2-1), VCMI 0.5 / 0.7 V | <= 1.5 LSB | 0 / 0 LSB | 0 / 0 LSB (crossings) | 0 / 0 LSB (crossings) |
+| `testmode_vcmi` (R2-1), VCMI 0.5 / 0.7 V | 0 | 0 / 0 | 0 / 0 (crossings) | 0 / 0 (crossings) |
+| `top_plate_window` (DR-9): margin inside -0.2 V .. VDD + 0.2 V | >= 0 V | 0.35 V | 0.17 V | 0.52 V |
+| `top_plate_window_vcmi` (DR-9), VCMI 0.5 / 0.7 V | >= 0 V | 0.29 / 0.42 V | 0.11 / 0.23 V (crossings) | 0.46 / 0.49 V (crossings) |
 | `input_tg_ron` (DR-3) | <= 500 Ohm | 118 Ohm | 382 Ohm | 69 Ohm |
-| `sampling_error` (DR-3), after a fitted delay of 14.5 / 26.1 / 11.1 ns | <= 0.5 LSB | 0.04 LSB | 0.19 LSB | 0.02 LSB |
+| `sampling_error` (DR-3) | <= 0.5 LSB | 0.04 LSB | 0.19 LSB | 0.02 LSB |
 | `dac_sign` (DR-1) | 0.24 .. 0.26 | 0.250 | 0.250 | 0.250 |
 | `dac_settle` (DR-8 bench): MSB step to 1/4 LSB | <= 60 ns | 9.5 ns | 13.3 ns | 6.9 ns |
 
-Also printed: a DAC side's capacitance (`dacw.ctot_pf`) 9.47 / 11.52 / 7.70 pF at tt / ss / ff (unit
-9.25 / 11.25 / 7.51 fF; MSB 4,733 / 5,759 / 3,849 fF); the comparator core's own supply current
-(`decision.idd_core_ua`, clocked at 3.2 MHz) 6.9 / 5.4 / 9.6 uA; the offset mean over 40 seeds -0.14 /
--0.13 / -0.13 mV; the decision's memory band (`offset.hyst_mv`) within -0.16 .. +0.08 mV, the
-numerical band of gear at reltol 1e-4 (see `benches/offset.spice`).
+"(crossings)" marks figures from `make crossings` (`doc/crossings.md`, the same netlists, outside CI).
+Also printed by the same run: a DAC side's capacitance (`dacw.ctot_pf`) 9.47 / 11.52 / 7.70 pF at tt /
+ss / ff; the comparator core's own supply current (`decision.idd_core_ua`, clocked at 3.2 MHz) 9.6 /
+7.7 / 13.0 uA; the CTA output common-mode drop at the latch's trip 1044 / 1010 / 1027 mV; the offset
+mean over 40 seeds 0.04 / 0.01 / 0.08 mV; the decision's memory band (`offset.hyst_mv`) within
+-0.04 .. +0.04 mV, one step of the search. The offset split by device group and the sizing from it
+are in `doc/offset_split.md`.
 
-"By hand" marks runs outside CI: `signoff sim signoff/schavo.toml conv --corner ss` and `--corner ff`
-on the same netlists as the CI run (the `--corner` flag runs the VCMI rows there too): `conv` at ss and
-ff with VCMI 0.5 and 0.7 V converts all 8 inputs exactly (0 LSB); the least top-plate margin, 0.04 V,
-is at ss with VCMI 0.5 V (the upper side: 1.78 V against VDD + 0.2 V = 1.82 V). `testmode` at ss and ff
-with VCMI 0.5 and 0.7 V was not run.
+Planted faults: `input_tg_phase_swap` (a patch to `circuits/bpdrv.spice`, schematic) is caught by
+`input_tg_ron` in `signoff/schavo.toml`; `latch_gate_wrong_output` (a patch to `layout/cta_cmp.tcl`,
+rebuilt by `make layout`) is caught by LVS in `signoff/core.toml`. Both pass on the clean design.
 
-`supply_current` is from the one-conversion `power` deck, run by hand on the schematic with the RV-1
-comparator (`signoff sim signoff/schavo.toml power --corner tt -j 1`, 2026-12-23): 15.77 uA for code
-170, the deck's input (3.87 uA of it reference charge). Before the RV-1 timers the same deck gave
-15.40 uA at code 170 and 14.74 uA at code 512, whose mean, 15.07 uA, stood within 1% of the
-two-conversion deck's 15.2 uA over the same codes (the CI run above). The deck starts from the
-operating point in the logic's reset state and averages over CLK rising edges 1 to 17, one whole
-conversion, DONE included.
+Run times (DR-6, RV-5), from the same run, printed by `scripts/run_times.py` after the sign-off: wall
+seconds of each ngspice run, each on one thread (a co-simulated deck also keeps an Icarus thread busy),
+`signoff/core.toml` on 2 cores beside `signoff/schavo.toml` on 6:
 
-Run times (DR-6), as CI ran them (the run above), 8 jobs at once on 8 cores (the co-simulated decks
-each also keep an Icarus thread busy): `decision` 9 to 13 s a run, `offset` 21 to 35 s a sample (120
-samples), `track` 20 to 25 s, `dacw` 17 to 18 s, `conv` 5.8 to 6.6 min, `testmode` 7.0 to 7.5 min,
-`power` 14.5 min (the longest single run, on the two-conversion deck); the whole of CI (`.ci/run`,
-wall): 21 min 0 s. The plan budgets 10 min for a whole-converter deck and 25 min for CI. The
-two-conversion `power` deck was over its budget (its 244 synthesised gates at transistor level beside
-the converter). The one-conversion deck takes 6.7 CPU min (user plus system time of the run above
-under `time`; 7.2 min wall on a loaded machine), within the budget; the two-conversion deck's
-14.5 min is the CI run's figure above, quoted, not rerun.
+| Bench | Runs | Shortest | Longest | Sum |
+|---|---|---|---|---|
+| `decision` (core alone) | 3 | 11.7 s | 13.2 s | 37 s |
+| `decision` | 15 | 11.1 s | 13.1 s | 178 s |
+| `offset` | 120 samples | 23.5 s | 36.6 s | 53.5 min |
+| `track` | 3 | 20.1 s | 21.1 s | 61 s |
+| `dacw` | 3 | 17.7 s | 18.9 s | 55 s |
+| `conv` | 5 | 6.5 min | 7.3 min | 34.1 min |
+| `testmode` | 5 | 7.7 min | 8.2 min | 40.2 min |
+| `power` (one conversion after a settled start) | 1 | 5.5 min | 5.5 min | 5.5 min |
+
+About 138 run-minutes in all. The core's configuration ended in about 1 min; `signoff run
+signoff/schavo.toml` took 1,531 s for its rows and 32 s for its fault. The whole of CI (`.ci/run`,
+wall): 26 min 15 s (1,575 s), within the 30-minute aim; the longest single run, `testmode` at 8.2 min,
+is within the plan's 10 minutes. `power` measures one whole conversion (CLK rising edges 1 to 17,
+DONE included) from the operating point in the logic's reset state; the two-conversion deck it
+replaced took 14.5 min in the earlier CI run, quoted, not rerun.
 
 ## Overrange and the crossings
 
 `overrange` (generated from `tests/cases/overrange.csv`) converts INP at VDD with INN at VSS, an input
 near mid-scale (code 511), INN at VDD with INP at VSS, then an input near full scale (code 1020), the
-sources at the rails behind their 1 kOhm. It runs with the crossings, outside CI. Schematic, the
-comparator with the RV-1 timers, run by `make crossings RUNS="decision-ff_lowv overrange-ff overrange-ss"
-JOBS=2` (2026-12-23; each run is `signoff sim crossings/crossings.toml overrange --corner ss` or `ff`):
+sources at the rails behind their 1 kOhm. It runs with the crossings, outside CI (`make crossings`,
+`doc/crossings.md`, core extracted):
 
-| Corner | Codes | `code_err_lsb` | Top plates, lowest / highest | Lowest with in-range inputs only |
+| Corner | Codes | `code_err_lsb` | Top plates, lowest / highest | `top_window_v`, rail inputs included |
 |---|---|---|---|---|
-| ss (1.62 V, -40 C) | 1023, 511, 0, 1020 | 0 | -0.17 / 1.64 V | 0.11 V |
-| ff (1.98 V, 105 C) | 1023, 511, 0, 1020 | 0 | -0.31 / 1.68 V | 0.24 V |
+| ss (1.62 V, -40 C) | 1023, 511, 0, 1020 | 0 | -0.17 / 1.64 V | 0.03 V |
+| ff (1.98 V, 105 C) | 1023, 511, 0, 1020 | 0 | -0.30 / 1.68 V | -0.10 V |
 
 Every code is right, and the conversion after each overload is unharmed. With a rail input the
 first trial takes the input-side top plate to about VCM + (0.6 V - VDD) Ct/(Ct + Cp), below
 -0.2 V at ff: the DR-9 window, which is set for in-range inputs, does not hold for inputs at the
-rails (`top_window_v` -0.11 V at ff, 0.03 V at ss).
+rails (review finding CX-6).
 
 `make crossings` runs each block's shortest bench once at the crossings of
 `crossings/crossings.toml` (its own corners and the project's bounds, no locked file), one
@@ -140,7 +153,11 @@ rails (`top_window_v` -0.11 V at ff, 0.03 V at ss).
 `overrange` at ss and ff. `BENCHES=`, `CROSSINGS=` or `RUNS=` (BENCH-CORNER) restrict the runs, and
 the table then marks itself partial and names the runs that did not run. `crossings/crossings.toml`
 must name the same cells, schematics and layouts as `signoff/schavo.toml` (else nothing runs), and a
-layout that its cells name is built first. The whole table waits for the drawn core.
+layout that its cells name is built first. The committed table is the whole run on the drawn core
+(2026-12-23, 58 of 58 runs, every row met; 2.6 CPU hours at 6 runs at a time, 31 min wall); the
+worst figures: decision 78.5 ns and the CTA pair's least Vds 142 mV at ss, 1.62 V, 105 C; gain at
+the trip 11.5 at ss, 105 C and ff, 1.62 V; latch regeneration 21.7 ns at sf, 1.62 V, -40 C, res and
+cap low. A case beyond the rows, ss at 105 C with VCMI 0.5 V, is listed in `signoff/pending` (CX-2).
 
 ## Set-up
 
