@@ -47,7 +47,8 @@ XMR TAIL RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 
 * Kick capacitor: 16 units (~150 fF), top plate on the tail; the fixed charge C_kick * VDD. 14 units
 * left a drop of 0.66 V at ss, 1.62 V, -40 C, so the latch's PMOS pair started with little overdrive
-* and regenerated for 30 to 47 ns; 16 give 0.71 V and 24 ns at the slowest crossing (doc/failures.md).
+* and regenerated for 30 to 47 ns; 16 give 0.77 V at the slowest crossing (sf, 1.62 V, -40 C, res
+* and cap low; extracted core). More kick costs the pair's Vds at ss, 105 C (doc/failures.md).
 XCK TAIL KP sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 mult=16
 * Tail capacitor: ~510 fF (55 units) so the kick moves the tail only ~VDD * C_kick / (C_kick + C_tail)
 * below cutoff: the charge moves near weak inversion, where gm/I is high (the gain). Scaled with the

@@ -29,8 +29,8 @@ XMIN XN INP LT VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.8 nf=1 ad=1.45 as=1.45 pd
 
 * Cross-coupled pfets (sources on the input drains) and nfets: the regenerative pair. pfet 3 / 0.3 and
 * nfet 1.5 / 0.3 (0.9 and 0.45 um^2): at 1 / 0.15 and 0.5 / 0.15 their mismatch was 0.84 mV of the
-* core's 1.26 mV sigma at ff (doc/offset_split.md); six times the area cuts that ~2.4x, and the
-* latch still regenerates within 21 ns at the slowest crossing.
+* core's 1.26 mV sigma at ff (doc/offset_split.md); six times the area cuts that ~2.4x. The latch
+* regenerates within 22 ns at the slowest crossing (extracted core, doc/crossings.md).
 XMCPP OUTP OUTN XP VDD sky130_fd_pr__pfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMCPN OUTN OUTP XN VDD sky130_fd_pr__pfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMCNP OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
