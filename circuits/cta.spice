@@ -34,15 +34,16 @@ XMPN OUTN PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 XIPN PCHB CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIPP PCHB CLKC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Output capacitors: 10 units (~93 fF) a side, plus the latch's input gates and the drains
-* (~30 fF): C_out ~ 125 fF, so drop ~ 130 fF * VDD / 250 fF ~ 0.85 V at 1.8 V. MIM: linear, and its
-* 0.47 %/sqrt(area) mismatch gives ~0.05 mV input-referred.
+* Output capacitors: 10 units (~93 fF) a side, plus the latch's input gates, the drains and the
+* wiring: drop ~ C_kick * VDD / (2 C_out), 1.04 V at tt on the extracted core (decision bench, the
+* CI run named in the README). MIM: linear, and its 0.47 %/sqrt(area) mismatch gives ~0.05 mV
+* input-referred.
 XCOP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=10 mult=10
 XCON OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=10 mult=10
 
-* Tail reset: nfet 2 um / 0.15 takes the tail (~0.75 pF with the tail capacitor and the pair's gates
-* in inversion) to within ~20 mV of VSS in the RST pulse (~9 ns at ss, -40 C); the pulse is short
-* because the pair conducts from VDD while it lasts.
+* Tail reset: nfet 2 um / 0.15 takes the tail (the tail and kick capacitors and the pair's gates)
+* towards VSS in the RST pulse; the pulse is short because the pair conducts from VDD while it lasts.
+* The reset's end is the row tail_reset_release (decision bench).
 XMR TAIL RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Kick capacitor: 16 units (~150 fF), top plate on the tail; the fixed charge C_kick * VDD. 14 units
