@@ -6,6 +6,8 @@
 #   make testmode CODE=0x200 VIN=+2LSB        one forced-code decision at tt
 #   make test                                 builds the logic, runs the tests and signoff run, prints signoff/pending
 #   make crossings JOBS=6                     each block's shortest bench at the crossings, outside CI (doc/crossings.md)
+#   make model CORNER=tt                      the real-number model's parameters, codes, DNL, INL and SNDR at one corner
+#   make dnl CORNER=tt REC_SEEDS=20           longer linearity records (doc/records/); make sndr likewise
 #
 # Every run goes through the sign-off tool `signoff` (see README.md); its runs land in build/.
 
@@ -35,7 +37,7 @@ COSIM := build/cosim/sar_cosim.vvp
 GATES := build/synth/sar_logic.spice
 
 .PHONY: all logic typ conv mc testmode test pytest rtltest signoff crossings crossings-table layout pex layout-png \
-  model dnl sndr flow clean check-corner check-mc check-testmode check-crossings
+  model model-check dnl sndr flow clean check-corner check-mc check-testmode check-crossings
 .DELETE_ON_ERROR:
 
 all: logic
@@ -182,8 +184,32 @@ crossing-run-%:
 	  $(PYTHON) -c 'import re, sys; t = re.findall(r"(\d+)m([\d.]+)s", sys.argv[1]); print(round(sum(60 * int(m) + float(s) for m, s in t), 1))' "$$cpu" > $$out/cpu_s; \
 	  echo "== $$bench at $$corner: exit $$rc, $$(cat $$out/cpu_s) CPU s"
 
+# --- the real-number model (model/schavo_model.sv), its parameters from the block benches -------------
+# make model: the linearity bench once at CORNER (no mismatch draw): the model's parameters, the 8 DC
+# inputs' codes, DNL, INL and SNDR. make dnl / make sndr: longer records over SEEDS mismatch seeds at
+# CORNER (records/records.toml), written to doc/records/ with the run named, failed runs too.
+# make model-check: one run at tt that fails when the peak DNL passes 0.8 LSB (the circuit fault's check).
+model: check-corner $(CORE_GDS)
+	$(SIGNOFF) sim $(CONFIG) linearity --corner $(CORNER) --out build/make/model-$(CORNER)
+	@echo "== the model's parameters (fF, V, mV, uV), build/make/model-$(CORNER)"
+	@cat build/make/model-$(CORNER)/spec/linearity/*/model.params
+
+model-check: $(CORE_GDS)
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --out build/make/model-check > build/make/model-check.log 2>&1 \
+	  || { cat build/make/model-check.log; echo "error: the linearity run failed" >&2; exit 2; }
+	$(PYTHON) scripts/records.py check build/make/model-check --bench linearity --max-dnl 0.8
+
+REC_SEEDS ?= 20
+dnl sndr: check-corner $(CORE_GDS)
+	@[[ "$(REC_SEEDS)" =~ ^[0-9]+$$ ]] && [ "$(REC_SEEDS)" -ge 2 ] || { echo "error: REC_SEEDS=$(REC_SEEDS) is not a count of 2 or more" >&2; exit 2; }
+	rm -rf build/make/$@-$(CORNER)
+	-$(SIGNOFF) sim records/records.toml $@_record --corner $(CORNER) --samples $(REC_SEEDS) -j $(JOBS) \
+	  --out build/make/$@-$(CORNER) > build/make/$@-$(CORNER).log 2>&1
+	$(PYTHON) scripts/records.py write build/make/$@-$(CORNER) --bench $@_record --corner $(CORNER) \
+	  --command "make $@ CORNER=$(CORNER) REC_SEEDS=$(REC_SEEDS)" --out doc/records/$@-$(CORNER).md
+
 # --- later work: not built yet --------------------------------------------------------------------
-model dnl sndr flow:
+flow:
 	@echo "error: make $@ is not built yet (see signoff/pending)" >&2; exit 1
 
 clean:

@@ -19,6 +19,8 @@
 * history (about 0.3 mV of false memory, see benches/offset.spice).
 .option method=gear
 .param vcmi=0.6
+* the small input of cycles 2 and 4 (1 mV for the rows; the datasheet sweeps it with --at vsmall=...)
+.param vsmall=1m
 .include $ROOT/circuits/topsw.spice
 .include $ROOT/circuits/cta_cmp.spice
 
@@ -45,7 +47,7 @@ Cwtn tn 0 0.3p
 
 * Bottom plates: common mode {vcmi} while sampling, 0.6 V after; differential pattern per cycle.
 VCMB cmb 0 PWL(0 {vcmi} 327.5n {vcmi} 328.5n 0.6)
-VPAT pat 0 PWL(0 0 327.5n 0 328.5n -20m 640n -20m 641n 1m 952.5n 1m 953.5n 20m 1265n 20m 1266n -1m)
+VPAT pat 0 PWL(0 0 327.5n 0 328.5n -20m 640n -20m 641n {vsmall} 952.5n {vsmall} 953.5n 20m 1265n 20m 1266n {-vsmall})
 BBP bp_s 0 V = v(cmb) + 0.5*v(pat)
 BBN bn_s 0 V = v(cmb) - 0.5*v(pat)
 * the DAC drivers' output resistance

@@ -1,0 +1,62 @@
+"""Tests of scripts/records.py: the model's records and the circuit fault's check."""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import records  # noqa: E402
+
+
+def run_folder(tmp_path, bench, logs):
+    for name, text in logs.items():
+        folder = tmp_path / "spec" / bench / name
+        folder.mkdir(parents=True)
+        if text is not None:
+            (folder / "command.log").write_text(text)
+    return tmp_path
+
+
+def test_check_passes_within_and_fails_above_the_bound(tmp_path, capsys):
+    good = run_folder(tmp_path / "a", "linearity", {"tt": "dnl_lsb = 0.0342\ninl_lsb = 0.03\n"})
+    assert records.main(["check", str(good)]) == 0
+    bad = run_folder(tmp_path / "b", "linearity", {"tt": "dnl_lsb = 1.0000\n"})
+    assert records.main(["check", str(bad)]) == 1
+    assert "peak DNL 1.0000" in capsys.readouterr().out
+
+
+def test_check_fails_on_a_missing_or_garbled_run(tmp_path):
+    assert records.main(["check", str(tmp_path / "none")]) == 2
+    garbled = run_folder(tmp_path / "g", "linearity", {"tt": "dnl_lsb = \nerror: ngspice exited 1\n"})
+    assert records.main(["check", str(garbled)]) == 2
+    nolog = run_folder(tmp_path / "n", "linearity", {"tt": None})
+    assert records.main(["check", str(nolog)]) == 2
+    two = run_folder(tmp_path / "t", "linearity", {"tt_sample_1": "dnl_lsb = 0.1\n", "tt_sample_2": "dnl_lsb = 0.1\n"})
+    assert records.main(["check", str(two)]) == 2
+
+
+def test_write_lists_failed_and_unmet_runs_and_the_worst(tmp_path):
+    logs = {
+        "tt_sample_1": "sndr_db = 60.5\nnoise_uv = 120\n",
+        "tt_sample_2": "sndr_db = 57.5\nnoise_uv = 120\n",
+        "tt_sample_10": "error: ngspice on noise.sp exited 1\n",
+    }
+    folder = run_folder(tmp_path, "sndr_record", logs)
+    out = tmp_path / "rec.md"
+    assert records.main(["write", str(folder), "--bench", "sndr_record", "--corner", "tt",
+                         "--command", "make sndr", "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "3 runs: 1 met, 1 unmet, 1 failed" in text
+    assert "least 57.5" in text
+    rows = [line for line in text.splitlines() if line.startswith("| tt_sample")]
+    assert [row.split("|")[2].strip() for row in rows] == ["1", "2", "10"]
+    assert "failed: error: ngspice on noise.sp exited 1" in rows[2]
+
+
+def test_worst_is_taken_in_both_orders(tmp_path):
+    for order in ([0.3, 0.7], [0.7, 0.3]):
+        logs = {f"tt_sample_{n}": f"dnl_lsb = {d}\ninl_lsb = 0.2\ndensity_dnl_lsb = 0.1\ndensity_inl_lsb = 0.1\n"
+                f"density_min_hits = 50\nnoise_uv = 100\n" for n, d in enumerate(order, 1)}
+        folder = run_folder(tmp_path / str(order[0]), "dnl_record", logs)
+        _, worst, failed, unmet = records.table(records.runs(folder, "dnl_record"), "dnl_record")
+        assert worst["dnl_lsb"] == 0.7 and failed == 0 and unmet == 0
