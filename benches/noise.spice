@@ -1,39 +1,44 @@
-* Schavo noise bench: an ESTIMATE of the comparator's input-referred decision noise, rms, differential
-* at the core's input (vn_in_uv), from .noise on the CTA at frozen operating points of its transfer.
-* ngspice has no periodic noise analysis and its devices are silent in transient, so this is not a
-* simulation of the clocked circuit's noise.
+* Schavo noise bench: an ESTIMATE of the comparator's decision noise, rms, differential, referred to
+* the core's input (vn_in_uv), from .noise on the CTA frozen at points of its transfer. ngspice has no
+* periodic noise analysis and its devices are silent in transient, so the clocked circuit's noise is
+* estimated, not simulated.
 *
-* Points. Two transients of the core (cta_cmp, as signoff supplies it: extracted with a layout key)
-* at Vind = +1 mV and -1 mV, gates held at VDD/2 +/- Vind/2, give the evaluation window (KICK rising
-* to LFIRE rising, both at VDD/2: the latch's trip) and the CTA's gain at the trip, as in the decision
-* bench. The mean of the two runs' OP, ON and TAIL is taken at 10 points of the window, spaced as
-* (k + 0.5)^2 because the current peaks just after the kick, and at the trip itself.
-* Frozen points. A separate schematic `cta` (circuits/cta.spice; cta is not a library cell) is biased
-* by noiseless sources that hold its outputs and tail at those voltages, gates at VDD/2, kick driven,
-* precharge and reset off. Its drain currents are the transfer's current at that instant (the devices
-* are quasi-static), and .noise gives the differential output current noise S(f) into the held
-* outputs (two CCVS of 1 Ohm, so v(np,nn) is in A). The tail source holds a node that differential
-* noise does not move.
-* Window. The outputs integrate this current on their capacitance C for the window T, so the
-* differential output charge has variance int_0^T S(t)/2 dt, with S(t)/2 = T * int S_t(f) sinc^2(pi f T) df
-* (the window integrator's noise bandwidth 1/(2T), flicker included); beyond 2/T the sinc^2 is
-* replaced by its mean 1/(2 (pi f T)^2), since dec 20 cannot follow its lobes. The integral over the
-* points is a sum with their spans. Flicker below the 1 kHz start adds under 0.2% a decade.
-* C is the pair's current over the output common mode's slew (transient) at the last point before the
-* trip: at the trip itself the firing latch already pulls on the outputs.
-* Input. vn_in = sqrt(var(charge)/C^2 + 2kT/C) / gain_trip, the second term the outputs' precharge
-* (kT/C a side, left when the precharge pfets open).
-* The quasi-static currents overstate the first nanoseconds of the transfer (long channel: their sum
-* q_quad_fc exceeds the charge the transient moves, q_tran_fc), so the window figure leans high.
-* vn_trip_uv is the noise frozen at the trip alone over the same window: it leans low, the current at
-* the trip being the least of the window. Not included: the latch's own noise (divided by the gain),
-* the top plates' sampled kT/C (the DAC's, 0.03 mV), and the noise after the trip.
-* Poly resistors. No resistor lies in the CTA's signal path; the core's res_high_po timers only set
-* the trip instant. A separate res_high_po (0p35, l = 600, as the extracted timer) must show 4kTR in
-* .noise: rpoly_noise_ratio, 0.9 to 1.1, or the run fails.
-* Works as a bench of signoff/schavo.toml, and after $SIGNOFF_HEADER and $SIGNOFF_NETLIST in a command
-* bench ($ROOT replaced): vdd from {vdd}, temperature from the header, the kit's models from signoff.
-* KLU breaks .noise: the sparse solver is set here.
+* Where. Two transients of the core at Vind = +1 mV and -1 mV give the evaluation window T (KICK
+* rising to LFIRE rising, both at VDD/2, LFIRE being the latch's trip) and the CTA's gain at the trip,
+* as the decision bench measures it. The two runs' mean OP, ON, TAIL and top-plate voltages are taken
+* at 10 points of the window, spaced as (k + 0.5)^2 because the current peaks just after the kick,
+* and at the trip. The core is cta_cmp as signoff supplies it (the extracted cell once it has a
+* layout key); its top plates are DAC-sized capacitors, so the kick moves them as in the converter.
+*
+* Frozen points. A second CTA, the schematic `cta` of circuits/cta.spice (cta is not a library cell),
+* is held by noiseless sources at each point's voltages: outputs, tail and gates, kick on, precharge
+* and reset off. Its pair then carries the transfer's current at that instant, and .noise gives the
+* differential output current noise S(f) into the held outputs (two CCVS of 1 Ohm: v(np,nn) is in A).
+* Holding the tail is harmless, since differential noise does not move it.
+*
+* Integration. The outputs integrate this current on their capacitance C over T, so the differential
+* output charge has the variance int_0^T S(t)/2 dt, where S(t)/2 = T * int S_t(f) sinc^2(pi f T) df
+* (a window integrator, noise bandwidth 1/(2T), flicker included). Above 2/T the sinc^2 is replaced by
+* its mean, 1/(2 (pi f T)^2), because 20 points a decade cannot follow its lobes. Flicker below the
+* 1 kHz start adds under 0.2% a decade. C is the pair's current over the outputs' common-mode slew
+* at the last point before the trip; at the trip itself the firing latch already pulls on the outputs.
+* vn_in = sqrt(var/C^2 + 2kT/C) / gain_trip, where 2kT/C is the outputs' precharge noise, left when
+* the precharge pfets open.
+*
+* Bias of the estimate. The long-channel pair is not quasi-static in the first nanoseconds after the
+* kick: the frozen currents move more charge (q_quad_fc) than the transient does (q_tran_fc), so
+* vn_in_uv leans high. vn_trip_uv, the noise of the trip point alone over the same window, leans
+* low, because the current at the trip is the least of the window. Left out: the latch's own noise
+* (divided by the gain), the top plates' sampled kT/C (the DAC's, 0.03 mV) and the noise after the trip.
+*
+* Poly resistors. None lies in the CTA's signal path: the core's res_high_po timers only set the
+* trip instant. A separate res_high_po (0p35, l = 600, as the extracted timer) must give 4kTR in
+* .noise (rpoly_noise_ratio within 0.9 to 1.1), or the run fails.
+*
+* The deck runs as a bench of signoff/schavo.toml, and also after $SIGNOFF_HEADER and
+* $SIGNOFF_NETLIST in a command bench with $ROOT replaced: it takes vdd from {vdd}, the temperature
+* from the header and the kit's models from signoff, and uses no kit standard cell.
+* KLU breaks .noise, so the sparse solver is set here; a point whose noise did not run fails the run.
 .option sparse
 .option method=gear
 .include $ROOT/circuits/cta_cmp.spice
@@ -47,8 +52,16 @@ VEN en_s 0 PWL(0 0 40n 0 41n {vdd})
 REN en_s en 50
 VCM vcm 0 {vdd/2}
 VIND vind 0 1m
-EIP inp vcm vind 0 0.5
-EIN inn vcm vind 0 -0.5
+EIP inp_s vcm vind 0 0.5
+EIN inn_s vcm vind 0 -0.5
+* top plates: a DAC side each (1024 units and 0.3 pF of wire), floating through the cycle
+* (1 GOhm sets their level: ~10 ms), so the kick's charge moves them as in the converter
+RIP inp_s inp 1G
+RIN inn_s inn 1G
+XCP inp 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1024 mult=1024
+XCN inn 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1024 mult=1024
+Cwp inp 0 0.3p
+Cwn inn 0 0.3p
 XDUT inp inn clk en out outb vdd 0 cta_cmp
 * outputs: a logic gate's input and wire
 CLA out 0 10f
@@ -56,8 +69,9 @@ CLB outb 0 10f
 
 * CTA AT A FROZEN POINT
 VBD bd 0 0 ac 1
-EBP bip vcm bd 0 0.5
-EBN bin vcm bd 0 -0.5
+VBG bg 0 {vdd/2}
+EBP bip bg bd 0 0.5
+EBN bin bg bd 0 -0.5
 VHP bop 0 {vdd}
 VHN bon 0 {vdd}
 VHT btail 0 0
@@ -80,6 +94,7 @@ let dt = 0*vector(npt + 1)
 let top = 0*vector(npt + 1)
 let ton = 0*vector(npt + 1)
 let ttl = 0*vector(npt + 1)
+let tgt = 0*vector(npt + 1)
 let ik = 0*vector(npt + 1)
 let wk = 0*vector(npt + 1)
 let nk = 0*vector(npt + 1)
@@ -89,14 +104,13 @@ let rs = 0
 let rg = 1
 
 * TRANSIENTS AT +1 AND -1 MV
-save vdd xdut.kick xdut.lfire xdut.op xdut.on xdut.tail
+save vdd inp inn xdut.kick xdut.lfire xdut.op xdut.on xdut.tail
 alter VIND dc = 1m
 tran 0.5n 290n
 alter VIND dc = -1m
 tran 0.5n 290n
 
 * WINDOW, GAIN AND SAMPLE POINTS
-let bad = 0
 setplot tran1
 meas tran vsup find v(vdd) at=2n
 let vh = vsup/2
@@ -105,20 +119,22 @@ let tf = -1
 meas tran tk when v(xdut.kick)=vh rise=1
 meas tran tf when v(xdut.lfire)=vh rise=1
 let vod = v(xdut.op) - v(xdut.on)
-let vcm = (v(xdut.op) + v(xdut.on))/2
+let ocm = (v(xdut.op) + v(xdut.on))/2
+let vgc = (v(inp) + v(inn))/2
 meas tran od find vod at=tf
-meas tran cmt find vcm at=tf
-meas tran cmx max vcm from=tk to=tf
+meas tran cmt find ocm at=tf
+meas tran cmx max ocm from=tk to=tf
 setplot tran2
 let tk = -1
 let tf = -1
 meas tran tk when v(xdut.kick)=tran1.vh rise=1
 meas tran tf when v(xdut.lfire)=tran1.vh rise=1
 let vod = v(xdut.op) - v(xdut.on)
-let vcm = (v(xdut.op) + v(xdut.on))/2
+let ocm = (v(xdut.op) + v(xdut.on))/2
+let vgc = (v(inp) + v(inn))/2
 meas tran od find vod at=tf
-meas tran cmt find vcm at=tf
-meas tran cmx max vcm from=tk to=tf
+meas tran cmt find ocm at=tf
+meas tran cmx max ocm from=tk to=tf
 setplot const
 if tran1.tk < 0 | tran1.tf < tran1.tk | tran2.tk < 0 | tran2.tf < tran2.tk
   echo "FAIL: no kick or no latch trip in a transient"
@@ -145,18 +161,21 @@ while k le npt
   meas tran a1 find v(xdut.op) at=const.tx
   meas tran a2 find v(xdut.on) at=const.tx
   meas tran a3 find v(xdut.tail) at=const.tx
-  meas tran a4 find vcm at=const.tx-0.5n
-  meas tran a5 find vcm at=const.tx+0.5n
+  meas tran a6 find vgc at=const.tx
+  meas tran a4 find ocm at=const.tx-0.5n
+  meas tran a5 find ocm at=const.tx+0.5n
   setplot tran2
   meas tran a1 find v(xdut.op) at=const.tx
   meas tran a2 find v(xdut.on) at=const.tx
   meas tran a3 find v(xdut.tail) at=const.tx
-  meas tran a4 find vcm at=const.tx-0.5n
-  meas tran a5 find vcm at=const.tx+0.5n
+  meas tran a6 find vgc at=const.tx
+  meas tran a4 find ocm at=const.tx-0.5n
+  meas tran a5 find ocm at=const.tx+0.5n
   setplot const
   let top[k] = (tran1.a1 + tran2.a1)/2
   let ton[k] = (tran1.a2 + tran2.a2)/2
   let ttl[k] = (tran1.a3 + tran2.a3)/2
+  let tgt[k] = (tran1.a6 + tran2.a6)/2
   if k = npt - 1
     let slew = (tran1.a5 + tran2.a5 - tran1.a4 - tran2.a4)/2/1n
   end
@@ -170,6 +189,8 @@ while k le npt
   let x1 = top[k]
   let x2 = ton[k]
   let x3 = ttl[k]
+  let x4 = tgt[k]
+  alter VBG dc = x4
   alter VHP dc = x1
   alter VHN dc = x2
   alter VHT dc = x3
@@ -184,6 +205,7 @@ while k le npt
   let wn = integ(w)
   let const.wk[k] = wi[length(wi) - 1]
   let const.nk[k] = wn[length(wn) - 1]
+  * the white level, at 1 MHz
   let const.sk[k] = onoise_spectrum[60]
   setplot const
   let k = k + 1
@@ -223,6 +245,7 @@ let i_trip_ua = 1e6*ik[npt]
 let c_out_ff = 1e15*c
 let q_quad_fc = 1e15*mean(ik*dt)*length(dt)
 let q_tran_fc = 1e15*2*c*swing
+* 1 when the trip point's noise is white over the window
 let white_ratio = wk[npt]/(sk[npt]^2*nk[npt])
 if rpoly_noise_ratio < 0.9 | rpoly_noise_ratio > 1.1
   echo "FAIL: a res_high_po gives $&rpoly_noise_ratio of 4kTR in .noise"
