@@ -217,6 +217,13 @@ if vecmin(wk) <= 0 | vecmin(nk) <= 0 | vecmin(ik) <= 0
   quit 1
 end
 
+* the weighting's own known answer: its integral is the window's noise bandwidth, 1/(2T)
+let nbw = nk[npt]
+if abs(2*teval*nbw - 1) > 0.02
+  echo "FAIL: the window weighting integrates to $&nbw Hz, not 1/(2T)"
+  quit 1
+end
+
 * POLY RESISTOR: 4kTR
 noise v(rc) irc dec 1 1e3 1e4
 setplot previous
@@ -239,7 +246,7 @@ let vn_trip_uv = 1e6*sqrt(vtrip2 + vreset2)/gain
 let vn_reset_uv = 1e6*sqrt(vreset2)/gain
 let vn_out_uv = 1e6*sqrt(vout2)
 let t_eval_ns = 1e9*teval
-let nbw_mhz = 1e-6*nk[npt]
+let nbw_mhz = 1e-6*nbw
 let in_trip_pa = 1e12*sk[npt]
 let i_trip_ua = 1e6*ik[npt]
 let c_out_ff = 1e15*c
