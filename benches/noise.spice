@@ -40,6 +40,7 @@
 * from the header and the kit's models from signoff, and uses no kit standard cell.
 * KLU breaks .noise, so the sparse solver is set here; a point whose noise did not run fails the run.
 .option sparse
+* gear, as the core's other benches
 .option method=gear
 .include $ROOT/circuits/cta_cmp.spice
 
@@ -81,6 +82,7 @@ VBK bkick 0 {vdd}
 XB bip bin bop bon bclk brst bkick btail vdd 0 cta
 HP np 0 VHP 1
 HN nn 0 VHN 1
+* the circuit's temperature, for 4kT
 BTEMP tdeg 0 V = temper
 
 * POLY RESISTOR CHECK
@@ -104,6 +106,7 @@ let rs = 0
 let rg = 1
 
 * TRANSIENTS AT +1 AND -1 MV
+* A 0.5 ns step moves the trip's voltages by under 1 mV from a 0.05 ns one, at a fifth of the time.
 save vdd inp inn xdut.kick xdut.lfire xdut.op xdut.on xdut.tail
 alter VIND dc = 1m
 tran 0.5n 290n
@@ -183,6 +186,7 @@ while k le npt
 end
 
 * NOISE AT EACH FROZEN POINT
+* The transients' save list would leave .noise with no data: clear it first.
 delete all
 let k = 0
 while k le npt
