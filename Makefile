@@ -188,14 +188,16 @@ crossing-run-%:
 # make model: the linearity bench once at CORNER (no mismatch draw): the model's parameters, the 8 DC
 # inputs' codes, DNL, INL and SNDR. make dnl / make sndr: longer records over SEEDS mismatch seeds at
 # CORNER (records/records.toml), written to doc/records/ with the run named, failed runs too.
-# make model-check: one run at tt that fails when the peak DNL passes 0.8 LSB (the circuit fault's check).
+# make model-check: one run at tt (no mismatch draw) that fails when the peak DNL passes 0.8 LSB (the
+# circuit fault's check).
 model: check-corner $(CORE_GDS)
-	$(SIGNOFF) sim $(CONFIG) linearity --corner $(CORNER) --out build/make/model-$(CORNER)
+	$(SIGNOFF) sim $(CONFIG) linearity --corner $(CORNER) --samples 0 --out build/make/model-$(CORNER)
 	@echo "== the model's parameters (fF, V, mV, uV), build/make/model-$(CORNER)"
 	@cat build/make/model-$(CORNER)/spec/linearity/*/model.params
 
 model-check: $(CORE_GDS)
-	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --out build/make/model-check > build/make/model-check.log 2>&1 \
+	@mkdir -p build/make
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --samples 0 --out build/make/model-check > build/make/model-check.log 2>&1 \
 	  || { cat build/make/model-check.log; echo "error: the linearity run failed" >&2; exit 2; }
 	$(PYTHON) scripts/records.py check build/make/model-check --bench linearity --max-dnl 0.8
 
