@@ -1,20 +1,10 @@
-* cdac: both binary-weighted arrays of Schavo with their bottom-plate drivers and input TGs.
-* Bit k is one sky130_fd_pr__cap_mim_m3_1 instance of 2^k units a side (w = l = 2 um, the smallest
-* legal MIM; m = mult = 2^k so the bank's mismatch draw has its own sigma). Unit about 9.2 fF typical,
-* 11.2 fF at cap high (DR-8), so Ct = 1024 units = 9.5 to 11.5 pF a side.
-* Terminals: c0 = top plate (capm, to XP / XN), c1 = bottom plate (met3, to the driver).
-* The kit's MIM model is a plain capacitor between its terminals: it carries no bottom-plate (or
-* top-plate) parasitic to the substrate, so both are estimated below as wire loads.
-* P side tracks VINP, N side VINN. Bit k of the N side takes NOT DPk (local inverter), so after
-* sampling vxp - vxn = ((T - 512) LSB - Vind) * Ct / (Ct + Cp), LSB = 2.4 V / 1024 (DR-1).
-* One dummy unit a side tracks its input, then goes to VREFN (P side) or VREFP (N side): the two sides'
-* references then sum to 1024 units and no half-LSB shift remains.
-* TRK and DP9..DP0 are full-swing logic inputs; TRK loads 22 drivers (about 2 fF + 0.01 fF k each,
-* some 60 fF in all), DPk one driver and one inverter (about 5 fF; 25 fF on DP9).
-* 18 MOS a driver (circuits/bpdrv.spice) and one inverter a bit: 418 MOS in all.
+* Differential binary-weighted DAC: both arrays, their drivers and input TGs
 .include bpdrv.spice
 
 .subckt cdac XP XN VINP VINN VREFP VREFN TRK DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 VDD VSS
+* MIM unit 2 x 2 um, the smallest legal; bit k one instance, m = mult = 2^k (own mismatch draw)
+* the N side takes NOT DPk (DR-1)
+
 * bit 9: 512 units a side
 XCP9 XP BPP9 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=512 mult=512
 XDP9 BPP9 TRK DP9 VINP VREFP VREFN VDD VSS bpdrv k=512
@@ -69,25 +59,24 @@ XDP1 BPP1 TRK DP1 VINP VREFP VREFN VDD VSS bpdrv k=2
 XIN1 DP1 DPN1 VDD VSS bpdrv_inv
 XCN1 XN BPN1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
 XDN1 BPN1 TRK DPN1 VINN VREFP VREFN VDD VSS bpdrv k=2
-* bit 0: 1 units a side
+* bit 0: 1 unit a side
 XCP0 XP BPP0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1
 XDP0 BPP0 TRK DP0 VINP VREFP VREFN VDD VSS bpdrv k=1
 XIN0 DP0 DPN0 VDD VSS bpdrv_inv
 XCN0 XN BPN0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1
 XDN0 BPN0 TRK DPN0 VINN VREFP VREFN VDD VSS bpdrv k=1
-* dummy unit a side: P to VREFN (DP tied low), N to VREFP (DP tied high)
+* dummy unit a side: P to VREFN, N to VREFP, so no half-LSB shift
 XCPD XP BPPD sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1
 XDPD BPPD TRK VSS VINP VREFP VREFN VDD VSS bpdrv k=1
 XCND XN BPND sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1
 XDND BPND TRK VDD VINN VREFP VREFN VDD VSS bpdrv k=1
 
-* wire loads.
-* Top plates: met4 straps over the 1024 units of a side (about 2.5 mm of strap at ~0.08 fF/um to the
-* bottom plates' neighbours and the substrate) plus the route to the core: 250 fF a side.
+* WIRE LOADS
+* the kit's MIM model has no plate parasitic to substrate, so both are estimated here
+* top plates: ~2.5 mm of met4 strap and the route to the core
 CwXP XP VSS 250f
 CwXN XN VSS 250f
-* Bottom plates: met3 plate to substrate about 0.05 fF per 4 um^2 unit, plus the met2/met3 route to
-* its driver (~30 um, ~4 fF; bits 9 and 8, the farthest, ~100 um, ~12 fF).
+* bottom plates: ~0.05 fF a unit and the route to the driver (~30 um; ~100 um for bits 9 and 8)
 CwBPP9 BPP9 VSS 37.6f
 CwBPN9 BPN9 VSS 37.6f
 CwBPP8 BPP8 VSS 24.8f
@@ -110,7 +99,7 @@ CwBPP0 BPP0 VSS 4.0f
 CwBPN0 BPN0 VSS 4.0f
 CwBPPD BPPD VSS 4f
 CwBPND BPND VSS 4f
-* Input and reference nets: the input bus to 11 TGs a side and the VREFP/VREFN buses (~600 um each)
+* input and reference buses, ~600 um each
 CwVINP VINP VSS 60f
 CwVINN VINN VSS 60f
 CwVREFP VREFP VSS 90f

@@ -1,28 +1,18 @@
-* sar_logic: the SAR logic (rtl/sar_ctrl.sv) co-simulated in Icarus Verilog through ngspice's d_cosim.
-* The Icarus image is build/cosim/sar_cosim.vvp (`make logic`); rtl/sar_cosim.sv gives sar_ctrl one input
-* and one output vector, in the order of this subcircuit's ports (the shim is big-endian: the first node
-* of a list is the vector's most significant bit).
-*
-* Timing against CLK (VDD/2 crossing): input bridge 0.1 ns, the logic's registers 1 ns (d_cosim delay,
-* the kit's flops' clock-to-Q), output bridge 1 ns ramp from 0 to VDD, then the kit buffer (about
-* 0.1 to 0.3 ns into the wire load): the outputs' 50% points follow the CLK edge that moves them by about
-* 2 to 2.5 ns, within the 5 ns logic update of a bit cycle.
-* Same ports and the same output buffers as the synthesised view (build/synth/sar_logic.spice), so the
-* converter's top takes either.
+* SAR logic, co-simulated in Icarus Verilog through d_cosim
 .subckt sar_logic CLK RST_N TEST CMP TCODE9 TCODE8 TCODE7 TCODE6 TCODE5 TCODE4 TCODE3 TCODE2 TCODE1
 + TCODE0 TRK TOP EN DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4
 + DOUT3 DOUT2 DOUT1 DOUT0 DONE CMPO VDD VSS
 
-* Input pins: the loads that the synthesised gates put on them (the kit's Liberty pin capacitances
-* summed over the synthesised netlist's cells), so both views load the drivers alike.
+* INPUT LOADS
+* the synthesised gates' Liberty pin capacitances, summed
 * CLK: 52 flop clock pins x 1.79 fF
 CinCLK CLK VSS 93f
-* RST_N: 52 flop reset/set pins x 3.4 to 3.6 fF
+* RST_N: 52 flop reset and set pins
 CinRST_N RST_N VSS 185f
-* TEST: 12 gate inputs; CMP: 12 gate inputs (about 2 fF each)
+* TEST, CMP: 12 gate inputs each
 CinTEST TEST VSS 30f
 CinCMP CMP VSS 25f
-* TCODE9 .. TCODE0: one capture flop's enable mux and one gate input each
+* TCODE: one capture mux and one gate input each
 CinTCODE9 TCODE9 VSS 4f
 CinTCODE8 TCODE8 VSS 4f
 CinTCODE7 TCODE7 VSS 4f
@@ -34,34 +24,34 @@ CinTCODE2 TCODE2 VSS 4f
 CinTCODE1 TCODE1 VSS 4f
 CinTCODE0 TCODE0 VSS 4f
 
-* Analog to digital: one threshold at VDD/2 (in_low = in_high) on every input, so a comparator output
-* caught mid-transition enters the logic as 0 or 1, never as an unknown (DR-7). 0.1 ns each way.
+* INPUT BRIDGES
+* one threshold at VDD/2: a CMP caught mid-transition enters as 0 or 1, never X (DR-7)
+* vector order is port order, MSB first (the Icarus shim is big-endian)
 AIN [CLK RST_N TEST CMP TCODE9 TCODE8 TCODE7 TCODE6 TCODE5 TCODE4 TCODE3 TCODE2 TCODE1 TCODE0]
 + [d_clk d_rst_n d_test d_cmp d_tcode9 d_tcode8 d_tcode7 d_tcode6 d_tcode5 d_tcode4 d_tcode3
 + d_tcode2 d_tcode1 d_tcode0] sar_logic_in
 .model sar_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 
-* The logic: sar_cosim in Icarus. delay = 1 ns from an input event to the outputs it moves (a kit flop's
-* clock-to-Q into a light load); the queue holds more than the 14 inputs' events between time steps.
-* ($ROOT is the project root, set by the sign-off tool; keep the model on one line.)
+* LOGIC
+* delay 1 ns: a kit flop's clock-to-Q; $ROOT is set by signoff; keep the model on one line
 ALOG [d_clk d_rst_n d_test d_cmp d_tcode9 d_tcode8 d_tcode7 d_tcode6 d_tcode5 d_tcode4 d_tcode3
 + d_tcode2 d_tcode1 d_tcode0] [d_trk_n d_top_n d_en d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2
 + d_dp1 d_dp0 d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_done
 + d_cmpo] sar_logic_vlog
 .model sar_logic_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sar_cosim.vvp"] delay=1n queue_size=256
 
-* Digital to analog: 0 to VDD with 1 ns ramps (a real gate's edge, not a step); an unknown shows as VDD/2
-* and stays visible. The bridges drive only the buffers below.
+* OUTPUT BRIDGES
+* 1 ns ramps; an unknown shows as VDD/2
 AOUT [d_trk_n d_top_n d_en d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_dout9 d_dout8
 + d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_done d_cmpo] [trk_nb top_nb en_b
 + dp9_b dp8_b dp7_b dp6_b dp5_b dp4_b dp3_b dp2_b dp1_b dp0_b dout9_b dout8_b dout7_b dout6_b
 + dout5_b dout4_b dout3_b dout2_b dout1_b dout0_b done_b cmpo_b] sar_logic_out
 .model sar_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1p t_rise=1n t_fall=1n
 
-* Output buffers: kit cells from VDD/VSS, so the analog sees real CMOS edges and drive. buf_2 for the
-* DAC drivers' and switches' controls (about 30 fF of wire each plus their gates), buf_1 for the pins.
-* TRK and TOP arrive inverted from rtl/sar_cosim.sv (so that the operating point, taken with the
-* bridges at 0, is the reset state): inv_2, of the same drive, turns them back.
+* OUTPUT BUFFERS
+* the synthesised view has the same ports and buffers, so the top takes either view
+* buf_2 for the DAC and switch controls, buf_1 for the pins
+* TRK and TOP arrive inverted, so the operating point is the reset state; inv_2 restores them
 XOBTRK trk_nb VSS VSS VDD VDD TRK sky130_fd_sc_hd__inv_2
 XOBTOP top_nb VSS VSS VDD VDD TOP sky130_fd_sc_hd__inv_2
 XOBEN en_b VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_2
