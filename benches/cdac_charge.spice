@@ -1,15 +1,9 @@
-* Schavo cdac charge bench: each bit's capacitance a side, the dummies, and the top plates' parasitic,
-* for the model (model/schavo_model.sv). Run by the linearity and agree command benches
-* (scripts/model.py), which put $SIGNOFF_HEADER and $SIGNOFF_NETLIST ahead of it: the sample's
-* capacitor mismatch is the header's.
-* The top plates are held at VDD/2 by sources; a reference carries a 1 V small-signal step (AC, 1 kHz,
-* where every driver's on-resistance is far below the capacitors' reactance), and the charge it moves
-* into a top plate, Im(I) / (2 pi f), is the capacitance between that plate and the bottom plates on
-* that reference. Trial codes: 0, then bit k alone (P side: bit k joins VREFP; N side: its bit k
-* leaves VREFP), then all ones with the step on VREFN (the P dummy alone). Last, the step on the top
-* plate's own source gives the plate's whole capacitance: the parasitic is the rest (cdac's wiring,
-* topsw, and the core's input gates in precharge).
+* Schavo cdac charge bench: each bit's capacitance a side, the dummies and the top-plate parasitic
+* Top plates held at VDD/2; a 1 V AC step at 1 kHz on a reference moves the charge Im(I) / (2 pi f)
+* into each top plate. Trial codes: 0, each bit alone, all ones with the step on VREFN; last, the
+* step on a top plate's own source gives its whole capacitance, the parasitic being the rest.
 * Prints, in fF: cp0 .. cp9, cn0 .. cn9, cp_dummy, cn_dummy, cpar_p, cpar_n; and vcm_v.
+* Run by scripts/model.py after $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the sample's mismatch).
 .include $ROOT/circuits/cdac.spice
 .include $ROOT/circuits/topsw.spice
 .include $ROOT/circuits/vcm.spice

@@ -1,20 +1,11 @@
-* Schavo dacw bench (DR-8): each DAC bit's capacitance a side, and the DAC's settling after the MSB's edge.
-* Part 1, 0 .. 1.6 us (weights), reference ideal (SREF, SREFN short the 5 Ohm). After TRK falls, the
-* MSB of the P side steps VREFN -> VREFP with the top plates held by sources (bench switches SXP, SXN):
-* its capacitance is the charge through the P source over the step. It steps back, the top plates are
-* let float (P from 0.3 V, N from 1.5 V, so neither leaves the rails), and bits 9..0 step up one at a
-* time, 100 ns apart: each bit's weight is the P top plate's step over its bottom plate's step (40 ns
-* after the edge), scaled by the held MSB (node voltages, so the solver's current ripple does not
-* enter). The dummy is weighed against bit 0: bit 0 steps down, then VINP equal to VREFP and TRK
-* rises, so only bit 0 and the dummy move back up.
-* Prints c9_ff .. c0_ff, cdummy_ff, ctot_pf (the side's sum), c9_over_c0.
-* Part 2, 1.6 .. 4.5 us (settling): the bench's reference (1.2 V through 5 Ohm, 100 nF at the pin),
-* input Vind = +0.2 V (0.7 / 0.5 V), tracked 1.6 us; the hold switches open (top plates float, topsw
-* open) and TRK falls 156 ns later with the trial at 512; at 3.9 us the trial goes 512 -> 256 (DP9
-* falls, DP8 rises, 1 ns edges, as after an MSB of 0). Prints settle_ns: time from the DP9 edge until
-* the top plates' difference stays within 1/4 LSB (input-referred, so times Ct / (Ct + Cp)) of its
-* value 600 ns later, and dr1_ratio = vd(512) / vd(256): 0.2 / 0.8 = 0.25 in the DR-1 frame
-* (vxp - vxn = ((T - 512) LSB - Vind) Ct / (Ct + Cp)); a wrong sign of either term gives another ratio.
+* Schavo dacw bench: each DAC bit's capacitance a side, and the settling after the MSB's edge
+* Part 1 (0 to 1.6 us, ideal reference): the held MSB's charge sets the scale, then bits 9..0 step
+* up 100 ns apart on floating top plates, each weighed by the P top plate's step over its bottom
+* plate's step; the dummy is weighed against bit 0.
+* Prints c9_ff .. c0_ff, cdummy_ff, ctot_pf and c9_over_c0.
+* Part 2 (1.6 to 4.5 us, the bench's reference): Vind = +0.2 V sampled, trial 512, then 256 at 3.9 us.
+* Prints settle_ns, DP9's edge until the top plates stay within 1/4 LSB (input-referred), and
+* dr1_ratio = vd(512) / vd(256), 0.25 in the DR-1 frame.
 .include $ROOT/circuits/cdac.spice
 
 VDD vdd 0 {vdd}

@@ -1,22 +1,11 @@
-* Schavo decision bench: the comparator core's decision time for a 1 mV input (DR-4), and the CTA's
-* output common-mode drop, least NMOS Vds and gain at the latch's trip (DR-2).
-* The core (circuits/cta_cmp.spice) is driven as the converter drives it: each input through a DAC
-* side (1024 MIM units, ~9.5 pF, plus 0.3 pF of top-plate wire), the top plates on VCM = VDD/2 through
-* the topsw switch while TOP = 1 (first cycle), then floating; the bottom plates sample at {vcmi} and
-* then step to 0.6 V +/- Vind/2 (VCMI moving the top plates as in the converter). CLK 3.2 MHz with
-* 1 ns edges through 50 Ohm into a kit clkbuf_4; EN high through 50 Ohm; outputs each load a kit
-* buf_1 and 8 fF.
-* Cycles (CLK rises at 10 ns + k * 312.5 ns, the input changes 5 ns later, as the DAC does):
-*   0: TOP = 1 (sampling), 1: -20 mV, 2: +1 mV, 3: +20 mV, 4: -1 mV.
-* Each 1 mV decision follows one of the opposite sign, so OUT must flip: a missing crossing, or a
-* wrong +/-20 mV decision, fails the row (tdec_ns printed as the whole CLK-low phase, over the limit);
-* a missing clock or phase crossing voids the run (exit 1, no figure).
-* Vind = V(bp) - V(bn); OUT = 1 for Vind > 0 (bp's top plate drives the core's INP).
-* The core has its own supply (VDDC): idd_core_ua is its mean current over cycles 1 to 3 (three whole
-* clock periods, EN high), the drivers and loads of the bench excluded. trst_ns is the time from CLK
-* rising to the end of the tail reset pulse (the tail starts to park then), the least of cycles 2 and 3.
-* Gear integration: with trapezoidal steps at reltol 1e-4 a decision near zero input follows the step
-* history (about 0.3 mV of false memory, see benches/offset.spice).
+* Schavo decision bench: decision time for a 1 mV input, CTA drop, Vds and gain at the latch's trip
+* The core is driven through DAC-sized capacitors, top plates sampled on VCM through topsw.
+* Cycles, CLK rising at 10 ns + k * 312.5 ns: 0 sample, 1 -20 mV, 2 +1 mV, 3 +20 mV, 4 -1 mV.
+* Vind = V(bp) - V(bn); OUT = 1 for Vind > 0.
+* tdec_ns is the worse 1 mV decision, CLK falling to OUT or OUTB at VDD/2; a wrong or missing
+* decision prints the whole CLK-low phase, and a missing clock crossing voids the run.
+* Also prints cm_drop_mv, vds_min_mv, gain_trip, tlatch_ns, tregen_ns, trst_ns and idd_core_ua.
+* Gear: trapezoidal steps at reltol 1e-4 leave ~0.3 mV of false memory near zero input.
 .option method=gear
 .param vcmi=0.6
 * the small input of cycles 2 and 4 (1 mV for the rows; the datasheet sweeps it with --at vsmall=...)

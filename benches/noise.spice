@@ -1,43 +1,16 @@
-* Schavo noise bench: an ESTIMATE of the comparator's decision noise, rms, differential, referred to
-* the core's input (vn_in_uv), from .noise on the CTA frozen at points of its transfer. ngspice has no
-* periodic noise analysis and its devices are silent in transient, so the clocked circuit's noise is
-* estimated, not simulated.
-*
-* Where. Two transients of the core at Vind = +1 mV and -1 mV give the evaluation window T (KICK
-* rising to LFIRE rising, both at VDD/2, LFIRE being the latch's trip) and the CTA's gain at the trip,
-* as the decision bench measures it. The two runs' mean OP, ON, TAIL and top-plate voltages are taken
-* at 10 points of the window, spaced as (k + 0.5)^2 because the current peaks just after the kick,
-* and at the trip. The core is cta_cmp as signoff supplies it (the extracted cell once it has a
-* layout key); its top plates are DAC-sized capacitors, so the kick moves them as in the converter.
-*
-* Frozen points. A second CTA, the schematic `cta` of circuits/cta.spice (cta is not a library cell),
-* is held by noiseless sources at each point's voltages: outputs, tail and gates, kick on, precharge
-* and reset off. Its pair then carries the transfer's current at that instant, and .noise gives the
-* differential output current noise S(f) into the held outputs (two CCVS of 1 Ohm: v(np,nn) is in A).
-* Holding the tail is harmless, since differential noise does not move it.
-*
-* Integration. The outputs integrate this current on their capacitance C over T, so the differential
-* output charge has the variance int_0^T S(t)/2 dt, where S(t)/2 = T * int S_t(f) sinc^2(pi f T) df
-* (a window integrator, noise bandwidth 1/(2T), flicker included). Above 2/T the sinc^2 is replaced by
-* its mean, 1/(2 (pi f T)^2), because 20 points a decade cannot follow its lobes. Flicker below the
-* 1 kHz start adds under 0.2% a decade. C is the pair's current over the outputs' common-mode slew
-* at the last point before the trip; at the trip itself the firing latch already pulls on the outputs.
-* vn_in = sqrt(var/C^2 + 2kT/C) / gain_trip, where 2kT/C is the outputs' precharge noise, left when
-* the precharge pfets open.
-*
-* Bias of the estimate. The long-channel pair is not quasi-static in the first nanoseconds after the
-* kick: the frozen currents move more charge (q_quad_fc) than the transient does (q_tran_fc), so
-* vn_in_uv leans high. vn_trip_uv, the noise of the trip point alone over the same window, leans
-* low, because the current at the trip is the least of the window. Left out: the latch's own noise
-* (divided by the gain), the top plates' sampled kT/C (the DAC's, 0.03 mV) and the noise after the trip.
-*
-* Poly resistors. None lies in the CTA's signal path: the core's res_high_po timers only set the
-* trip instant. A separate res_high_po (0p35, l = 600, as the extracted timer) must give 4kTR in
-* .noise (rpoly_noise_ratio within 0.9 to 1.1), or the run fails.
-*
-* The deck runs as a bench of signoff/schavo.toml, and also after $SIGNOFF_HEADER and
-* $SIGNOFF_NETLIST in a command bench with $ROOT replaced: it takes vdd from {vdd}, the temperature
-* from the header and the kit's models from signoff, and uses no kit standard cell.
+* Schavo noise bench: an ESTIMATE of the comparator's decision noise from .noise on the CTA
+* ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of
+* the clocked CTA is estimated at frozen points of its transfer, not simulated.
+* Two transients of the core at +1 and -1 mV give the window T (KICK to LFIRE), the gain at the
+* trip and 10 points of the window, spaced as (k + 0.5)^2, plus the trip.
+* A second cta, held by noiseless sources at each point's voltages, gives the differential output
+* current noise S(f) there. The outputs integrate it over T: S weighted by T sinc^2(pi f T), its
+* mean above 2/T. vn_in = sqrt(var / C^2 + 2kT/C) / gain_trip, in uV.
+* Prints vn_in_uv, which leans high (the frozen currents move more charge than the transient,
+* q_quad_fc against q_tran_fc), and vn_trip_uv, the trip point alone, which leans low.
+* Left out: the latch's noise, the DAC's kT/C (0.03 mV) and the noise after the trip.
+* A res_high_po must give 4kTR (rpoly_noise_ratio 0.9 to 1.1), or the run fails.
+* Runs from signoff/schavo.toml or after $SIGNOFF_HEADER and $SIGNOFF_NETLIST; no kit standard cell.
 * KLU breaks .noise, so the sparse solver is set here; a point whose noise did not run fails the run.
 .option sparse
 * gear, as the core's other benches

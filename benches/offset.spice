@@ -1,23 +1,11 @@
-* Schavo offset bench: the signed offset of one sample of the comparator core (DR-4, DR-6), in the
-* input's frame (Vind = V(bp) - V(bn); OUT = 1 above the flip point), and the width of any band in
-* which the decision depends on the previous one (the core's memory).
-* The core is driven as in the decision bench (benches/decision.spice): DAC-sized input capacitors,
-* the top plates on VCM through topsw while TOP = 1, bottom plates sampling at {vcmi} and then at
-* 0.6 V +/- Vind/2, CLK through a kit clkbuf_4, outputs on kit buf_1 + 8 fF. The top plates start
-* on VCM (operating point, TOP = 1) and float from just before the first CLK edge: no idle first cycle.
-* Two interleaved bisections in one .control loop, no reset, alter of the two trial sources between
-* runs. Each step is one tran of four cycles: 1 +20 mV, 2 trial A, 3 -20 mV, 4 trial B. Search A
-* finds the flip point of a decision read after a 1, search B that of a decision read after a 0.
-* Cycle 1 not 1 or cycle 3 not 0, a missing read, or a search ending on the edge of its range fails
-* the run (quit 1, no figure).
-*   vos_mv  = (A + B) / 2, the offset;  hyst_mv = B - A, the memory band (0 for a core without memory;
-*   negative when the core favours the opposite of its last decision).
-* 9 steps over +/-10 mV: 20 mV / 512 = 0.04 mV resolution.
-* Gear integration: with trapezoidal steps at reltol 1e-4 a decision within ~0.3 mV of the flip
-* point follows the time-step history, which differs with the previous decision; the trapezoidal
-* runs showed a false band of 0.3 to 1.25 mV that gear (or trapezoidal at reltol 1e-5) does not.
-* Gear at reltol 1e-4 still leaves a few steps of numerical band (up to ~0.12 mV at ff, either sign;
-* none at reltol 1e-5, where vos moves by < 0.03 mV): hyst_mv within that is not memory.
+* Schavo offset bench: signed offset of one mismatch sample of the core, and its memory band
+* The core is driven as in benches/decision.spice; Vind = V(bp) - V(bn), OUT = 1 above the flip point.
+* Two interleaved bisections by alter in one .control loop, no reset. Each step is one tran of four
+* cycles: +20 mV, trial A, -20 mV, trial B, so A flips after a 1 and B after a 0.
+* 9 steps over +/-10 mV (0.04 mV). Prints vos_mv = (A + B) / 2 and hyst_mv = B - A.
+* A wrong sentinel, a missing read or a search ending on its range's edge fails the run.
+* Gear: trapezoidal steps at reltol 1e-4 showed a false band of 0.3 to 1.25 mV. Gear still leaves
+* up to ~0.12 mV of numerical band at ff, so hyst_mv within that is not memory.
 .option method=gear
 .param vcmi=0.6
 .include $ROOT/circuits/topsw.spice

@@ -1,16 +1,10 @@
-* Schavo track bench (DR-3): bottom-plate sampling of a near-Nyquist full-scale sine by cdac + topsw + vcm.
-* Input: 97 kHz, +/-1.2 V differential, common mode 0.6 V, through 1 kOhm a side.
-* Five sampling instants, 2.2 us apart (0.21 of the sine's period), so they fall at five phases.
-* Each: TOP falls at the sampling instant (top plates float), TRK falls 156 ns later (bottom plates leave
-* the input) with the DAC at the code T nearest the input at that instant (as a finished conversion
-* would hold it: 929, 897, 271, 17, 528); 194 ns later the code steps to T + 16. The top plates' difference
-* at the two codes, both near zero as at the comparator's last decisions, gives the sampled input
-* (DR-1 frame): vd(T) = ((T - 512) LSB - Vs) att, vd(T + 16) = vd(T) + 16 LSB att.
-* Prints track_err_lsb (sampled Vs against the pins INP - INN at the sampling instant, what the TGs and
-* switches add), track_src_err_lsb (against the source, the 1 kOhm's delay included), track_dly_ns and
-* track_res_lsb (the common delay fitted to the source and the worst residual after it), and
-* ron_max_ohm: the MSB input TG path's worst on-resistance over VIN 0..1.2 V (a forced 10 uA, the
-* bodies on the rails, so body effect included).
+* Schavo track bench: bottom-plate sampling of a near-Nyquist full-scale sine (cdac, topsw, vcm)
+* Input 97 kHz, +/-1.2 V differential, through 1 kOhm a side; five samples 2.2 us apart.
+* After each sample the DAC holds the code T nearest the input, then T + 16, and the top plates'
+* difference at the two codes gives the sampled input in the DR-1 frame.
+* Prints track_err_lsb (against the pins), track_src_err_lsb (against the source), track_dly_ns and
+* track_res_lsb (common delay fitted, worst residual), and ron_max_ohm, the MSB input path's worst
+* on-resistance over VIN 0 to 1.2 V at a forced 10 uA.
 .include $ROOT/circuits/cdac.spice
 
 VDD vdd 0 {vdd}
