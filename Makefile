@@ -99,10 +99,14 @@ test: logic pytest rtltest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-rtltest: $(RTL) tests/rtl/tb_sar_ctrl.sv
+# The logic alone with an ideal comparator, then inside the model (the logic bench of the sign-off,
+# here failing on any failed check or unknown output).
+rtltest: $(RTL) tests/rtl/tb_sar_ctrl.sv tests/rtl/tb_schavo.sv model/schavo_model.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/tb.vvp tests/rtl/tb_sar_ctrl.sv rtl/sar_ctrl.sv
 	vvp -n build/rtl/tb.vvp
+	iverilog -g2012 -o build/rtl/tb_schavo.vvp tests/rtl/tb_schavo.sv model/schavo_model.sv rtl/sar_ctrl.sv
+	vvp -n build/rtl/tb_schavo.vvp +strict
 
 # Only a last line SIGNOFF PASS is signed off; OPEN means that all that failed is in signoff/pending.
 # The configurations run side by side and share the cores: JOBS_<name> cores each (default 6; the
