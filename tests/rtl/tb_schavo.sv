@@ -240,7 +240,8 @@ module tb_schavo;
     reset_pulse(200.0, case_now);
     #100;
     check_known("RST_N high, before the first CLK edge");
-    case_now = "first conversion after reset, x 0.00 LSB";
+    case_now = "first conversion after reset, x 0.50 LSB";
+    set_input(0.5);
     clock_on = 1;
     wait_cycle(14);
 
