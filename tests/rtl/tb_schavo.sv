@@ -132,6 +132,14 @@ module tb_schavo;
 
   always @(negedge rst_n) since_done = -1;
 
+  // DOUT and CMPO move only at a rising edge that raises DONE, within the 5 ns the monitors allow.
+  realtime last_rise = 0.0;
+  always @(posedge clk) last_rise = $realtime;
+  always @(dout, cmpo) if (armed && rst_n)
+    check(exp_done && $realtime - last_rise < 5.0, case_conv,
+          $sformatf("DOUT %0d or CMPO %b moved %0.1f ns after a rising edge with no DONE due", dout, cmpo,
+                    $realtime - last_rise));
+
   always @(posedge clk) if (armed) begin
     #5;
     check_known($sformatf("cycle %0d", cyc));
