@@ -201,6 +201,8 @@ module tb_schavo;
     #49;
   endtask
 
+  // The default case names are set by an if: Icarus 13 gives an empty string (or crashes) for ?: with a
+  // $sformatf operand.
   task automatic normal(real lsbs, string name = "");
     case_now = name;
     if (name == "") case_now = $sformatf("normal x %0.2f LSB", lsbs);
