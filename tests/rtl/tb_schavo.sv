@@ -125,7 +125,6 @@ module tb_schavo;
   endfunction
 
   // ---- MONITORS ------------------------------------------------------------------------------------
-  // Each runs 5 ns after a CLK edge, when the logic's outputs have settled.
   logic [9:0] last_dout;
   logic       last_cmpo, last_done = 1'b0;
   int         since_done = -1;  // rising edges since the last DONE; -1 after a reset or an abort
@@ -140,6 +139,7 @@ module tb_schavo;
           $sformatf("DOUT %0d or CMPO %b moved %0.1f ns after a rising edge with no DONE due", dout, cmpo,
                     $realtime - last_rise));
 
+  // The edge monitors run 5 ns after a CLK edge, when the logic's outputs have settled.
   always @(posedge clk) if (armed) begin
     #5;
     check_known($sformatf("cycle %0d", cyc));
