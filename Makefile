@@ -6,6 +6,7 @@
 #   make testmode CODE=0x200 VIN=+2LSB        one forced-code decision at tt
 #   make test                                 builds the logic, runs the tests and signoff run, prints signoff/pending
 #   make crossings JOBS=6                     each block's shortest bench at the crossings, outside CI (doc/crossings.md)
+#   make flow                                 the SAR logic through the stock OpenROAD flow, into build/flow
 #
 # Every run goes through the sign-off tool `signoff` (see README.md); its runs land in build/.
 
@@ -182,8 +183,12 @@ crossing-run-%:
 	  $(PYTHON) -c 'import re, sys; t = re.findall(r"(\d+)m([\d.]+)s", sys.argv[1]); print(round(sum(60 * int(m) + float(s) for m, s in t), 1))' "$$cpu" > $$out/cpu_s; \
 	  echo "== $$bench at $$corner: exit $$rc, $$(cat $$out/cpu_s) CPU s"
 
+# --- the SAR logic through the stock OpenROAD flow (the flow bench runs the same script) -----------
+flow:
+	flow/run_flow.sh build/flow
+
 # --- later work: not built yet --------------------------------------------------------------------
-model dnl sndr flow:
+model dnl sndr:
 	@echo "error: make $@ is not built yet (see signoff/pending)" >&2; exit 1
 
 clean:
