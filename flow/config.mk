@@ -18,8 +18,8 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export SLOW_COLD_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Repair hold to 0.1 ns above zero, so that the routed parasitics can still eat some of it
-export HOLD_SLACK_MARGIN = 0.1
+# Repair hold to 0.3 ns above zero, so that some margin is left after routing (0.1 ns left 0.09 ns)
+export HOLD_SLACK_MARGIN = 0.3
 export SETUP_SLACK_MARGIN = 0.1
 
 # Floorplan
