@@ -8,6 +8,7 @@
 #   make crossings JOBS=6                     each block's shortest bench at the crossings, outside CI (doc/crossings.md)
 #   make model CORNER=tt                      the real-number model's parameters, codes, DNL, INL and SNDR at one corner
 #   make dnl CORNER=tt REC_SEEDS=20           longer linearity records (doc/records/); make sndr likewise
+#   make flow                                 the SAR logic through the stock OpenROAD flow, into build/flow
 #
 # Every run goes through the sign-off tool `signoff` (see README.md); its runs land in build/.
 
@@ -37,7 +38,7 @@ COSIM := build/cosim/sar_cosim.vvp
 GATES := build/synth/sar_logic.spice
 
 .PHONY: all logic typ conv mc testmode test pytest rtltest signoff crossings crossings-table layout pex layout-png \
-  model model-check dnl sndr flow clean check-corner check-mc check-testmode check-crossings
+  model model-check dnl sndr flow clean check-corner check-records check-mc check-testmode check-crossings
 .DELETE_ON_ERROR:
 
 all: logic
@@ -206,17 +207,19 @@ model-check: $(CORE_GDS)
 	$(PYTHON) scripts/records.py check build/make/model-check --bench linearity --max-dnl 0.8
 
 REC_SEEDS ?= 20
-dnl sndr: check-corner $(CORE_GDS)
+check-records:
 	@[[ "$(REC_SEEDS)" =~ ^[0-9]+$$ ]] && [ "$(REC_SEEDS)" -ge 2 ] || { echo "error: REC_SEEDS=$(REC_SEEDS) is not a count of 2 or more" >&2; exit 2; }
+
+dnl sndr: check-corner check-records $(CORE_GDS)
 	rm -rf build/make/$@-$(CORNER)
 	-$(SIGNOFF) sim records/records.toml $@_record --corner $(CORNER) --samples $(REC_SEEDS) -j $(JOBS) \
 	  --out build/make/$@-$(CORNER) > build/make/$@-$(CORNER).log 2>&1
 	$(PYTHON) scripts/records.py write build/make/$@-$(CORNER) --bench $@_record --corner $(CORNER) \
 	  --command "make $@ CORNER=$(CORNER) REC_SEEDS=$(REC_SEEDS)" --out doc/records/$@-$(CORNER).md
 
-# --- later work: not built yet --------------------------------------------------------------------
+# --- the SAR logic through the stock OpenROAD flow (the flow bench runs the same script) -----------
 flow:
-	@echo "error: make $@ is not built yet (see signoff/pending)" >&2; exit 1
+	flow/run_flow.sh build/flow
 
 clean:
 	rm -rf build
