@@ -112,11 +112,12 @@ rtltest: $(RTL) tests/rtl/tb_sar_ctrl.sv tests/rtl/tb_schavo.sv model/schavo_mod
 	vvp -n build/rtl/tb_schavo.vvp +strict
 
 # Only a last line SIGNOFF PASS is signed off; OPEN means that all that failed is in signoff/pending.
-# The configurations run side by side and share the cores: JOBS_<name> cores each (default 6; the
-# core alone runs three decision decks and its checks on 2). Each log is printed whole when its run
-# ends; a configuration that fails fails the target after all have ended.
-JOBS_core ?= 2
-JOBS_schavo ?= 6
+# The configurations run side by side and share the cores: JOBS_<name> runs at once each (schavo 8,
+# one a core; the core alone runs three decision decks and its checks, about a minute, on 1 beside
+# them). Each log is printed whole when its run ends; a configuration that fails fails the target
+# after all have ended.
+JOBS_core ?= 1
+JOBS_schavo ?= 8
 signoff: logic $(CORE_GDS)
 	@mkdir -p build/make/signoff; pids=""; \
 	for config in signoff/*.toml; do \

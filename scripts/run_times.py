@@ -5,8 +5,11 @@
 signoff leaves each simulation in SIGNOFF_DIR/spec/BENCH/RUN/ with the deck it wrote first (run.sp)
 and ngspice's log, written to the end of the run (run.log). A run's time is the log's last write less
 the deck's: wall seconds of one single-threaded ngspice (a co-simulated deck also keeps an Icarus
-thread busy), so about its CPU time when the machine has a core for each run. A run folder without
-both files fails: a time that can't be read is never a zero.
+thread busy), so about its CPU time when the machine has a core for each run. A command bench's
+run has no deck: its time is its log's (command.log) last write less that of the command line that
+signoff wrote before starting it (command.log.cmd), the command's own simulations and model runs
+included, one after another. A run folder without either pair fails: a time that can't be read is
+never a zero.
 """
 
 import sys
@@ -19,6 +22,8 @@ class RunTimeError(Exception):
 
 def run_seconds(run):
     deck, log = run / "run.sp", run / "run.log"
+    if not deck.exists() and (run / "command.log.cmd").exists():
+        deck, log = run / "command.log.cmd", run / "command.log"
     for f in (deck, log):
         if not f.is_file():
             raise RunTimeError(f"{f} is missing")
@@ -45,9 +50,9 @@ def bench_times(folder):
 
 
 def table(folder, times):
-    lines = [f"{folder}: bench, runs, shortest, longest, sum (wall s of one ngspice each)"]
+    lines = [f"{folder}: bench, runs, shortest, longest, sum (wall s of one ngspice or one command each)"]
     for bench, secs in times.items():
-        lines.append(f"  {bench:<10} {len(secs):>4} {min(secs):>8.1f} {max(secs):>8.1f} {sum(secs):>9.1f}")
+        lines.append(f"  {bench:<12} {len(secs):>4} {min(secs):>8.1f} {max(secs):>8.1f} {sum(secs):>9.1f}")
     return "\n".join(lines)
 
 

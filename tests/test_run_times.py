@@ -52,3 +52,28 @@ def test_a_log_older_than_its_deck_fails(tmp_path):
     make_run(tmp_path, "dacw", "tt", 100, 50)
     with pytest.raises(run_times.RunTimeError):
         run_times.bench_times(tmp_path)
+
+
+def make_command_run(folder, bench, run, start, end, log=True):
+    d = folder / "spec" / bench / run
+    d.mkdir(parents=True)
+    (d / "command.log.cmd").write_text("python3 scripts/linearity.py\n")
+    os.utime(d / "command.log.cmd", (start, start))
+    if log:
+        (d / "command.log").write_text("dnl_lsb = 0.03\n")
+        os.utime(d / "command.log", (end, end))
+
+
+def test_command_bench_times(tmp_path):
+    make_command_run(tmp_path, "linearity", "tt_sample_1", 500, 525)
+    make_command_run(tmp_path, "linearity", "tt_sample_2", 500, 522)
+    make_run(tmp_path, "decision", "tt", 0, 12)
+    times = run_times.bench_times(tmp_path)
+    assert sorted(times["linearity"]) == [22, 25]
+    assert times["decision"] == [12]
+
+
+def test_command_run_without_its_log_fails(tmp_path):
+    make_command_run(tmp_path, "agree", "tt", 0, 10, log=False)
+    with pytest.raises(run_times.RunTimeError):
+        run_times.bench_times(tmp_path)
