@@ -8,6 +8,7 @@
 #   make crossings JOBS=6                     each block's shortest bench at the crossings, outside CI (doc/crossings.md)
 #   make model CORNER=tt                      the real-number model's parameters, codes, DNL, INL and SNDR at one corner
 #   make dnl CORNER=tt REC_SEEDS=20           longer linearity records (doc/records/); make sndr likewise
+#   make flow                                 the SAR logic through the stock OpenROAD flow, into build/flow
 #
 # Every run goes through the sign-off tool `signoff` (see README.md); its runs land in build/.
 
@@ -37,7 +38,7 @@ COSIM := build/cosim/sar_cosim.vvp
 GATES := build/synth/sar_logic.spice
 
 .PHONY: all logic typ conv mc testmode test pytest rtltest signoff crossings crossings-table layout pex layout-png \
-  model model-check dnl sndr flow clean check-corner check-mc check-testmode check-crossings
+  model model-check dnl sndr flow clean check-corner check-records check-mc check-testmode check-crossings
 .DELETE_ON_ERROR:
 
 all: logic
@@ -101,17 +102,22 @@ test: logic pytest rtltest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-rtltest: $(RTL) tests/rtl/tb_sar_ctrl.sv
+# The logic alone with an ideal comparator, then inside the model (the logic bench of the sign-off,
+# here failing on any failed check or unknown output).
+rtltest: $(RTL) tests/rtl/tb_sar_ctrl.sv tests/rtl/tb_schavo.sv model/schavo_model.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/tb.vvp tests/rtl/tb_sar_ctrl.sv rtl/sar_ctrl.sv
 	vvp -n build/rtl/tb.vvp
+	iverilog -g2012 -o build/rtl/tb_schavo.vvp tests/rtl/tb_schavo.sv model/schavo_model.sv rtl/sar_ctrl.sv
+	vvp -n build/rtl/tb_schavo.vvp +strict
 
 # Only a last line SIGNOFF PASS is signed off; OPEN means that all that failed is in signoff/pending.
-# The configurations run side by side and share the cores: JOBS_<name> cores each (default 6; the
-# core alone runs three decision decks and its checks on 2). Each log is printed whole when its run
-# ends; a configuration that fails fails the target after all have ended.
-JOBS_core ?= 2
-JOBS_schavo ?= 6
+# The configurations run side by side and share the cores: JOBS_<name> runs at once each (schavo 8,
+# one a core; the core alone runs three decision decks and its checks, about a minute, on 1 beside
+# them). Each log is printed whole when its run ends; a configuration that fails fails the target
+# after all have ended.
+JOBS_core ?= 1
+JOBS_schavo ?= 8
 signoff: logic $(CORE_GDS)
 	@mkdir -p build/make/signoff; pids=""; \
 	for config in signoff/*.toml; do \
@@ -202,17 +208,19 @@ model-check: $(CORE_GDS)
 	$(PYTHON) scripts/records.py check build/make/model-check --bench linearity --max-dnl 0.8
 
 REC_SEEDS ?= 20
-dnl sndr: check-corner $(CORE_GDS)
+check-records:
 	@[[ "$(REC_SEEDS)" =~ ^[0-9]+$$ ]] && [ "$(REC_SEEDS)" -ge 2 ] || { echo "error: REC_SEEDS=$(REC_SEEDS) is not a count of 2 or more" >&2; exit 2; }
+
+dnl sndr: check-corner check-records $(CORE_GDS)
 	rm -rf build/make/$@-$(CORNER)
 	-$(SIGNOFF) sim records/records.toml $@_record --corner $(CORNER) --samples $(REC_SEEDS) -j $(JOBS) \
 	  --out build/make/$@-$(CORNER) > build/make/$@-$(CORNER).log 2>&1
 	$(PYTHON) scripts/records.py write build/make/$@-$(CORNER) --bench $@_record --corner $(CORNER) \
 	  --command "make $@ CORNER=$(CORNER) REC_SEEDS=$(REC_SEEDS)" --out doc/records/$@-$(CORNER).md
 
-# --- later work: not built yet --------------------------------------------------------------------
+# --- the SAR logic through the stock OpenROAD flow (the flow bench runs the same script) -----------
 flow:
-	@echo "error: make $@ is not built yet (see signoff/pending)" >&2; exit 1
+	flow/run_flow.sh build/flow
 
 clean:
 	rm -rf build

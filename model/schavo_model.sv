@@ -129,7 +129,7 @@ module schavo_model (
       vxp  = top_plate(1, dp);
       vxn  = top_plate(0, dp);
       draw = vn * real'($dist_normal(seed, 0, 1000000)) * 1e-6;
-      cmp <= (vxn - vxp - vos + draw) > 0.0;
+      cmp <= (vxn - vxp - vos + draw) >= 0.0;   // a tie keeps the bit, as the transfer's floor does
     end
   end
 

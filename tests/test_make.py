@@ -23,7 +23,9 @@ CASES = [
     (["crossings", "RUNS=decision-tt"], "not a planned run: decision-tt"),
     (["crossings", "BENCHES=power"], "not a planned bench: power"),
     (["crossings", "CROSSINGS=tt"], "not a planned corner: tt"),
-    (["model"], "not built yet"),
+    (["model", "CORNER=nokit"], "CORNER=nokit is not a corner"),
+    (["dnl", "REC_SEEDS=many"], "REC_SEEDS=many is not a count"),
+    (["sndr", "CORNER=nokit"], "CORNER=nokit is not a corner"),
 ]
 
 
