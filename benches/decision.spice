@@ -8,7 +8,7 @@
 * Gear: trapezoidal steps at reltol 1e-4 leave ~0.3 mV of false memory near zero input.
 .option method=gear
 .param vcmi=0.6
-* the small input of cycles 2 and 4 (1 mV for the rows; the datasheet sweeps it with --at vsmall=...)
+* small input of cycles 2 and 4 (swept with --at vsmall=...)
 .param vsmall=1m
 .include $ROOT/circuits/topsw.spice
 .include $ROOT/circuits/cta_cmp.spice
@@ -54,11 +54,7 @@ save vdd clki out outb tp tn xdut.op xdut.on xdut.lfire xdut.tail xdut.rst vddc#
 tran 0.1n 1572n
 meas tran vsup avg v(vdd) from=1n to=1500n
 let vh = vsup/2
-* Two kinds of failure. A broken bench (a clock, reset or latch-phase crossing missing) voids the
-* run: bad = 1, quit 1, no figure. A comparator that does not decide right within a CLK-low phase
-* (a wrong +/-20 mV decision, or OUT / OUTB not rising after the 1 mV input before the next CLK
-* rise) has a decision time longer than that phase: late = 1, and tdec_ns is printed as the phase,
-* 156.25 ns, a bound that misses the limit, so the row fails on it, never on a stale output (DR-4).
+* bad: broken bench, no figure; late: no right decision, tdec_ns = the CLK-low phase (DR-4)
 let bad = 0
 let late = 0
 * the +/-20 mV decisions that precede the measured ones (sentinels that fail)

@@ -7,8 +7,8 @@ arrays, one for each input. A conversion takes 16 cycles of the 3.2 MHz clock. F
 input, one samples it and loads the first trial code, and ten decide one bit each, MSB first. The
 comparator is a charge-transfer preamplifier (CTA) ahead of a PMOS-input StrongARM latch. The CTA
 settles its own bias every cycle, so the comparator needs no bias current, no reference and no
-start-up. The figures below are either estimates from the device sizes, marked as such, or
-results that name the bench or document behind them.
+start-up. The figures below are either estimates from the device sizes, marked as such, or results
+that name the bench or document behind them.
 
 ### Sampling and the DAC
 
@@ -18,23 +18,23 @@ top-plate switches at the rising edge of cycle 3. The input TGs open half a cycl
 signal-dependent charge injection lands on a node that no longer decides the sampled charge.
 
 Each array holds 1024 units of `cap_mim_m3_1` at 2 x 2 um, the smallest legal MIM (about 9.3 fF
-typical and 11.2 fF at cap high by the kit's model, so Ct is 9.5 to 11.5 pF a side; `dacw` prints
-each corner's sum). Bit k is a single instance with
-`m = mult = 2^k`, so each bank takes one mismatch draw with the sigma of its own area. The kit's MIM
-model carries no plate parasitic to substrate, so the top- and bottom-plate parasitics are
-estimated as wire loads in `circuits/cdac.spice`.
+typical and 11.2 fF at cap high, so Ct is 9.5 to 11.5 pF a side, estimates from the kit's model that
+`dacw` measures at each corner). Bit k is a single instance with `m = mult = 2^k`, so each bank
+takes one mismatch draw with the sigma of its own area. The kit's MIM model carries no plate
+parasitic to substrate, so the top- and bottom-plate parasitics are estimated as wire loads in
+`circuits/cdac.spice`.
 
 After sampling, bit k of the P side goes to VREFP when DPk is 1 and to VREFN otherwise. The N side
 takes NOT DPk through a local inverter. For a trial code T the top plates then sit at
 
     vxp - vxn = ((T - 512) LSB - Vind) Ct / (Ct + Cp),   LSB = 2.4 V / 1024
 
-which is the sign frame DR-1. A bit is kept when the input is above the trial threshold, that is when
-vxp < vxn. XN therefore drives the core's INP and XP its INN, and the core's OUT = 1 means "keep the
-bit". One dummy unit a side tracks the input with the rest and then goes to VREFN on the P side and
-to VREFP on the N side. The two sides' references then add up to 1024 units, and the threshold of
-code C is exactly (C - 512) LSB with no half-LSB shift. The switching is conventional, and the
-first trial is 0x200.
+which is the sign frame DR-1. A bit is kept when the input is above the trial threshold, that is
+when vxp < vxn. XN therefore drives the core's INP and XP its INN, and the core's OUT = 1 means
+"keep the bit". One dummy unit a side tracks the input with the rest and then goes to VREFN on the P
+side and to VREFP on the N side. The two sides' references then add up to 1024 units, and the
+threshold of code C is exactly (C - 512) LSB with no half-LSB shift. The switching is conventional,
+and the first trial is 0x200.
 
 ### Bottom-plate driver
 
@@ -43,13 +43,13 @@ switch. The TG uses low-Vt devices because with standard ones Vthn + |Vthp| exce
 cold, which leaves a dead band near mid-rail. The VREFP switch is a low-Vt pfet because its Vsg is
 only VREFP = 1.2 V. The VREFN switch is an nfet driven to VDD. All sizes scale with the bit's weight
 k, so every bottom plate sees the same RC, and the input path tracks all of them with one time
-constant. The track TG stays below 400 Ohm over VIN 0 to 1.3 V at ss, 1.62 V, -40 C, against the
-500 Ohm of DR-3, which makes a bit's own RC about 2.3 ns, small beside the 1 kOhm source (schematic
+constant. The track TG stays below 400 Ohm over VIN 0 to 1.3 V at ss, 1.62 V, -40 C, against the 500
+Ohm of DR-3, which makes a bit's own RC about 2.3 ns, small beside the 1 kOhm source (schematic
 sizing, noted beside the devices in `circuits/bpdrv.spice`; the row `input_tg_ron` judges it).
 
-Break-before-make is made by gate order and skew rather than by sensing. The gate nets are
-gtp = NOT TRK, gtn = NOT gtp, gp = NAND(gtp, DP) for the VREFP pfet and gn = NOR(TRK, gtn, DP) for
-the VREFN nfet.
+Break-before-make is made by gate order and skew rather than by sensing. The gate nets are gtp = NOT
+TRK, gtn = NOT gtp, gp = NAND(gtp, DP) for the VREFP pfet and gn = NOR(TRK, gtn, DP) for the VREFN
+nfet.
 
 - VREFN can only turn on after gtn is low, so the TG's nfet is off first by construction. At TRK's
   rise VREFN turns off directly from TRK, before gtp falls through its large load.
@@ -63,8 +63,8 @@ the VREFN nfet.
 At a bit cycle one bit's bottom plate falls while the next one's rises on the same top plate (DR-9).
 We time VREFP-on and VREFN-on alike from their DP edges, and size the VREFN nfet to the VREFP pfet's
 large-signal drive rather than to its own on-resistance. A falling plate then cannot run ahead of a
-rising one, and the top plate dips by tens of mV instead of 0.2 V. The failures that set these
-sizes are in `doc/failures.md`.
+rising one, and the top plate dips by tens of mV instead of 0.2 V. The failures that set these sizes
+are in `doc/failures.md`.
 
 ### Top-plate switches and VCM
 
@@ -72,21 +72,20 @@ sizes are in `doc/failures.md`.
 near mid-rail, where a standard-Vt TG has its dead band. The switches need little conductance but
 very little leakage, because the floating top plates swing up to 0.6 V about VCM for 3.4 us of
 conversion and must hold their charge to well under 1/4 LSB (5.7 fC on 9.5 pF). That allows a few nA
-at ff, 105 C. Devices of 4 and 8 um at L = 0.5 um give about 3 kOhm at ss, 1.62 V, -40 C
-(schematic, noted in `circuits/topsw.spice`), and the XP-XN switch then settles the differential top
-plate with a time constant of about 15 ns on Ct/2 (estimate). The aperture delay this sets is constant and
-linear in the input. The XP and XN paths are mirror images, so the injection when TOP falls is common
-mode.
+at ff, 105 C. Devices of 4 and 8 um at L = 0.5 um give about 3 kOhm at ss, 1.62 V, -40 C (schematic,
+noted in `circuits/topsw.spice`). The XP-XN switch then settles the differential top plate with a
+time constant of about 15 ns on Ct/2 (estimate). The aperture delay this sets is constant and linear
+in the input. The XP and XN paths are mirror images, so the injection when TOP falls is common mode.
 
 VCM comes from a passive divider of two equal `res_high_po` strings, about 0.7 MOhm a half, which
-draws about 1.3 uA at 1.8 V (estimates from the sizes, as are the time constants below). Equal halves of equal segments hold VDD/2 at every corner and
-temperature. We use `res_high_po` rather than `res_xhigh_po` for its temperature coefficient. Four
-10 x 10 um nfet gates in inversion (about 3.3 pF) decouple the node. With the 0.35 MOhm source that
-is a 1.2 us time constant, and about 8 us while TOP holds both top plates on VCM. In steady
-conversion the top plates return to VCM's charge every track phase, so VCM moves little. After a
-large common-mode upset it takes several conversions to recover, which is why the co-simulated
-logic's operating point is the reset state with TOP = 1. The divider has no loop and needs no
-start-up.
+draws about 1.3 uA at 1.8 V (estimates from the sizes, as are the time constants below). Equal
+halves of equal segments hold VDD/2 at every corner and temperature. We use `res_high_po` rather
+than `res_xhigh_po` for its temperature coefficient. Four 10 x 10 um nfet gates in inversion (about
+3.3 pF) decouple the node. With the 0.35 MOhm source that is a 1.2 us time constant, and about 8 us
+while TOP holds both top plates on VCM. In steady conversion the top plates return to VCM's charge
+every track phase, so VCM moves little. After a large common-mode upset it takes several conversions
+to recover, which is why the co-simulated logic's operating point is the reset state with TOP = 1.
+The divider has no loop and needs no start-up.
 
 ### Charge-transfer preamplifier
 
@@ -95,20 +94,20 @@ capacitors and whose sources share a tail node. A tail capacitor and a kick capa
 tail, and a CMOS inverter from VDD drives the kick capacitor's far plate (KP). The gates draw no
 charge, so the sampled charge survives all ten comparisons.
 
-During precharge (CLK high) small pfets hold both outputs at VDD. Late in the phase a short RST pulse
-pulls the tail to VSS. The tail then charges through the pair from the precharged outputs until the
-pair reaches its own cutoff, with the tail at about VCM - Vth. Each NMOS then waits at Vgs near Vth
-with Vds near VDD - VCM + Vth, in saturation. Because the pair parks itself, its threshold, VCM and
-the input common mode drop out of what follows.
+During precharge (CLK high) small pfets hold both outputs at VDD. Late in the phase a short RST
+pulse pulls the tail to VSS. The tail then charges through the pair from the precharged outputs
+until the pair reaches its own cutoff, with the tail at about VCM - Vth. Each NMOS then waits at Vgs
+near Vth with Vds near VDD - VCM + Vth, in saturation. Because the pair parks itself, its threshold,
+VCM and the input common mode drop out of what follows.
 
-At evaluation KP steps from VDD to VSS. The kick pulls the tail below cutoff by about
-VDD Ck / (Ck + Ctail), the pair conducts, and it moves the fixed charge Ck VDD out of the output
-capacitors until the tail is back at cutoff. The output common-mode drop is about Ck VDD / (2 Cout),
-which is set by a capacitor ratio and VDD, not by Vth, VCM or VCMI. The side whose gate is higher
-takes more of that charge. Most of the charge moves near cutoff, in weak inversion where gm/I is
-highest, so the gain is roughly the drop times the mean gm/I over the transfer. The tail capacitor
-keeps the step below cutoff small, and a W/L of 4 keeps the kicked pair near weak inversion. Every
-current in the CTA charges or discharges a capacitor, and none flows at rest.
+At evaluation KP steps from VDD to VSS. The kick pulls the tail below cutoff by about VDD Ck / (Ck +
+Ctail), the pair conducts, and it moves the fixed charge Ck VDD out of the output capacitors until
+the tail is back at cutoff. The output common-mode drop is about Ck VDD / (2 Cout), which is set by
+a capacitor ratio and VDD, not by Vth, VCM or VCMI. The side whose gate is higher takes more of that
+charge. Most of the charge moves near cutoff, in weak inversion where gm/I is highest, so the gain
+is roughly the drop times the mean gm/I over the transfer. The tail capacitor keeps the step below
+cutoff small, and a W/L of 4 keeps the kicked pair near weak inversion. Every current in the CTA
+charges or discharges a capacitor, and none flows at rest.
 
 The sizes follow from these relations.
 
@@ -137,16 +136,16 @@ The pair is 5 / 0.8 um, which gives 5.5 mV sigma a device and about 0.35 mV afte
 12 or more. The length of 0.8 um is set by current at the least drop. The extracted core regenerates
 within 22 ns at sf, 1.62 V, -40 C, res and cap low, against 44 ns at 1.5 um (`doc/crossings.md`,
 `doc/failures.md`). The cross-coupled devices are 3 / 0.3 um and 1.5 / 0.3 um. At the minimum sizes
-their mismatch was 0.84 mV of the core's 1.26 mV sigma at ff, and six times the area cuts that
-share by about 2.4 (`doc/offset_split.md`).
+their mismatch was 0.84 mV of the core's 1.26 mV sigma at ff, and six times the area cuts that share
+by a factor of about 2.4 (`doc/offset_split.md`).
 
 The latch's outputs rise together to about Vtn before they regenerate, so the first inverters switch
 during the regeneration and their loads are part of the latch. A gate of the holding pair loads its
-driver differently with the held state, so two inverters on each side put that state two stages
-away from the latch. One inverter ahead of a NAND pair left about 5 uV of memory towards the
-opposite of the last decision, and two leave none measurable (`doc/failures.md`). A NOR pair holds
-the decision: S sets OUT, R clears it, and with both low (latch in reset) it holds. OUT is valid from
-one decision to the next.
+driver differently with the held state, so two inverters on each side put that state two stages away
+from the latch. One inverter ahead of a NAND pair left about 5 uV of memory towards the opposite of
+the last decision, and two leave none measurable (`doc/failures.md`). A NOR pair holds the decision:
+S sets OUT, R clears it, and with both low (latch in reset) it holds. OUT is valid from one decision
+to the next.
 
 ### Clock phases of the core
 
@@ -156,21 +155,21 @@ one decision to the next.
 |---|---|---|
 | 1 | x | CTA outputs precharged. About 95 ns after CLK rises, after the DAC has settled, a RST pulse of a few ns (about 9 ns at ss) resets the tail, which then parks through the pair. |
 | 0 | 1 | KICK rises and the CTA transfers its charge. About 58 ns later LFIRE fires the latch on the finished transfer, and the SR stage takes the decision. |
+| 0 | 0 | Nothing moves and the SR stage holds. |
 
 The 95 ns and 58 ns are 0.69 RC estimates from the sizes below. The decision bench measures the
 reset's end (`trst_ns`, row `tail_reset_release`) and the kick-to-fire time (`tlatch_ns`).
-| 0 | 0 | Nothing moves and the SR stage holds. |
 
 KICK is NOT CLK AND EN, with CLK taken through a buffer so that the kick follows the release of the
-precharge. EN changes only while CLK is high, so the gates cannot glitch. LFIRE falls as soon as KICK
-falls.
+precharge. EN changes only while CLK is high, so the gates cannot glitch. LFIRE falls as soon as
+KICK falls.
 
-Both delays are `res_high_po` RC delays. A pfet charges a MOS capacitor through the resistor, an nfet
-empties it at once, and a long-channel inverter reads it near VDD/2. The delay is about 0.69 RC, set
-by the poly sheet resistance and the gate oxide rather than by the supply. The long channel limits
-the inverter's crossing current on the slow ramp to about 2 uA. The capacitors are small because a
-delay costs C VDD every cycle. The reset pulse is RST = D1 AND NOT (D1 delayed), with the delay made
-by a slow inverter into about 40 fF.
+Both delays are `res_high_po` RC delays. A pfet charges a MOS capacitor through the resistor, an
+nfet empties it at once, and a long-channel inverter reads it near VDD/2. The delay is about 0.69
+RC, set by the poly sheet resistance and the gate oxide rather than by the supply. The long channel
+limits the inverter's crossing current on the slow ramp to about 2 uA. The capacitors are small
+because a delay costs C VDD every cycle. The reset pulse is RST = D1 AND NOT (D1 delayed), with the
+delay made by a slow inverter into about 40 fF.
 
 - The reset delay uses 0.35 x 700 um of `res_high_po` (650 kOhm) and a 5 x 5 um pfet gate. At
   600 um the tail was released 61 ns after CLK at sf, 1.62 V, -40 C, short of the 65 ns that
@@ -199,11 +198,11 @@ A 4-bit counter numbers the cycles 0 to 15. TRK and TOP are high in cycles 14, 1
 | 4 to 13 | Bit cycles, MSB first, with EN high. CLK high precharges the comparator while the DAC settles, and CLK low decides. |
 | 14, rising edge | DOUT and CMPO update, DONE is high for one cycle, and track starts with DP = 0. |
 
-At each rising edge of a bit cycle the bit under trial takes CMP (1 keeps it) and the next bit is set
-to 1. In tester mode DP stays at TCODE for all ten cycles, CMPO is the first decision and DOUT is the
-captured TCODE. A change of TEST against its captured value at a rising edge of cycles 3 to 13 ends
-the conversion and returns to cycle 14 with no DONE, keeping DOUT and CMPO. RST_N is asynchronous
-and puts the counter at 14 and every output at its track value.
+At each rising edge of a bit cycle the bit under trial takes CMP (1 keeps it) and the next bit is
+set to 1. In tester mode DP stays at TCODE for all ten cycles, CMPO is the first decision and DOUT
+is the captured TCODE. A change of TEST against its captured value at a rising edge of cycles 3 to
+13 ends the conversion and returns to cycle 14 with no DONE, keeping DOUT and CMPO. RST_N is
+asynchronous and puts the counter at 14 and every output at its track value.
 
 ### SAR logic and its two-edge outputs
 
