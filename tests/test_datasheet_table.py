@@ -1,0 +1,59 @@
+"""Tests of scripts/datasheet_table.py."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import datasheet_table as dt  # noqa: E402
+
+
+def values(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def all_rows(extra=()):
+    lines = [f"{row},tt,1.0,u,schematic" for _, row, _ in dt.PARAMS]
+    return lines + list(extra)
+
+
+def test_min_typ_max_over_corners_in_either_order(tmp_path):
+    base = [ln for ln in all_rows() if not ln.startswith("decision_time,")] + ["decision_time,tt,64.0,ns,s"]
+    for order in (["decision_time,ss,73.0,ns,s", "decision_time,ff,56.0,ns,s"],
+                  ["decision_time,ff,56.0,ns,s", "decision_time,ss,73.0,ns,s"]):
+        rows = dt.read_values(values(tmp_path, base + order))
+        line = [ln for ln in dt.table(rows, "run").splitlines() if "`decision_time`" in ln][0]
+        assert line.split("|")[2:5] == [" 56.0 ", " 64.0 ", " 73.0 "]
+
+
+def test_typ_of_samples_is_their_mean_at_tt(tmp_path):
+    lines = [ln for ln in all_rows() if not ln.startswith("dnl,")]
+    lines += ["dnl,tt sample 1,0.02,LSB,s", "dnl,tt sample 2,0.04,LSB,s", "dnl,ss sample 1,0.5,LSB,s"]
+    text = dt.table(dt.read_values(values(tmp_path, lines)), "run")
+    line = [ln for ln in text.splitlines() if "`dnl`" in ln][0]
+    assert line.split("|")[2:5] == [" 0.02 ", " 0.03 ", " 0.5 "]
+
+
+def test_missing_row_or_garbled_value_fails(tmp_path):
+    lines = [ln for ln in all_rows() if not ln.startswith("sndr,")]
+    with pytest.raises(dt.TableError):
+        dt.table(dt.read_values(values(tmp_path, lines)), "run")
+    with pytest.raises(dt.TableError):
+        dt.read_values(values(tmp_path, ["dnl,tt,abc,LSB,s"]))
+    with pytest.raises(dt.TableError):
+        dt.read_values(tmp_path / "none.csv")
+
+
+def test_into_replaces_only_between_the_markers(tmp_path):
+    doc = tmp_path / "ds.md"
+    doc.write_text(f"# head\n{dt.BEGIN}\nOLDTEXT\n{dt.END}\ntail\n")
+    assert dt.main([str(values(tmp_path, all_rows())), "--run", "r1", "--into", str(doc)]) == 0
+    text = doc.read_text()
+    assert text.startswith("# head\n") and text.endswith(f"{dt.END}\ntail\n") and "OLDTEXT" not in text
+    assert "Run: r1." in text
+    doc.write_text("# no markers\n")
+    assert dt.main([str(values(tmp_path, all_rows())), "--run", "r1", "--into", str(doc)]) == 1
