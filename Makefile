@@ -212,11 +212,12 @@ check-records:
 	@[[ "$(REC_SEEDS)" =~ ^[0-9]+$$ ]] && [ "$(REC_SEEDS)" -ge 2 ] || { echo "error: REC_SEEDS=$(REC_SEEDS) is not a count of 2 or more" >&2; exit 2; }
 
 dnl sndr: check-corner check-records $(CORE_GDS)
-	rm -rf build/make/$@-$(CORNER)
-	-$(SIGNOFF) sim records/records.toml $@_record --corner $(CORNER) --samples $(REC_SEEDS) -j $(JOBS) \
-	  --out build/make/$@-$(CORNER) > build/make/$@-$(CORNER).log 2>&1
+	rm -rf build/make/$@-$(CORNER) && mkdir -p build/make
+	rev="$$($(PYTHON) scripts/records.py revision)"; \
+	$(SIGNOFF) sim records/records.toml $@_record --corner $(CORNER) --samples $(REC_SEEDS) -j $(JOBS) \
+	  --out build/make/$@-$(CORNER) > build/make/$@-$(CORNER).log 2>&1 || echo "signoff sim exited $$?: the record lists the failed runs"; \
 	$(PYTHON) scripts/records.py write build/make/$@-$(CORNER) --bench $@_record --corner $(CORNER) \
-	  --command "make $@ CORNER=$(CORNER) REC_SEEDS=$(REC_SEEDS)" --out doc/records/$@-$(CORNER).md
+	  --command "make $@ CORNER=$(CORNER) REC_SEEDS=$(REC_SEEDS)" --revision "$$rev" --out doc/records/$@-$(CORNER).md
 
 # --- the SAR logic through the stock OpenROAD flow (the flow bench runs the same script) -----------
 flow:
