@@ -36,6 +36,11 @@ def test_ideal_model_is_the_transfer_function(icarus):
     assert icarus.convert([-1.3, 1.3], model.ideal_params()) == [0, 1023]
 
 
+def test_a_tie_keeps_the_bit(icarus):
+    """At Vind = 0, the threshold of code 512, the transfer's floor gives 512: the tie keeps the bit."""
+    assert icarus.convert([0.0], model.ideal_params()) == [512]
+
+
 def test_model_sign_dr1(icarus):
     """A positive offset (the core's INP - INN at its flip) raises every threshold: the codes fall.
     A swapped sign of the offset or of the difference of the top plates moves them the other way."""

@@ -165,6 +165,9 @@ module tb_schavo;
         if (ref_test)
           check(cmpo === exp_cmpo, case_conv, $sformatf("CMPO %b, expected %b (x %0.2f LSB, TCODE %h)",
                 cmpo, exp_cmpo, x_sampled, ref_tcode));
+        else  // normal mode: the first decision is the MSB's
+          check(cmpo === exp_code[9], case_conv, $sformatf("CMPO %b, expected the MSB %b (x %0.2f LSB)",
+                cmpo, exp_code[9], x_sampled));
       end else begin
         check(dout === last_dout, case_conv, $sformatf("DOUT %0d changed from %0d without DONE", dout, last_dout));
         check(cmpo === last_cmpo, case_conv, $sformatf("CMPO %b changed from %b without DONE", cmpo, last_cmpo));
