@@ -157,7 +157,7 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
   plate at ss (the same bench). Cause: VREFN turned on 0.76 ns after VREFP, so the MSB plate floated
   while bit 8 moved. Fix: the NOR pull-up above.
 
-## SAR logic (`rtl/`, `synth/`, `circuits/sar_logic_cosim.spice`)
+## SAR logic (`rtl/`, `synth/`, `flow/`, `circuits/sar_logic_cosim.spice`, `tests/rtl/`)
 
 - **False unknown outputs.** Symptom: the logic bench reported unknown outputs after reset. Cause:
   Icarus's `$isunknown` on a concatenation. Fix: the test reads `(^outs) !== 1'bx`.
@@ -166,6 +166,22 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
 - **The kit's library not found.** Symptom: Yosys stopped at `read_liberty`. Cause: Yosys does not
   expand `$PDK_ROOT` in a script. Fix: a shell line in `synth/sar_ctrl.ys` links the library into
   `build/synth/` and fails when it is missing.
+
+- **A tie decided against the transfer.** Symptom: the logic bench's first conversion, at exactly
+  Vind = 0 (the threshold of code 512), came out 511 (`signoff sim signoff/schavo.toml logic`, tt).
+  Cause: the model kept a bit only when the comparator's input was strictly positive, where the
+  transfer's floor puts the threshold itself in the upper code. Fix: a tie keeps the bit
+  (`model/schavo_model.sv`); the bench's inputs stay 0.25 LSB from any threshold, and a script test
+  converts Vind = 0.
+- **The bench's failure lines without their case.** Symptom: the logic bench's FAIL lines printed an
+  empty case name. Cause: Icarus 13 returns an empty string for `?:` with a `$sformatf` operand.
+  Fix: an `if` in `tests/rtl/tb_schavo.sv`.
+- **One slow corner missed a cold path.** Symptom: with the flow's slow corner at 100 C only, timing of
+  the routed logic at ss, -40 C, 1.60 V showed a removal slack of -0.07 ns on RST_N (`make flow`).
+  Cause: at 1.60 V the kit's cells are slower cold than hot. Fix: the flow repairs at slow, slow_cold
+  and fast (`flow/config.mk`); the flow bench reports the worst of the three.
+- **Hold slack thin after routing.** Symptom: 0.09 ns of hold slack left at the fast corner with a
+  hold margin of 0.1 ns (`make flow`). Fix: `HOLD_SLACK_MARGIN` 0.3 ns: 0.30 ns after routing.
 
 ## Whole converter (`circuits/schavo.spice`, `benches/conv.spice`, `testmode.spice`, `power.spice`)
 
@@ -187,3 +203,20 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
 - **`make testmode` read no data.** Symptom: found by reading the Makefile: the deck wrote `one.dat` and
   the post-script read `testmode.dat`. Cause: the deck's name set the data file's name. Fix: the
   generated deck is `build/make/testmode/testmode.spice`.
+
+## Model and its benches (`model/`, `scripts/model.py`, `benches/cdac_charge.spice`, `benches/noise.spice`)
+
+- **Figures named with quotes.** Symptom: the cdac charge bench printed `cp5""_ff = 295.877`, and
+  the command found none of its figures (`signoff sim signoff/schavo.toml linearity`, tt). Cause:
+  ngspice's echo keeps the quotes used to end a variable's name. Fix: the figures are `cp5`, `cn5`
+  (in fF), with no suffix after the variable.
+- **A deck's instances misread.** Symptom: the linearity command stopped with "no subcircuit for
+  0.35)}". Cause: the check of called subcircuits took the last word before any `=` on an X line,
+  and a parameter expression with a space split into two words. Fix: the subcircuit is the word
+  before the first word holding `=` (`scripts/spicedeck.py`).
+- **A one-seed check that ran twenty.** Symptom: `make model-check` ran 20 samples and refused to
+  judge. Cause: `signoff sim` runs a bench's rows' samples unless told otherwise. Fix:
+  `--samples 0`, one run without a mismatch draw.
+- **KLU and .noise.** Symptom: with `option klu` ngspice 45 refuses `.noise` and the control block
+  carries on, so a low figure could come out. Fix: the noise bench sets `.option sparse` and fails any
+  point whose noise did not run.
