@@ -8,6 +8,7 @@
 #   make crossings JOBS=6                     each block's shortest bench at the crossings, outside CI (doc/crossings.md)
 #   make model CORNER=tt                      the real-number model's parameters, codes, DNL, INL and SNDR at one corner
 #   make dnl CORNER=tt REC_SEEDS=20           longer linearity records (doc/records/); make sndr likewise
+#   make plots PYTHON=...                     the datasheet's plots (doc/plots/) from named runs
 #   make flow                                 the SAR logic through the stock OpenROAD flow, into build/flow
 #
 # Every run goes through the sign-off tool `signoff` (see README.md); its runs land in build/.
@@ -38,7 +39,7 @@ COSIM := build/cosim/sar_cosim.vvp
 GATES := build/synth/sar_logic.spice
 
 .PHONY: all logic typ conv mc testmode test pytest rtltest signoff crossings crossings-table layout pex layout-png \
-  model model-check dnl sndr flow clean check-corner check-records check-mc check-testmode check-crossings
+  model model-check dnl sndr plots flow clean check-corner check-records check-mc check-testmode check-crossings
 .DELETE_ON_ERROR:
 
 all: logic
@@ -218,6 +219,30 @@ dnl sndr: check-corner check-records $(CORE_GDS)
 	  --out build/make/$@-$(CORNER) > build/make/$@-$(CORNER).log 2>&1 || echo "signoff sim exited $$?: the record lists the failed runs"; \
 	$(PYTHON) scripts/records.py write build/make/$@-$(CORNER) --bench $@_record --corner $(CORNER) \
 	  --command "make $@ CORNER=$(CORNER) REC_SEEDS=$(REC_SEEDS)" --revision "$$rev" --out doc/records/$@-$(CORNER).md
+
+# --- the datasheet's plots (doc/plots/, scripts/plots.py; needs matplotlib in PYTHON) ------------------
+# From named runs: the transfer, DNL and INL of the worst DNL seed of `make dnl CORNER=tt` and the
+# spectrum of seed 1 of `make sndr CORNER=tt` (run those first); the offset histogram of a sign-off
+# run's offset samples at tt (OFFSET_RUN, default this tree's last `signoff run`); the decision time
+# against input from a fresh sweep at tt, ss and ff (records/records.toml, bench decision_sweep).
+OFFSET_RUN ?= build/signoff/schavo
+OFFSET_NAME ?= signoff run signoff/schavo.toml
+SWEEP := 0.5m,1m,2m,5m,10m,20m
+plots: $(CORE_GDS)
+	@mkdir -p doc/plots build/make
+	@for d in build/make/dnl-tt build/make/sndr-tt $(OFFSET_RUN)/spec/offset; do [ -d $$d ] || \
+	  { echo "error: $$d is missing (make dnl CORNER=tt, make sndr CORNER=tt, or a signoff run)" >&2; exit 2; }; done
+	for c in $(CORNERS); do rm -rf build/make/sweep-$$c; $(SIGNOFF) sim records/records.toml decision_sweep --corner $$c \
+	  --at vsmall=$(SWEEP) -j $(JOBS) --out build/make/sweep-$$c > build/make/sweep-$$c.log 2>&1; done
+	worst=$$($(PYTHON) scripts/records.py worst build/make/dnl-tt --bench dnl_record --figure dnl_lsb); \
+	$(PYTHON) scripts/plots.py transfer build/make/dnl-tt/spec/dnl_record/$$worst doc/plots/transfer_dnl_inl.png \
+	  --source "make dnl CORNER=tt, $$worst (the worst DNL of its seeds)"
+	$(PYTHON) scripts/plots.py spectrum build/make/sndr-tt/spec/sndr_record/tt_sample_1 doc/plots/spectrum.png \
+	  --source "make sndr CORNER=tt, tt_sample_1"
+	$(PYTHON) scripts/plots.py offset $(OFFSET_RUN)/spec/offset doc/plots/offset_histogram.png \
+	  --source "$(OFFSET_NAME), offset at tt" --corner tt
+	$(PYTHON) scripts/plots.py decision build/make/sweep-tt build/make/sweep-ss build/make/sweep-ff \
+	  doc/plots/decision_time.png --source "make plots: decision_sweep at tt, ss and ff, vsmall $(SWEEP)"
 
 # --- the SAR logic through the stock OpenROAD flow (the flow bench runs the same script) -----------
 flow:

@@ -100,8 +100,10 @@ def logs(folder, name):
     return found
 
 
-def offset(folder, out, source):
-    values = [v for _, v in logs(folder, "vos_mv")]
+def offset(folder, out, source, corner=None):
+    values = [v for name, v in logs(folder, "vos_mv") if corner is None or name.startswith(f"{corner}_sample_")]
+    if len(values) < 2:
+        raise RunError(f"fewer than two offset samples under {folder}" + (f" at {corner}" if corner else ""))
     n = len(values)
     mean = sum(values) / n
     sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (n - 1))
@@ -149,6 +151,7 @@ def main(argv=None):
     parser.add_argument("what", choices=["transfer", "spectrum", "offset", "decision"])
     parser.add_argument("inputs", nargs="+")
     parser.add_argument("--source", default="", help="the run that made the data, for the title")
+    parser.add_argument("--corner", help="offset: only the samples of this corner")
     args = parser.parse_args(argv)
     *ins, out = args.inputs
     if not ins:
@@ -156,8 +159,10 @@ def main(argv=None):
     try:
         if args.what == "decision":
             said = decision(ins, out, args.source)
+        elif args.what == "offset":
+            said = offset(ins[0], out, args.source, args.corner)
         else:
-            said = {"transfer": transfer, "spectrum": spectrum, "offset": offset}[args.what](ins[0], out, args.source)
+            said = {"transfer": transfer, "spectrum": spectrum}[args.what](ins[0], out, args.source)
     except (RunError, ImportError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -6,6 +6,8 @@
         every sample's figures as a table, a failed run as a failed row, the run named.
     records.py revision
         the commit now (make dnl takes it before its runs start).
+    records.py worst RUN --bench dnl_record --figure dnl_lsb
+        the run with the largest value of the figure (make plots draws it).
 
 A run is RUN/spec/BENCH/<corner>[_sample_<seed>]/command.log, which holds the command's
 'name = number' lines, or its error.
@@ -70,6 +72,16 @@ def check(args):
     verdict = "above" if dnl > args.max_dnl else "within"
     print(f"model-check: peak DNL {dnl:.4f} LSB at {name}, {verdict} the {args.max_dnl} LSB bound")
     return 1 if dnl > args.max_dnl else 0
+
+
+def worst_run(args):
+    """Print the name of the run with the largest value of a figure; a run without it fails."""
+    found = runs(args.run, args.bench)
+    bad = [name for name, (figures, error) in found.items() if error or args.figure not in figures]
+    if bad:
+        raise RunError(f"runs without {args.figure}: {', '.join(bad)}")
+    print(max(found, key=lambda name: found[name][0][args.figure]))
+    return 0
 
 
 def describe():
@@ -148,11 +160,17 @@ def main(argv=None):
     many.add_argument("--out", required=True)
     many.add_argument("--revision", help="the commit the runs started from (default: now)")
     sub.add_parser("revision", help="the commit now, for a record begun now")
+    worst = sub.add_parser("worst", help="the run with the largest value of a figure")
+    worst.add_argument("run")
+    worst.add_argument("--bench", required=True)
+    worst.add_argument("--figure", required=True)
     args = parser.parse_args(argv)
     if args.what == "revision":
         print(describe())
         return 0
     try:
+        if args.what == "worst":
+            return worst_run(args)
         return check(args) if args.what == "check" else write(args)
     except RunError as error:
         print(f"error: {error}", file=sys.stderr)

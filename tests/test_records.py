@@ -60,3 +60,13 @@ def test_worst_is_taken_in_both_orders(tmp_path):
         folder = run_folder(tmp_path / str(order[0]), "dnl_record", logs)
         _, worst, failed, unmet = records.table(records.runs(folder, "dnl_record"), "dnl_record")
         assert worst["dnl_lsb"] == 0.7 and failed == 0 and unmet == 0
+
+
+def test_worst_run_in_both_orders_and_a_run_without_the_figure_fails(tmp_path, capsys):
+    for n, order in enumerate(([0.1, 0.3], [0.3, 0.1])):
+        logs = {f"tt_sample_{k}": f"dnl_lsb = {d}\n" for k, d in enumerate(order, 1)}
+        folder = run_folder(tmp_path / str(n), "dnl_record", logs)
+        assert records.main(["worst", str(folder), "--bench", "dnl_record", "--figure", "dnl_lsb"]) == 0
+        assert capsys.readouterr().out.strip() == f"tt_sample_{order.index(0.3) + 1}"
+    folder = run_folder(tmp_path / "bad", "dnl_record", {"tt_sample_1": "dnl_lsb = 0.1\n", "tt_sample_2": "error: x\n"})
+    assert records.main(["worst", str(folder), "--bench", "dnl_record", "--figure", "dnl_lsb"]) == 2
