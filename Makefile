@@ -9,6 +9,7 @@
 #   make model CORNER=tt                      the real-number model's parameters, codes, DNL, INL and SNDR at one corner
 #   make dnl CORNER=tt REC_SEEDS=20           longer linearity records (doc/records/); make sndr likewise
 #   make flow                                 the SAR logic through the stock OpenROAD flow, into build/flow
+#   make power-split                          the supply current at tt split between the blocks, outside CI
 #
 # Every run goes through the sign-off tool `signoff` (see README.md); its runs land in build/.
 
@@ -38,7 +39,7 @@ COSIM := build/cosim/sar_cosim.vvp
 GATES := build/synth/sar_logic.spice
 
 .PHONY: all logic typ conv mc testmode test pytest rtltest signoff crossings crossings-table layout pex layout-png \
-  model model-check dnl sndr flow clean check-corner check-records check-mc check-testmode check-crossings
+  model model-check dnl sndr flow power-split clean check-corner check-records check-mc check-testmode check-crossings
 .DELETE_ON_ERROR:
 
 all: logic
@@ -95,6 +96,17 @@ testmode: check-testmode $(COSIM)
 	  "$(PYTHON) scripts/conv_post.py testmode --cases build/make/testmode/testmode.csv"
 	rm -rf build/make/testmode && mv build/make/testmode.tmp build/make/testmode
 	$(SIGNOFF) sim build/make/testmode/one.toml one --corner tt --out build/make/testmode/run
+
+# The supply current split between the blocks (outside CI, about 6 minutes): the power bench with the
+# converter flattened one level (ngspice probes the pins of top-level instances only), run once at tt
+# with the sign-off's cells (the extracted core, the logic as kit cells); prints the split in uA.
+power-split: $(GATES) $(CORE_GDS)
+	rm -rf build/make/power-split && mkdir -p build/make/power-split
+	$(PYTHON) scripts/power_split.py deck --out build/make/power-split/power_split.spice
+	$(PYTHON) scripts/oneconfig.py build/make/power-split/one.toml power_split build/make/power-split/power_split.spice ""
+	$(SIGNOFF) sim build/make/power-split/one.toml power_split --corner tt -j 1 --out build/make/power-split/run \
+	  > build/make/power-split/sim.log 2>&1 || { tail -30 build/make/power-split/sim.log; echo "error: the run failed (build/make/power-split/sim.log)" >&2; exit 1; }
+	$(PYTHON) scripts/power_split.py read build/make/power-split/run
 
 # --- the project's tests and the sign-off -----------------------------------------------------------
 test: logic pytest rtltest signoff

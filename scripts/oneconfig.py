@@ -1,5 +1,6 @@
-"""Writes a sign-off configuration for one generated deck (make testmode): the project's configuration
-plus that one bench, so the one run has the same corners, cells and options as the sign-off.
+"""Writes a sign-off configuration for one generated deck (make testmode, make power-split): the
+project's configuration plus that one bench, so the one run has the same corners, cells and options as
+the sign-off. An empty POST writes a bench with no post (a deck that prints its own figures).
 
     python3 scripts/oneconfig.py OUT.toml BENCH DECK POST
 """
@@ -14,8 +15,7 @@ include = "signoff/schavo.toml"
 [[bench]]
 name = "{bench}"
 deck = "{deck}"
-post = "{post}"
-minutes = 20
+{post}minutes = 20
 """
 
 
@@ -27,7 +27,7 @@ def main(argv):
     if '"' in deck + post:
         print("error: a path or command with a double quote", file=sys.stderr)
         return 2
-    Path(out).write_text(TEXT.format(bench=bench, deck=deck, post=post))
+    Path(out).write_text(TEXT.format(bench=bench, deck=deck, post=f'post = "{post}"\n' if post else ""))
     return 0
 
 
