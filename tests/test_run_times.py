@@ -11,14 +11,14 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import run_times  # noqa: E402
 
 
-def make_run(folder, bench, run, start, end, log=True):
+def make_run(folder, bench, run, start, end, log=True, files=("run.sp", "run.log")):
     d = folder / "spec" / bench / run
     d.mkdir(parents=True)
-    (d / "run.sp").write_text("* deck\n")
-    os.utime(d / "run.sp", (start, start))
+    (d / files[0]).write_text("* deck\n")
+    os.utime(d / files[0], (start, start))
     if log:
-        (d / "run.log").write_text("done\n")
-        os.utime(d / "run.log", (end, end))
+        (d / files[1]).write_text("done\n")
+        os.utime(d / files[1], (end, end))
 
 
 def test_known_times_per_bench(tmp_path):
@@ -55,13 +55,7 @@ def test_a_log_older_than_its_deck_fails(tmp_path):
 
 
 def make_command_run(folder, bench, run, start, end, log=True):
-    d = folder / "spec" / bench / run
-    d.mkdir(parents=True)
-    (d / "command.log.cmd").write_text("python3 scripts/linearity.py\n")
-    os.utime(d / "command.log.cmd", (start, start))
-    if log:
-        (d / "command.log").write_text("dnl_lsb = 0.03\n")
-        os.utime(d / "command.log", (end, end))
+    make_run(folder, bench, run, start, end, log, files=("command.log.cmd", "command.log"))
 
 
 def test_command_bench_times(tmp_path):
