@@ -34,7 +34,9 @@ layout). Later findings and planted faults are added as rows at the end.
      - ``conv`` on the 8 DC inputs, both halves of the range (rows ``code_error_typ``,
        ``code_error``). ``dacw`` prints ``dr1_ratio``, 0.25 only with the right sign (row
        ``dac_sign``). ``tests/test_adc.py`` checks the ideal-code formula's sign both ways. The
-       model's sign test is not built yet (with the model).
+       model's sign: ``tests/test_model.py::test_model_sign_dr1`` (an offset of +2 LSB lowers
+       the codes by 2, -2 LSB raises them) and ``agree`` (the model against the transistors at
+       every corner, row ``model_agreement``).
    * - DR-2
      - A tail reset to VSS moves C_tail (VCM - Vthn), which varies 3 to 6 times over the corners
        and VCMI. At ss the standard PMOS latch never fires. At ff the drains reach the tail and
@@ -78,8 +80,14 @@ layout). Later findings and planted faults are added as rows at the end.
      - medium
      - DNL and INL from a code-density ramp (at least 64 samples a code, noise on) or from
        transition levels with the noise off, the bench saying which. Noise stays on for SNDR.
-     - ``linearity`` (rows ``dnl``, ``inl``) and a script test in which a noisy model with ideal
-       weights gives a peak DNL well under 0.8 LSB. Not built yet (with the model).
+     - ``linearity`` (rows ``dnl``, ``inl``) takes DNL and INL from noise-free transitions (a
+       ramp of LSB/2 steps and seven rounds of bisection) and SNDR with the noise on. Script tests
+       in ``tests/test_model.py``: a model drawing 350 uV of noise with ideal weights shows no DNL
+       by transitions (``test_transitions_are_noise_free_dr5``); a code-density ramp of 64
+       samples a code with 0.15 LSB of noise and ideal weights gives a peak DNL under 0.4 LSB
+       (``test_code_density_of_a_noisy_ideal_quantiser_dr5``). ``make dnl CORNER=tt`` records
+       both on 20 seeds (``doc/records/dnl-tt.md``): transitions 0.015 to 0.121 LSB, code
+       density with the noise on 0.109 to 0.156 LSB.
    * - DR-6
      - 183 offset bisections with a ``reset`` per step, 10 whole-converter transients and 60
        model runs take 40 to 55 min on 8 cores, against CI's 30-minute aim.
@@ -95,8 +103,9 @@ layout). Later findings and planted faults are added as rows at the end.
      - medium
      - The bridge from the comparator to the logic has one threshold (in_low = in_high = VDD/2,
        ``circuits/sar_logic_cosim.spice``).
-     - ``conv`` and ``testmode`` at ss (rows ``code_error``, ``testmode``). The logic's reset test
-       in Icarus (row ``logic_reset``) is not built yet (with the ``logic`` bench).
+     - ``conv`` and ``testmode`` at ss (rows ``code_error``, ``testmode``), and the logic's reset
+       test in Icarus (``logic`` bench, row ``logic_reset``: every output known while RST_N is
+       low, before the first CLK edge after its release, and at every half cycle after).
    * - DR-8
      - The kit's MIM gives 2 fF/um^2 on (2 um + dw)^2, so a unit is about 9.3 fF (11.2 fF at cap
        high), not 8 fF, and a side is 9.5 to 11.5 pF.
@@ -214,7 +223,12 @@ layout). Later findings and planted faults are added as rows at the end.
      - low
      - The command writes its own deck (``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``, then the
        converter with its paths expanded) and links the Icarus image into its run folder.
-     - ``agree`` at each corner (row ``model_agreement``). Not built yet (with the model).
+     - ``agree`` at each corner (row ``model_agreement``): ``scripts/spicedeck.py`` reads the
+       decks' includes in place with ``$ROOT`` expanded and leaves out every subcircuit that
+       ``$SIGNOFF_NETLIST`` defines, and ``agree`` prints ``extracted_core`` (1 when the netlist
+       carries the core extracted by Magic). Tests: ``tests/test_model.py``
+       (``test_deck_keeps_the_netlist_core_and_expands_root``, ``test_which_core_the_netlist_carries``,
+       ``test_deck_fails_on_a_missing_subcircuit``).
    * - RV-7
      - An input of +/-1.30 V at ss with VCMI 0.5 V leaves 4 mV of the DR-9 margin, and a
        monitor's input can reach the rails.

@@ -5,8 +5,8 @@ fF, vcm and the references in V, the comparator's offset in mV and its decision 
 estimate from .noise), the noise draw's seed.
 
 Linearity, from noise-free transitions (DR-5): the input at which the code first reaches C, for C = 1
-.. 1023, found by a ramp of LSB/4 steps and then eight rounds of bisection of every transition at
-once (LSB/1024). DNL and INL against the end-point line through transitions 1 and 1023.
+.. 1023, found by a ramp of LSB/2 steps and then seven rounds of bisection of every transition at
+once (LSB/256). DNL and INL against the end-point line through transitions 1 and 1023.
 Code density (noise on): the hits of each code of a ramp, for the longer records.
 SNDR: a coherent 4,096-point sine, 1987 cycles (97.0 kHz at 200 kS/s), no window; the noise is every
 bin but DC and the signal's.
@@ -128,10 +128,10 @@ def quiet(params):
     return p
 
 
-def transitions(model, params, rounds=8):
+def transitions(model, params, rounds=7):
     """Noise-free transition levels T[1..1023] (V); T[0] is None. The code first reaches C at T[C]."""
     p = quiet(params)
-    step = LSB / 4
+    step = LSB / 2
     ramp = [-1.2 - LSB + step * i for i in range(int(round((2.4 + 2 * LSB) / step)) + 1)]
     codes = model.convert(ramp, p)
     lo, hi = [None] * (TOP_CODE + 1), [None] * (TOP_CODE + 1)
