@@ -304,3 +304,98 @@ layout). Later findings and planted faults are added as rows at the end.
      - None needed for the codes: 1023 or 0, and the next in-range conversion exact, at ss and ff.
        The window is kept as a row for in-range inputs only.
      - ``overrange`` at ss and ff (``make crossings``, ``doc/crossings.md``).
+   * - F-3
+     - Planted fault ``cdac_bits_swapped`` (guards the model's parameters). The P side's bits 8
+       and 7 get each other's capacitor counts (128 and 256 units), as by an edit of the wrong
+       line of ``circuits/cdac.spice``.
+     - high
+     - None, because it is a deliberate test bug (``tests/faults/cdac_bits_swapped.patch``).
+     - A command fault: ``make model-check`` runs the linearity bench once at tt (no mismatch
+       draw) and fails above 0.8 LSB of peak DNL. Clean: 0.0000 LSB; with the patch: 64 LSB
+       (``model-check: peak DNL 64.0000 LSB at tt, above the 0.8 LSB bound``).
+   * - F-4
+     - Planted fault ``tcode_read_live`` (guards the tester mode's capture). At the end of a
+       tester conversion DOUT takes the TCODE pin's value of that moment instead of the one
+       captured in cycle 3.
+     - high
+     - None, because it is a deliberate test bug (``tests/faults/tcode_read_live.patch``).
+     - ``logic`` (row ``logic_bench``) in the faults check: 17 failed checks (DOUT on every tester
+       case whose TCODE changes after its capture), 0 on the clean logic.
+   * - MD-1
+     - The model kept a bit only for a strictly positive comparator input, so at exactly
+       Vind = 0 (the threshold of code 512) it gave 511 where the transfer's floor gives 512.
+     - low
+     - A tie keeps the bit (``model/schavo_model.sv``).
+     - ``tests/test_model.py::test_a_tie_keeps_the_bit``; the logic bench's inputs stay 0.25 LSB
+       from any threshold.
+   * - MD-2
+     - The logic bench checked CMPO in tester mode only, so a CMPO taken from the second decision
+       instead of the first passed (a change tried on a scratch copy of ``rtl/sar_ctrl.sv``).
+     - low
+     - In normal mode CMPO must equal the MSB's decision, DOUT[9].
+     - ``logic`` (row ``logic_bench``): the same change now gives 30 failed checks.
+   * - MD-3
+     - With the flow's slow corner at 100 C only, the routed logic at ss, -40 C, 1.60 V had a
+       removal slack of -0.07 ns on RST_N: at 1.60 V the kit's cells are slower cold than hot.
+     - medium
+     - The flow repairs and reports at slow, slow_cold and fast (``flow/config.mk``), and its hold
+       margin is 0.3 ns.
+     - ``flow`` (rows ``flow_violations``, ``flow_setup_slack``, ``flow_hold_slack``), the worst of
+       the three corners with the 5% derate.
+   * - MD-4
+     - The flow's constraints take RST_N's release as synchronous to CLK's rising edge, and the
+       kit's Liberty views stop short of the supply range (fast at 1.95 V, not 1.98 V; slow at
+       1.60 V, below 1.62 V).
+     - low
+     - The datasheet's pin table says that the chip releases RST_N through its own synchroniser;
+       the views' voltages are stated beside the flow's figures.
+     - ``flow``; ``doc/datasheet.md``.
+   * - MD-5
+     - ngspice 45 refuses .noise under KLU but its control block carries on, so a noise figure
+       could come out low with no error.
+     - low
+     - The noise bench sets ``.option sparse`` and fails any point whose noise did not run; it
+       also checks that a ``res_high_po`` gives 4kTR in .noise (ratio 1 at tt, ss and ff).
+     - ``noise`` (row ``decision_noise``), at tt, ss and ff.
+   * - MD-6
+     - Decision noise has no bench of its own: ngspice has no periodic noise analysis, and its
+       devices are silent in transient, so the SNDR row would take an unchecked guess.
+     - medium
+     - An estimate from .noise on the CTA at frozen points of its transfer, integrated over the
+       evaluation window with an integrator's bandwidth and referred to the input by the gain at
+       the latch's trip. It leans high: the first nanoseconds of the kicked long-channel pair are
+       not quasi-static, and the frozen points move about 10% more charge than the transient.
+       ``vn_trip_uv``, the trip point alone, is its lower bound. The latch's own noise over the
+       CTA's gain is left out.
+     - ``noise`` (row ``decision_noise``, at most 350 uV) at tt, ss and ff; the model draws it in
+       ``linearity`` (row ``sndr``).
+   * - MD-7
+     - The kick drives the CTA's outputs above VDD for about 2 ns: 0.19 V at tt and 0.25 V at ff,
+       1.98 V (the schematic core too).
+     - low
+     - None: only the precharge pfets' drain junctions see it, forward-biased by less than their
+       turn-on, for 2 ns a cycle.
+     - Seen in the noise bench's transients (tt, ff); listed here.
+   * - MD-8
+     - The comparator core draws 8.4 uA at 200 kS/s against the plan's budget of 6 uA (CTA 3, latch
+       and SR 3).
+     - low
+     - None needed: the whole converter draws 17.9 uA at tt against a target of 25 uA and the
+       limit of 50 uA.
+     - ``make power-split`` (tt, core extracted, logic as kit gates): the split is in
+       ``doc/datasheet.md``; its total agrees with ``power`` (row ``supply_current``) within 0.05%.
+   * - MD-9
+     - ngspice's ``.probe`` measures a pin current of a top-level instance only and ignores a nested
+       one (``xdut.xcmp``) without an error, so the power bench cannot split its current.
+     - low
+     - ``scripts/power_split.py`` writes the power deck with the macro's body at the top level and
+       probes each block's supply pins; the rest (total less the blocks) must stay under 2%.
+     - ``make power-split``; ``tests/test_power_split.py``.
+   * - MD-10
+     - Without mismatch the extracted core has a systematic offset of +0.29, +0.25 and +0.37 mV at
+       tt, ss and ff (the offset search of ``agree``), while the 40-seed mean is 0.04 mV at tt.
+       An input of 0.3 mV or less is decided wrong one way round at tt.
+     - low
+     - None needed: it is well inside the offset budget, and it moves every code alike. The model
+       takes it in ``agree``.
+     - ``agree`` at tt, ss and ff (printed as ``vos_mv``); the decision-time sweep starts at 0.5 mV.

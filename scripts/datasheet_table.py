@@ -3,7 +3,8 @@
     datasheet_table.py VALUES.csv --run "the run's name" [--into doc/datasheet.md]
 
 Min and max are the least and greatest value of the row over every corner, sample and `at` point of
-the run; typ is the value at tt with no `at` (the mean of the samples at tt for a row with samples).
+the run; typ is the value at tt with no `at` (the mean of the samples at tt for a row with samples; for a
+row run only at `at` points of the input common mode, the one at its nominal 0.6 V).
 Each parameter says where its figure comes from. With --into, the table replaces the text between the
 two marker lines of that file; otherwise it is printed.
 """
@@ -46,6 +47,9 @@ PARAMS = [
 ]
 
 
+NOMINAL_VCMI = 0.6   # V, the input's nominal common mode
+
+
 class TableError(Exception):
     pass
 
@@ -72,13 +76,17 @@ def read_values(path):
 
 
 def typical(entries):
-    """The value at tt with no `at` point: a plain 'tt', or the mean of 'tt sample N'."""
+    """The value at tt with no `at` point: a plain 'tt', or the mean of 'tt sample N', or for a row
+    run only at `at` points the one at the nominal input common mode."""
     plain = [v for where, v, _ in entries if where.strip() == "tt" or where.startswith("tt,")]
     samples = [v for where, v, _ in entries if re.fullmatch(r"tt sample \d+", where.strip())]
+    nominal = [v for where, v, _ in entries if where.strip() == f"tt vcmi={NOMINAL_VCMI}"]
     if plain:
         return plain[0]
     if samples:
         return sum(samples) / len(samples)
+    if nominal:
+        return nominal[0]
     return None
 
 
@@ -94,7 +102,7 @@ def fmt(value):
 
 def table(rows, run):
     lines = [f"Run: {run}. Min and max over every corner (tt, ss, ff), sample and `at` point of the run; "
-             "typ at tt (the mean of its samples where the row has them).",
+             "typ at tt (the mean of its samples where the row has them, at VCMI 0.6 V where it has only VCMI points).",
              "",
              "| Parameter | Min | Typ | Max | Unit | Row | Source |",
              "|---|---|---|---|---|---|---|"]

@@ -57,3 +57,12 @@ def test_into_replaces_only_between_the_markers(tmp_path):
     assert "Run: r1." in text
     doc.write_text("# no markers\n")
     assert dt.main([str(values(tmp_path, all_rows())), "--run", "r1", "--into", str(doc)]) == 1
+
+
+def test_typ_of_a_row_with_only_common_mode_points_is_the_nominal_one(tmp_path):
+    lines = [ln for ln in all_rows() if not ln.startswith("cta_gain_at_trip,")]
+    lines += ["cta_gain_at_trip,tt vcmi=0.5,14.0,V/V,s", "cta_gain_at_trip,tt vcmi=0.6,15.0,V/V,s",
+              "cta_gain_at_trip,ss vcmi=0.7,16.0,V/V,s"]
+    line = [ln for ln in dt.table(dt.read_values(values(tmp_path, lines)), "run").splitlines()
+            if "`cta_gain_at_trip`" in ln][0]
+    assert line.split("|")[2:5] == [" 14.0 ", " 15.0 ", " 16.0 "]

@@ -38,6 +38,11 @@ the DAC to TCODE and returns the raw decision on CMPO.
 | `cta_cmp` | `circuits/cta_cmp.spice` | the core: CTA, latch, clock phases, SR stage |
 | `schavo` | `circuits/schavo.spice` | the macro: all of the above, the clock buffer and the SAR logic |
 | `sar_ctrl` | `rtl/sar_ctrl.sv` | the SAR logic (normal and tester modes); `rtl/sar_cosim.sv` wraps it for ngspice's d_cosim |
+| model | `model/schavo_model.sv` | the real-number model: charge on the top plates, a comparator with offset and seeded noise, and `rtl/sar_ctrl.sv` itself; `model/model_run.sv` converts a list of inputs |
+
+The datasheet (`doc/datasheet.md`) gives the pins, the conversion timing, the key parameters over the
+corners with the run behind each, the decision noise, the supply current split, the reference's
+needs, the plots and the theory of operation.
 
 The comparator core `cta_cmp` is drawn (`layout/cta_cmp.tcl`, Magic, the kit's device generators and
 standard cells, routed by the script): the CTA pair (upper left, five MIM banks below it: tail,
@@ -163,7 +168,9 @@ cap low. A case beyond the rows, ss at 105 C with VCMI 0.5 V, is listed in `sign
 
 The project needs the sign-off tool `signoff` (on PATH), ngspice 45 with d_cosim, Icarus Verilog,
 Yosys with read_slang, Python 3, the layout tools Magic, Netgen and KLayout (with its Python module
-`klayout`, which the interpreter `$PYTHON_EXE` provides) and the sky130A kit under `$PDK_ROOT`. Then:
+`klayout`, which the interpreter `$PYTHON_EXE` provides), OpenROAD with the stock OpenROAD flow under
+`$FLOW_HOME` (platform sky130hd) and the sky130A kit under `$PDK_ROOT`; `make plots` also needs
+matplotlib. Then:
 
     make typ     # the main job: the 8 DC inputs converted at tt, every analog block as transistors, the logic co-simulated
     make test    # builds the logic, runs the project's tests and `signoff run` on each configuration, prints signoff/pending
@@ -183,8 +190,18 @@ Other commands of the specification:
     make pex                                 # its extraction and the decision bench on the extracted core, tt
     make layout-png                          # doc/cta_cmp_layout.png from the built GDS (KLayout's Python module)
 
-`make model`, `make dnl`, `make sndr` and `make flow` are not built yet: they say so and exit
-non-zero. CI is `.ci/run`, which installs what it uses and runs `make test`.
+The model, the logic and the datasheet:
+
+    make model CORNER=tt                     # the linearity bench once (no mismatch draw): the model's parameters, its codes of the 8 DC inputs, DNL, INL, SNDR
+    make dnl CORNER=tt REC_SEEDS=20 JOBS=3   # longer records: DNL/INL by transitions and by code density over 20 seeds (doc/records/dnl-tt.md)
+    make sndr CORNER=tt REC_SEEDS=20 JOBS=3  # a 16,384-point sine over 20 seeds (doc/records/sndr-tt.md)
+    make model-check                         # one model run at tt; exits 1 when the peak DNL passes 0.8 LSB
+    make rtltest                             # the logic alone (tests/rtl/tb_sar_ctrl.sv) and around the model (tests/rtl/tb_schavo.sv)
+    make flow                                # the SAR logic through the stock OpenROAD flow (build/flow/), its violations and slacks
+    make power-split                         # the supply current at tt split between the blocks
+    make plots PYTHON=...                    # the datasheet's plots (doc/plots/) from named runs; needs matplotlib
+
+CI is `.ci/run`, which installs what it uses and runs `make test`.
 
 ## Layout of the repository
 
@@ -197,6 +214,13 @@ non-zero. CI is `.ci/run`, which installs what it uses and runs `make test`.
   `scripts/benchgen.py` from `tests/cases/` and say so.
 - `layout/`: the Magic script that draws the comparator core (`cta_cmp`) from the kit's device
   generators; `make layout` writes its GDS under `build/`.
+- `model/`: the real-number model and its runner; `scripts/model.py` runs it in Icarus and computes
+  DNL, INL and SNDR; `scripts/linearity.py` and `scripts/agree.py` are the command benches
+  `linearity` and `agree`, which simulate their blocks (`benches/cdac_charge.spice`,
+  `benches/noise.spice`, `benches/offset.spice`, `benches/conv.spice`) through the sign-off's header
+  and netlist (`scripts/spicedeck.py`); `records/records.toml` holds the longer records' benches.
+- `flow/`: the SAR logic's stock OpenROAD flow (`flow/run_flow.sh`, its `config.mk` and SDC);
+  `scripts/flow_figures.py` reads its reports; `scripts/logic_bench.sh` runs the logic bench.
 - `crossings/crossings.toml`: the crossings' configuration (outside CI), with the same cells, schematics
   and layouts as `signoff/schavo.toml` (a test holds the two in step).
 - `scripts/`: the project's measurement code (code extraction from a run, the ideal-code formula);
@@ -210,5 +234,9 @@ non-zero. CI is `.ci/run`, which installs what it uses and runs `make test`.
 - `doc/design_review.rst`: the review table, with every finding of the design reviews and every
   planted fault, its severity, its fix and the test or run that covers it.
 - `doc/failures.md`: the design failures met, each with its cause and fix.
+- `doc/datasheet.md` and `doc/plots/`: the datasheet, its key-parameter table generated by
+  `scripts/datasheet_table.py` from the sign-off run's values and its plots by `scripts/plots.py`.
+- `doc/records/`: the model's longer records (`make dnl`, `make sndr`), generated by
+  `scripts/records.py`, each naming its command and commit.
 - `doc/crossings.md`: the runs at the specification's crossings, a table generated by `make crossings`
   (`scripts/crossings_table.py`); it is committed from the whole run, on the drawn core.
