@@ -248,7 +248,7 @@ plots: $(CORE_GDS)
 	  --at vsmall=$(SWEEP) -j $(JOBS) --out build/make/sweep-$$c > build/make/sweep-$$c.log 2>&1; done
 	worst=$$($(PYTHON) scripts/records.py worst build/make/dnl-tt --bench dnl_record --figure dnl_lsb); \
 	$(PYTHON) scripts/plots.py transfer build/make/dnl-tt/spec/dnl_record/$$worst doc/plots/transfer_dnl_inl.png \
-	  --source "make dnl CORNER=tt, $$worst (the worst DNL of its seeds)"
+	  --source "make dnl CORNER=tt, $$worst: the worst DNL of its seeds"
 	$(PYTHON) scripts/plots.py spectrum build/make/sndr-tt/spec/sndr_record/tt_sample_1 doc/plots/spectrum.png \
 	  --source "make sndr CORNER=tt, tt_sample_1"
 	$(PYTHON) scripts/plots.py offset $(OFFSET_RUN)/spec/offset doc/plots/offset_histogram.png \

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed (DR-1 to DR-9), read again against the
 specification (R2-1, R2-2), and reviewed once more with the landed converter before the drawn core
-and the model (RV-1 to RV-7). Each finding was shown on a concrete failing case and then mended in
-the plan or the design. None eases a limit.
+and the model (RV-1 to RV-7). The drawn core's crossings added CX-1 to CX-6, and the model, the
+logic's bench and flow and the datasheet's runs added MD-1 to MD-10. Each finding was shown on a
+concrete failing case and then mended in the plan or the design, or listed. None eases a limit.
 
 The table below holds every finding with its severity, its fix and the bench, row of
 ``signoff/schavo.toml`` or test that covers it. Severity is decided from the failing case:
@@ -211,10 +212,14 @@ layout). Later findings and planted faults are added as rows at the end.
        operating-point or charge run and needs no offset search, because an offset shifts every
        code alike. The model fault is a command fault on one seed. The two configurations share
        the cores.
-     - The CI log's wall time and each bench's run time (``scripts/run_times.py``), in the
-       README's results: 26 min 15 s wall with the drawn core, ``power`` 5.5 min, the longest run
-       ``testmode`` 8.2 min, about 138 run-minutes. ``linearity``'s weights and the model fault are
-       not built yet (with the model).
+     - The CI log's wall time and each bench's run time (``scripts/run_times.py``, which reads
+       command benches' runs too), in the README's results. Before the model: 26 min 15 s wall,
+       about 138 run-minutes. With the model, the logic and the flow (clean clone of 1b51d08):
+       27 min 2 s wall, about 196 run-minutes; ``linearity`` 14.5 to 23 s a sample (its weights
+       from an AC charge run of ``cdac``, no offset search), ``agree`` 8.4 to 9.0 min, ``flow``
+       3.1 min, the model fault 25 s; the longest run ``testmode`` at 9.6 min with all eight
+       cores busy. The longest project rows are listed first, since signoff starts runs in the
+       order of the rows.
    * - RV-6
      - A command bench gets only the ``SIGNOFF_*`` variables. ``$ROOT`` in
        ``circuits/sar_logic_cosim.spice`` is not expanded there and the Icarus image is not

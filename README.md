@@ -54,28 +54,44 @@ rendered by `make layout-png` (`scripts/layout_png.py`):
 
 ## Results
 
-Run: `.ci/run` on a clean clone of commit 2963179 (2026-12-23, fixed seeds), which runs `signoff run
-signoff/core.toml` and `signoff run signoff/schavo.toml` side by side. The comparator core `cta_cmp`
-is extracted from its layout (`make layout`; wiring capacitance, 518 fF in all) in every bench that
-simulates it: `offset`, `decision`, `conv`, `testmode` and `power`. The other blocks are
-hand-written transistors (schematic); the model is not built yet. signoff's table calls a deck's
-netlist "schematic" whenever any block of it is, so its rows here say "on the schematic"; each run's
-`cells.spice` says "cta_cmp, extracted by Magic". Verdicts: `SIGNOFF PASS core`; `SIGNOFF OPEN
-schavo`, every row that failed being one whose bench is not built yet (`signoff/pending`). Corners
-tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 105 C, res and cap low).
+Run: `.ci/run` on a clean clone of commit 1b51d08 (2026-12-23, fixed seeds, empty HOME), which runs
+`signoff run signoff/core.toml` and `signoff run signoff/schavo.toml` side by side. The comparator
+core `cta_cmp` is extracted from its layout (`make layout`) in every bench that simulates it; the
+other blocks are hand-written transistors (schematic); `linearity` and `agree` run the real-number
+model with parameters from block benches through the sign-off's netlists. signoff's table calls a
+deck's netlist "schematic" whenever any block of it is, so its rows say "on the schematic"; each
+run's `cells.spice` says "cta_cmp, extracted by Magic", and `agree` prints `extracted_core = 1`.
+Verdicts: **`SIGNOFF PASS core`** (DRC, LVS, extraction, `decision_time`, its layout fault) and
+**`SIGNOFF PASS schavo`** (33 of 33 rows, 3 of 3 faults). Corners tt (1.8 V, 27 C), ss (1.62 V,
+-40 C, res and cap high), ff (1.98 V, 105 C, res and cap low). The datasheet's key-parameter table
+(`doc/datasheet.md`) is generated from this run's values.
 
-| Row | Limit | tt | ss | ff | Netlist | Status |
+| Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| `offset_sigma`: offset sigma, 40 seeds | <= 2 mV (extracted) | 0.81 mV | 0.79 mV | 0.85 mV | core extracted | met |
-| `offset_sigma_stretch` | <= 1 mV | 0.81 mV | 0.79 mV | 0.85 mV | core extracted | stretch, met (gates nothing) |
-| `decision_time`: 1 mV input | <= 120 ns (extracted) | 64.1 ns | 73.0 ns | 56.0 ns | core extracted | met |
-| `decision_time` in `signoff/core.toml` (the core alone) | <= 120 ns | 64.1 ns | 73.0 ns | 56.0 ns | core extracted | met; DRC 0 errors, LVS match (83 devices, 8 ports) |
-| `code_error_typ`: 8 DC inputs | <= 1.5 LSB | 0 LSB | | | core extracted, logic co-simulated | met |
-| `code_error`: 8 DC inputs | <= 3 LSB | 0 LSB | 0 LSB | 0 LSB | core extracted, logic co-simulated | met |
-| `testmode`: wrong decisions at +/-2 LSB | 0 | 0 | 0 | 0 | core extracted, logic co-simulated | met |
-| `supply_current` at 200 kS/s | <= 50 uA | 17.9 uA (3.9 uA of it reference charge) | | | core extracted, logic as kit gates | met |
-| `dnl`, `inl`, `sndr`, `model_agreement` | | | | | model | pending: the model is not built yet |
-| `logic_bench`, `logic_reset`, `flow_*` | | | | | | pending: the logic's command benches are not built yet |
+| `offset_sigma`: offset sigma, 40 seeds | <= 2 mV | 0.81 mV | 0.79 mV | 0.85 mV | core extracted | met |
+| `offset_sigma_stretch` | <= 1 mV | 0.81 mV | 0.79 mV | 0.85 mV | core extracted | stretch, met |
+| `decision_time`: 1 mV input | <= 120 ns | 64.1 ns | 73.0 ns | 56.0 ns | core extracted | met |
+| `decision_time` in `signoff/core.toml` (the core alone) | <= 120 ns | 64.1 ns | 73.0 ns | 56.0 ns | core extracted | met; DRC 0, LVS match |
+| `code_error_typ`: 8 DC inputs | <= 1.5 LSB | 0 LSB | | | transistors, logic co-simulated | met |
+| `code_error`: 8 DC inputs | <= 3 LSB | 0 LSB | 0 LSB | 0 LSB | transistors, logic co-simulated | met |
+| `testmode`: wrong decisions at +/-2 LSB | 0 | 0 | 0 | 0 | transistors, logic co-simulated | met |
+| `supply_current` at 200 kS/s | <= 50 uA | 17.9 uA (3.9 uA of it reference charge) | | | transistors, logic as kit gates | met |
+| `dnl`: peak DNL, each of 20 seeds | <= 0.8 LSB | 0.016 .. 0.121 | 0.023 .. 0.105 | 0.016 .. 0.129 | model | met |
+| `inl`: peak INL, each of 20 seeds | <= 1 LSB | 0.018 .. 0.070 | 0.019 .. 0.072 | 0.020 .. 0.077 | model | met |
+| `sndr`: 97 kHz full-scale sine, each of 20 seeds | >= 58 dB | 61.62 .. 61.73 | 61.77 .. 61.85 | 61.40 .. 61.53 | model, noise on | met |
+| `sndr_stretch` | >= 60 dB | as `sndr` | | | model | stretch, met |
+| `model_agreement`: 8 DC inputs | <= 1 LSB | 0 LSB | 0 LSB | 0 LSB | model against transistors | met |
+| `logic_bench`: failed checks | 0 | 0 (14,460 checks, 86 conversions) | | | RTL around the model, Icarus | met |
+| `logic_reset`: unknown outputs | 0 | 0 | | | RTL, Icarus | met |
+| `flow_violations` | 0 | 0 | | | stock OpenROAD flow, sky130hd | met |
+| `flow_setup_slack`, 5% derate | >= 0 ns | 1.17 ns (worst of slow, slow_cold, fast) | | | OpenROAD | met |
+| `flow_hold_slack`, 5% derate | >= 0 ns | 0.30 ns (worst of slow, slow_cold, fast) | | | OpenROAD | met |
+
+DNL and INL come from noise-free transitions (DR-5) and SNDR from a coherent 4,096-point sine with
+the decision noise on; the offset is left out of `linearity` (it moves every code alike) and taken
+from the offset search in `agree` (the extracted core's systematic offset, with no mismatch draw:
++0.29, +0.25 and +0.37 mV at tt, ss and ff). The flow's Liberty views are at 1.60 V (slow, below
+the 1.62 V minimum) and 1.95 V (fast, below the 1.98 V maximum).
 
 The project's own rows (design review and budgets), same run, core extracted:
 
@@ -98,40 +114,53 @@ The project's own rows (design review and budgets), same run, core extracted:
 | `sampling_error` (DR-3) | <= 0.5 LSB | 0.04 LSB | 0.19 LSB | 0.02 LSB |
 | `dac_sign` (DR-1) | 0.24 .. 0.26 | 0.250 | 0.250 | 0.250 |
 | `dac_settle` (DR-8 bench): MSB step to 1/4 LSB | <= 60 ns | 9.5 ns | 13.3 ns | 6.9 ns |
+| `decision_noise` (an estimate from .noise on the CTA) | <= 350 uV | 175 uV | 129 uV | 236 uV |
 
-"(crossings)" marks figures from `make crossings` (`doc/crossings.md`, the same netlists, outside CI).
-Also printed by the same run: a DAC side's capacitance (`dacw.ctot_pf`) 9.47 / 11.52 / 7.70 pF at tt /
-ss / ff; the comparator core's own supply current (`decision.idd_core_ua`, clocked at 3.2 MHz) 9.6 /
-7.7 / 13.0 uA; the CTA output common-mode drop at the latch's trip 1044 / 1010 / 1027 mV; the offset
-mean over 40 seeds 0.04 / 0.01 / 0.08 mV; the decision's memory band (`offset.hyst_mv`) within
--0.04 .. +0.04 mV, one step of the search. The offset split by device group and the sizing from it
-are in `doc/offset_split.md`.
+"(crossings)" marks figures from `make crossings` (`doc/crossings.md`, outside CI). Also printed by
+the same run: a DAC side's capacitance (`dacw.ctot_pf`) 9.47 / 11.52 / 7.70 pF at tt / ss / ff; the
+core's own supply current clocked at 3.2 MHz (`decision.idd_core_ua`) 9.6 / 7.7 / 13.0 uA; the CTA
+output common-mode drop at the latch's trip 1044 / 1010 / 1027 mV; the offset mean over 40 seeds
+0.04 / 0.01 / 0.08 mV; the decision's memory band (`offset.hyst_mv`) within -0.04 .. +0.04 mV, one
+step of the search. The offset split by device group is in `doc/offset_split.md`.
 
-Planted faults: `input_tg_phase_swap` (a patch to `circuits/bpdrv.spice`, schematic) is caught by
-`input_tg_ron` in `signoff/schavo.toml`; `latch_gate_wrong_output` (a patch to `layout/cta_cmp.tcl`,
-rebuilt by `make layout`) is caught by LVS in `signoff/core.toml`. Both pass on the clean design.
+Planted faults, each passing on the clean design and caught on a copy: `input_tg_phase_swap` (a
+patch to `circuits/bpdrv.spice`) by `input_tg_ron`; `cdac_bits_swapped` (two bits' capacitor counts
+exchanged in `circuits/cdac.spice`) by `make model-check`, one model run at tt (peak DNL 64 LSB
+against 0.8); `tcode_read_live` (a patch to `rtl/sar_ctrl.sv`) by `logic_bench`; and
+`latch_gate_wrong_output` (a patch to `layout/cta_cmp.tcl`, rebuilt by `make layout`) by LVS in
+`signoff/core.toml`.
+
+Longer model records outside CI (`make dnl`, `make sndr`, 20 seeds at each of tt, ss and ff, in
+`doc/records/`): peak DNL 0.129 LSB at most by transitions and 0.188 LSB by code density with the
+noise on; SNDR of a 16,384-point sine 61.4 dB at least; every seed met. The supply current split
+between the blocks (`make power-split`) is in the datasheet.
 
 Run times (DR-6, RV-5), from the same run, printed by `scripts/run_times.py` after the sign-off: wall
-seconds of each ngspice run, each on one thread (a co-simulated deck also keeps an Icarus thread busy),
-`signoff/core.toml` on 2 cores beside `signoff/schavo.toml` on 6:
+seconds of each run on one thread (a co-simulated deck also keeps an Icarus thread busy; a command
+bench's run counts its own simulations and model runs), `signoff/core.toml` on 1 core beside
+`signoff/schavo.toml` on 8:
 
 | Bench | Runs | Shortest | Longest | Sum |
 |---|---|---|---|---|
-| `decision` (core alone) | 3 | 11.7 s | 13.2 s | 37 s |
-| `decision` | 15 | 11.1 s | 13.1 s | 178 s |
-| `offset` | 120 samples | 23.5 s | 36.6 s | 53.5 min |
-| `track` | 3 | 20.1 s | 21.1 s | 61 s |
-| `dacw` | 3 | 17.7 s | 18.9 s | 55 s |
-| `conv` | 5 | 6.5 min | 7.3 min | 34.1 min |
-| `testmode` | 5 | 7.7 min | 8.2 min | 40.2 min |
-| `power` (one conversion after a settled start) | 1 | 5.5 min | 5.5 min | 5.5 min |
+| `decision` (core alone) | 3 | 15.0 s | 28.3 s | 71 s |
+| `offset` | 120 samples | 22.5 s | 30.7 s | 51.0 min |
+| `decision` | 15 | 11.3 s | 17.7 s | 226 s |
+| `conv` | 5 | 7.4 min | 8.7 min | 40.6 min |
+| `testmode` | 5 | 8.6 min | 9.6 min | 44.6 min |
+| `power` (one conversion after a settled start) | 1 | 6.4 min | 6.4 min | 6.4 min |
+| `linearity` (model) | 60 samples | 14.5 s | 23.0 s | 18.0 min |
+| `agree` (model and a transistor conversion) | 3 | 8.4 min | 9.0 min | 25.8 min |
+| `noise` | 3 | 2.1 s | 3.1 s | 7 s |
+| `logic` | 1 | 0.2 s | 0.2 s | 0.2 s |
+| `flow` (stock OpenROAD flow, one thread) | 1 | 3.1 min | 3.1 min | 3.1 min |
+| `track` | 3 | 24.5 s | 25.4 s | 75 s |
+| `dacw` | 3 | 19.5 s | 23.2 s | 64 s |
 
-About 138 run-minutes in all. The core's configuration ended in about 1 min; `signoff run
-signoff/schavo.toml` took 1,531 s for its rows and 32 s for its fault. The whole of CI (`.ci/run`,
-wall): 26 min 15 s (1,575 s), within the 30-minute aim; the longest single run, `testmode` at 8.2 min,
-is within the plan's 10 minutes. `power` measures one whole conversion (CLK rising edges 1 to 17,
-DONE included) from the operating point in the logic's reset state; the two-conversion deck it
-replaced took 14.5 min in the earlier CI run, quoted, not rerun.
+About 196 run-minutes in all. The core's configuration ended in 54 s; `signoff run
+signoff/schavo.toml` took 1,586 s wall, 1,532 s of it for its rows and 53 s for its three faults.
+The whole of CI (`.ci/run`, wall): 27 min 2 s (1,622 s), within the 30-minute aim; the longest single
+run, `testmode` at 9.6 min, is within the plan's 10 minutes. The runs here took longer than one
+alone (a `linearity` sample takes 14 s on an idle machine) because all eight cores were busy.
 
 ## Overrange and the crossings
 

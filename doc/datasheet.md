@@ -6,8 +6,9 @@ die temperature. It samples the differential input on two binary arrays of MIM c
 sampling, one dummy unit a side, no half-LSB shift) and finds the code in ten bit cycles, MSB first.
 The comparator is a charge-transfer preamplifier (CTA) whose precharge parks its NMOS pair in
 saturation at the pair's own cutoff, and whose evaluation moves a fixed charge by a capacitive kick,
-ahead of a StrongARM latch with a low-Vt PMOS input pair. It draws no static current, needs no bias,
-reference or start-up, and its untrimmed offset sigma is under 1 mV on the extracted layout.
+ahead of a StrongARM latch with a low-Vt PMOS input pair. The comparator draws no static current and
+needs no bias current or start-up, and its untrimmed offset sigma is under 1 mV on the extracted
+layout.
 
 Every figure below names the run that made it and says whether it comes from the real-number model
 (`model/schavo_model.sv`), from transistors (the comparator core extracted from its layout, the other
@@ -38,9 +39,9 @@ One conversion is 16 cycles of 312.5 ns: five of track (14, 15, 0, 1, 2), the sa
 rising edge of cycle 3 (the top plates float), the first trial loaded at its falling edge, ten bit
 cycles (4 to 13) and the result at the rising edge of cycle 14 (DOUT, CMPO and DONE). In a bit cycle
 CLK high precharges the comparator while the DAC settles (60 ns budget, `dac_settle` below), and CLK
-low decides: the latch fires on its own timer about 58 ns after CLK falls, and the decision for 1 mV
-arrives 56 to 73 ns after CLK falls (table below), leaving more than 80 ns of the 156 ns phase for the
-SR stage and the logic's flops. Latency: 11.5 cycles from the sampling instant to DONE. A change of
+low decides: the latch fires on its own timer about 60 ns after CLK falls (`decision`, tt), and the
+decision for 1 mV arrives 56 to 73 ns after CLK falls (table below), leaving more than 80 ns of the 156 ns phase for the
+SR stage and the logic's flops. Latency: 11 cycles (3.44 us) from the sampling instant to DONE. A change of
 TEST mid-conversion, or RST_N, ends the conversion with no DONE; the next one is right. The schedule is
 set out under "SAR schedule" in the theory of operation.
 
@@ -80,6 +81,12 @@ Run: `.ci/run` on a clean clone of commit 1b51d08 (2026-12-23), `signoff run sig
 | Flow: worst setup slack, 5% derate | 1.17 | 1.17 | 1.17 | ns | `flow_setup_slack` | OpenROAD, slow, slow_cold and fast |
 | Flow: worst hold slack, 5% derate | 0.296 | 0.296 | 0.296 | ns | `flow_hold_slack` | OpenROAD, slow, slow_cold and fast |
 <!-- end of key-parameters -->
+
+Longer model records outside CI, 20 seeds at each of tt, ss and ff (`make dnl`, `make sndr`,
+`doc/records/`, each naming its command and commit): peak DNL from noise-free transitions 0.016 to
+0.129 LSB and from a code-density ramp with the noise on (64 samples a code) 0.094 to 0.188 LSB;
+peak INL 0.077 and 0.190 LSB at most; SNDR of a 16,384-point sine (7949 cycles, 97.0 kHz) 61.4 dB
+at least (ff). DNL, INL and SNDR leave out the comparator's offset, which moves every code alike.
 
 ## Decision noise (an estimate)
 
@@ -137,8 +144,8 @@ VREFP delivers the DAC's charge: 3.89 uA at 200 kS/s at tt, that is 19.5 pC a co
 power-split`, as above; the `power` bench prints it as `iref_ua`). It depends on the code and on the
 input; this figure is for an input at the centre of code 170. The benches drive VREFP from 1.2 V
 through 5 Ohm with 100 nF at the pin: that capacitor alone gives up 19.5 pC for a droop of 0.2 mV
-(0.08 LSB) over a conversion and recovers with a 0.5 us time constant, and every bit settles to 1/4
-LSB within 13.3 ns of its switching at the slowest corner (`dac_settle`, table above). An on-chip
+(0.08 LSB) over a conversion and recovers with a 0.5 us time constant, and the MSB's step settles
+to 1/4 LSB within 13.3 ns at ss, the slowest corner (`dac_settle`, table above, schematic cdac). An on-chip
 reference must hold VREFP within 1/4 LSB (0.59 mV) through a conversion: with decoupling alone that
 takes at least 33 nF (19.5 pC / 0.59 mV; an estimate), or else a buffer that returns each bit
 cycle's charge, largest at the first trials, to 1/4 LSB within the DAC's 60 ns settling budget.
