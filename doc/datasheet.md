@@ -153,8 +153,10 @@ VREFN returns the same charge.
 
 ## Plots
 
-Each plot is made by a committed script from a named run (`make plots`, `scripts/plots.py`; the
-layout by `make layout-png`, `scripts/layout_png.py`).
+Each plot is made by a committed script from a named run: `make plots` (`scripts/plots.py`) at
+commit d3c8e92, from the records of `doc/records/` (each names its command and commit), the CI run
+named under "Key parameters" for the offset, and its own decision sweep; the layout by `make
+layout-png` (`scripts/layout_png.py`).
 
 - Transfer, DNL and INL of the worst-DNL seed of `make dnl CORNER=tt` (model):
   ![transfer, DNL and INL](plots/transfer_dnl_inl.png)
