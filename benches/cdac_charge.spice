@@ -37,61 +37,68 @@ VDP0 dp0 0 0
 XDAC xp xn vinp vinn vrefp vrefn trk dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 vdd 0 cdac
 
 .control
-* each analysis makes a plot of its own: results are kept in variables (set), not vectors
+* each analysis makes a plot of its own (op1, then ac1 .. ac15 in order): the figures are formed from
+* the plots' vectors by name, at full precision
 save i(vxp) i(vxn) v(vcm) v(vdd)
 op
 let t = v(vdd)
 set vv = "$&t"
 let t = v(vcm)
 echo "vcm_v = $&t"
-* code 0, step on VREFP: the P side has nothing on VREFP; the N side has every bit and its dummy
+* ac1: code 0, step on VREFP: the P side has nothing on VREFP; the N side has every bit and its dummy
 alter vrefp ac = 1
 ac lin 1 1k 1k
-let t = abs(imag(i(vxp))) / (2 * pi * 1e3)
-set ip0 = "$&t"
-let t = abs(imag(i(vxn))) / (2 * pi * 1e3)
-set in0 = "$&t"
-set cnsum = 0
+if $curplot ne ac1
+  echo "FAIL: the first AC analysis is $curplot, not ac1"
+  quit 1
+end
+* ac2 .. ac11: bit k alone (P side: bit k joins VREFP; N side: bit k leaves it)
 foreach k 0 1 2 3 4 5 6 7 8 9
   alter vdp$k dc = $vv
   ac lin 1 1k 1k
-  let a = (abs(imag(i(vxp))) / (2 * pi * 1e3) - $ip0) * 1e15
-  let b = ($in0 - abs(imag(i(vxn))) / (2 * pi * 1e3)) * 1e15
+  let a = (abs(imag(vxp#branch)) - abs(imag(ac1.vxp#branch))) / (2 * pi * 1e3 * 1e-15)
+  let b = (abs(imag(ac1.vxn#branch)) - abs(imag(vxn#branch))) / (2 * pi * 1e3 * 1e-15)
   echo "cp$k = $&a"
   echo "cn$k = $&b"
-  let t = $cnsum + b
-  set cnsum = "$&t"
   alter vdp$k dc = 0
 end
-let t = $in0 * 1e15 - $cnsum
-set cndummy = "$&t"
-echo "cn_dummy = $cndummy"
-* all ones, step on VREFN: the P dummy alone on VREFN
+if $curplot ne ac11
+  echo "FAIL: the last bit's AC analysis is $curplot, not ac11"
+  quit 1
+end
+* the N dummy: code 0's N side less its ten bits, sum(in_k) - 9 in_0 with in_k of ac(k + 2)
+let t = (abs(imag(ac2.vxn#branch)) + abs(imag(ac3.vxn#branch)) + abs(imag(ac4.vxn#branch))
++ + abs(imag(ac5.vxn#branch)) + abs(imag(ac6.vxn#branch)) + abs(imag(ac7.vxn#branch))
++ + abs(imag(ac8.vxn#branch)) + abs(imag(ac9.vxn#branch)) + abs(imag(ac10.vxn#branch))
++ + abs(imag(ac11.vxn#branch)) - 9 * abs(imag(ac1.vxn#branch))) / (2 * pi * 1e3 * 1e-15)
+echo "cn_dummy = $&t"
+* ac12: all ones, step on VREFN: the P dummy alone on VREFN
 foreach k 0 1 2 3 4 5 6 7 8 9
   alter vdp$k dc = $vv
 end
 alter vrefp ac = 0
 alter vrefn ac = 1
 ac lin 1 1k 1k
-let t = abs(imag(i(vxp))) / (2 * pi * 1e3) * 1e15
-set cpdummy = "$&t"
-echo "cp_dummy = $cpdummy"
-* the P side's bits are all on VREFP now: its whole array less the dummy, stepped on VREFP
+let t = abs(imag(vxp#branch)) / (2 * pi * 1e3 * 1e-15)
+echo "cp_dummy = $&t"
+* ac13: all ones, step on VREFP: the P side's ten bits
 alter vrefn ac = 0
 alter vrefp ac = 1
 ac lin 1 1k 1k
-let t = abs(imag(i(vxp))) / (2 * pi * 1e3) * 1e15
-set cpbits = "$&t"
 alter vrefp ac = 0
-* each top plate's whole capacitance, its own source stepped
+* ac14, ac15: each top plate's whole capacitance, its own source stepped; the parasitic is the rest
 alter vxp ac = 1
 ac lin 1 1k 1k
-let t = abs(imag(i(vxp))) / (2 * pi * 1e3) * 1e15 - $cpbits - $cpdummy
+let t = (abs(imag(vxp#branch)) - abs(imag(ac13.vxp#branch)) - abs(imag(ac12.vxp#branch))) / (2 * pi * 1e3 * 1e-15)
 echo "cpar_p = $&t"
 alter vxp ac = 0
 alter vxn ac = 1
 ac lin 1 1k 1k
-let t = abs(imag(i(vxn))) / (2 * pi * 1e3) * 1e15 - $in0 * 1e15
+if $curplot ne ac15
+  echo "FAIL: the last AC analysis is $curplot, not ac15"
+  quit 1
+end
+let t = (abs(imag(vxn#branch)) - abs(imag(ac1.vxn#branch))) / (2 * pi * 1e3 * 1e-15)
 echo "cpar_n = $&t"
 .endc
 .end

@@ -404,3 +404,14 @@ layout). Later findings and planted faults are added as rows at the end.
      - None needed: it is well inside the offset budget, and it moves every code alike. The model
        takes it in ``agree``.
      - ``agree`` at tt, ss and ff (printed as ``vos_mv``); the decision-time sweep starts at 0.5 mV.
+   * - MD-11
+     - The cdac charge bench carried its first AC analysis's currents from one analysis to the
+       next as ngspice variables, which keep six significant digits: every N-side bit weight took
+       a common error of about 0.002 fF and the N dummy 0.04 fF (ss, no mismatch: cn0 11.2414 fF
+       against cp0 11.2393 fF, where the two sides are drawn alike).
+     - low
+     - The weights are formed from the analyses' vectors by plot name, at full precision (cn0 =
+       cp0 = 11.2393 fF at ss). The sign-off run of 1b51d08 predates the fix; on seeds 1 and 2 at
+       tt the fix moves the peak INL by +0.003 and +0.001 LSB, the peak DNL by nothing and the
+       SNDR by less than 0.01 dB.
+     - ``linearity`` at tt (2 seeds) and ss (no mismatch draw), ``agree`` at tt, after the fix.

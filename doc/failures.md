@@ -220,3 +220,9 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
 - **KLU and .noise.** Symptom: with `option klu` ngspice 45 refuses `.noise` and the control block
   carries on, so a low figure could come out. Fix: the noise bench sets `.option sparse` and fails any
   point whose noise did not run.
+- **Weights rounded between analyses.** Symptom: with no mismatch draw, the N side's bit 0 weighed
+  11.2414 fF against the P side's 11.2393 fF, and the N dummy 11.2 fF (`make model CORNER=ss`).
+  Cause: each AC analysis makes a plot of its own, and the first analysis's currents were carried to
+  the next ones as ngspice variables, which keep six significant digits. Fix: the weights are formed
+  from the analyses' vectors by plot name (`ac1.vxn#branch`), and the bench fails if the analyses'
+  plots are not the ones it names.
