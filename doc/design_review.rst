@@ -411,7 +411,8 @@ layout). Later findings and planted faults are added as rows at the end.
        against cp0 11.2393 fF, where the two sides are drawn alike).
      - low
      - The weights are formed from the analyses' vectors by plot name, at full precision (cn0 =
-       cp0 = 11.2393 fF at ss). The sign-off run of 1b51d08 predates the fix; on seeds 1 and 2 at
+       cp0 = 11.2393 fF at ss). The sign-off run of 1b51d08 and the records in ``doc/records/``
+       predate the fix; on seeds 1 and 2 at
        tt the fix moves the peak INL by +0.003 and +0.001 LSB, the peak DNL by nothing and the
        SNDR by less than 0.01 dB.
      - ``linearity`` at tt (2 seeds) and ss (no mismatch draw), ``agree`` at tt, after the fix.

@@ -91,7 +91,11 @@ DNL and INL come from noise-free transitions (DR-5) and SNDR from a coherent 4,0
 the decision noise on; the offset is left out of `linearity` (it moves every code alike) and taken
 from the offset search in `agree` (the extracted core's systematic offset, with no mismatch draw:
 +0.29, +0.25 and +0.37 mV at tt, ss and ff). The flow's Liberty views are at 1.60 V (slow, below
-the 1.62 V minimum) and 1.95 V (fast, below the 1.98 V maximum).
+the 1.62 V minimum) and 1.95 V (fast, below the 1.98 V maximum). The cdac charge bench that gives the model its
+bit weights was corrected after this run (review finding MD-11, a rounding of about 0.002 fF on the
+N side's weights): on seeds 1 and 2 at tt the peak INL moves by +0.003 and +0.001 LSB, the peak DNL
+not at all, the SNDR by less than 0.01 dB, and `agree` at tt stays at 0 LSB (single runs after the
+fix).
 
 The project's own rows (design review and budgets), same run, core extracted:
 

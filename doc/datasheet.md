@@ -87,6 +87,10 @@ Longer model records outside CI, 20 seeds at each of tt, ss and ff (`make dnl`, 
 0.129 LSB and from a code-density ramp with the noise on (64 samples a code) 0.094 to 0.188 LSB;
 peak INL 0.077 and 0.190 LSB at most; SNDR of a 16,384-point sine (7949 cycles, 97.0 kHz) 61.4 dB
 at least (ff). DNL, INL and SNDR leave out the comparator's offset, which moves every code alike.
+The model's figures in the table and in these records come from the cdac charge bench before the
+correction of review finding MD-11 (a rounding of about 0.002 fF on the N side's weights). The
+correction moved the peak INL of seeds 1 and 2 at tt by +0.003 and +0.001 LSB, the peak DNL not at
+all and the SNDR by less than 0.01 dB (single runs after it).
 
 ## Decision noise (an estimate)
 
