@@ -416,3 +416,12 @@ layout). Later findings and planted faults are added as rows at the end.
        tt the fix moves the peak INL by +0.003 and +0.001 LSB, the peak DNL by nothing and the
        SNDR by less than 0.01 dB.
      - ``linearity`` at tt (2 seeds) and ss (no mismatch draw), ``agree`` at tt, after the fix.
+   * - MD-12
+     - Read again at the end: ``linearity`` and ``agree`` took VREF as 1.2 V when
+       ``SIGNOFF_VREF`` was missing, and ``agree`` a supply of NaN without ``SIGNOFF_VDD``, so a
+       run outside signoff's corner variables would not have stopped at once.
+     - low
+     - Both figures must be set and lie within a plausible range, or the command fails
+       (``model.signoff_number``).
+     - ``tests/test_model.py::test_a_corner_figure_must_be_set``; ``linearity`` and ``agree`` at tt
+       after the change.

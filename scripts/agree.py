@@ -62,8 +62,8 @@ def main():
         if not os.environ.get("SIGNOFF_DIR") or not Path(os.environ["SIGNOFF_DIR"]).is_dir():
             raise RunError("run under signoff: SIGNOFF_DIR is not a folder")
         folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-        vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
+        vdd = model.signoff_number("SIGNOFF_VDD", 1.5, 2.1)
+        vref = model.signoff_number("SIGNOFF_VREF", 0.5, 1.8)
         rows = adc.read_cases(ROOT / "tests" / "cases" / "dc_inputs.csv", ["code", "vind_v"])
         vinds = [float(row["vind_v"]) for row in rows]
         weights = model.bench_weights(folder)

@@ -67,7 +67,7 @@ def main(argv=None):
             raise RunError("run under signoff: SIGNOFF_DIR is not a folder")
         w = model.bench_weights(folder)
         vn = args.noise_uv if args.noise_uv is not None else model.bench_noise(folder)
-        vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
+        vref = model.signoff_number("SIGNOFF_VREF", 0.5, 1.8)
         params = model.params_from_benches(w, noise_uv=vn, vref=vref, seed=model.signoff_seed())
         model.write_params(params, folder / "model.params")
         m = model.Model(folder / "model")

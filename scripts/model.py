@@ -286,6 +286,19 @@ def bench_noise(folder):
     return spicedeck.run(deck, Path(folder) / "noise.log", ["vn_in_uv"])["vn_in_uv"]
 
 
+def signoff_number(name, low, high):
+    """A SIGNOFF_* figure of the corner, which must be set and lie within [low, high]."""
+    text = os.environ.get(name, "")
+    try:
+        value = float(text)
+    except ValueError:
+        raise RunError(f"{name} is {text!r}: run under signoff, which sets it for the corner") from None
+    if not low <= value <= high:
+        raise RunError(f"{name} = {value} lies outside {low} .. {high}")
+    return value
+
+
 def signoff_seed():
+    """The sample's seed; a run without a mismatch draw has none and draws its noise with seed 1."""
     text = os.environ.get("SIGNOFF_SEED", "")
     return int(text) if text.strip() else 1

@@ -240,3 +240,14 @@ def test_which_core_the_netlist_carries(tmp_path):
 def test_figures_of_a_log():
     found = spicedeck.figures("cp0 = 9.25\nnoise\nvn_in_uv = 1.5e2\n")
     assert found == {"cp0": 9.25, "vn_in_uv": 150.0}
+
+
+def test_a_corner_figure_must_be_set(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VREF", raising=False)
+    with pytest.raises(RunError):
+        model.signoff_number("SIGNOFF_VREF", 0.5, 1.8)
+    monkeypatch.setenv("SIGNOFF_VREF", "12")
+    with pytest.raises(RunError):
+        model.signoff_number("SIGNOFF_VREF", 0.5, 1.8)
+    monkeypatch.setenv("SIGNOFF_VREF", "1.2")
+    assert model.signoff_number("SIGNOFF_VREF", 0.5, 1.8) == 1.2
