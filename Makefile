@@ -4,7 +4,7 @@
 #   make conv CORNER=ss VDD=1.62 TEMP=-40     the same at one corner (VDD and TEMP optional)
 #   make mc BLOCK=cta_cmp SEEDS=40            comparator offset with mismatch, at tt
 #   make testmode CODE=0x200 VIN=+2LSB        one forced-code decision at tt
-#   make test                                 builds the logic, runs the tests and signoff run, prints signoff/pending
+#   make test                                 builds the logic and layouts, runs the tests and signoff run, prints signoff/pending
 #   make crossings JOBS=6                     each block's shortest bench at the crossings, outside CI (doc/crossings.md)
 #   make model CORNER=tt                      the real-number model's parameters, codes, DNL, INL and SNDR at one corner
 #   make dnl CORNER=tt REC_SEEDS=20           longer linearity records (doc/records/); make sndr likewise
@@ -34,6 +34,8 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_GDS := build/layout/cta_cmp.gds
+CDAC_GDS := build/layout/cdac.gds
+LAYOUTS := $(CORE_GDS) $(CDAC_GDS)
 
 RTL := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 COSIM := build/cosim/sar_cosim.vvp
@@ -78,19 +80,19 @@ check-testmode:
 	  exec("try:\n benchgen.parse_code(sys.argv[1]); benchgen.parse_vin(sys.argv[2])\nexcept adc.RunError as e:\n print(\"error:\", e, file=sys.stderr); sys.exit(2)")' "$(CODE)" "$(VIN)"
 
 # --- the specification's commands -----------------------------------------------------------------
-typ: $(COSIM)
+typ: $(COSIM) $(LAYOUTS)
 	$(SIGNOFF) sim $(CONFIG) conv --corner tt --out build/make/typ
 
-conv: check-corner $(COSIM)
+conv: check-corner $(COSIM) $(LAYOUTS)
 	$(SIGNOFF) sim $(CONFIG) conv --corner $(CORNER) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) \
 	  --out build/make/conv-$(CORNER)$(if $(VDD),-$(VDD)V)$(if $(TEMP),-$(TEMP)C)
 
-mc: check-mc
+mc: check-mc $(CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples $(SEEDS) --out build/make/mc-$(BLOCK)-$(SEEDS)
 
 # One forced code: a conversion on the other side of the threshold first, so the asked decision must
 # flip CMPO; the deck, its cases and a configuration for it are written to build/make/testmode/.
-testmode: check-testmode $(COSIM)
+testmode: check-testmode $(COSIM) $(LAYOUTS)
 	rm -rf build/make/testmode.tmp && mkdir -p build/make/testmode.tmp
 	$(PYTHON) scripts/benchgen.py testmode --code "$(CODE)" --vin "$(VIN)" --out build/make/testmode.tmp/testmode.spice
 	$(PYTHON) scripts/oneconfig.py build/make/testmode.tmp/one.toml one build/make/testmode/testmode.spice \
@@ -101,7 +103,7 @@ testmode: check-testmode $(COSIM)
 # The supply current split between the blocks (outside CI, about 6 minutes): the power bench with the
 # converter flattened one level (ngspice probes the pins of top-level instances only), run once at tt
 # with the sign-off's cells (the extracted core, the logic as kit cells); prints the split in uA.
-power-split: $(GATES) $(CORE_GDS)
+power-split: $(GATES) $(LAYOUTS)
 	rm -rf build/make/power-split && mkdir -p build/make/power-split
 	$(PYTHON) scripts/power_split.py deck --out build/make/power-split/power_split.spice
 	$(PYTHON) scripts/oneconfig.py build/make/power-split/one.toml power_split build/make/power-split/power_split.spice ""
@@ -126,16 +128,17 @@ rtltest: $(RTL) tests/rtl/tb_sar_ctrl.sv tests/rtl/tb_schavo.sv model/schavo_mod
 
 # Only a last line SIGNOFF PASS is signed off; OPEN means that all that failed is in signoff/pending.
 # The configurations run side by side and share the cores: JOBS_<name> runs at once each (schavo 8,
-# one a core; the core alone runs three decision decks and its checks, about a minute, on 1 beside
-# them). Each log is printed whole when its run ends; a configuration that fails fails the target
+# one a core; the core alone and the DAC alone, each about a minute of checks and short decks, on 1
+# each beside them). Each log is printed whole when its run ends; a configuration that fails fails the target
 # after all have ended.
 JOBS_core ?= 1
+JOBS_cdac ?= 1
 JOBS_schavo ?= 8
-signoff: logic $(CORE_GDS)
+signoff: logic $(LAYOUTS)
 	@mkdir -p build/make/signoff; pids=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  name=$$(basename $$config .toml); jobs=$$(case $$name in core) echo $(JOBS_core);; *) echo $(JOBS_schavo);; esac); \
+	  name=$$(basename $$config .toml); jobs=$$(case $$name in core) echo $(JOBS_core);; cdac) echo $(JOBS_cdac);; *) echo $(JOBS_schavo);; esac); \
 	  echo "== signoff run $$config -j $$jobs (log build/make/signoff/$$name.log)"; \
 	  ( start=$$(date +%s); $(SIGNOFF) run $$config -j $$jobs > build/make/signoff/$$name.log 2>&1; rc=$$?; \
 	    echo "== signoff run $$config: exit $$rc, $$(( $$(date +%s) - start )) s wall"; \
@@ -146,25 +149,30 @@ signoff: logic $(CORE_GDS)
 	echo "== signoff/pending (every row not met and every part not built yet)"; cat signoff/pending; \
 	exit $$fail
 
-# --- the drawn core: layout, extraction and the decision bench on it ------------------------------
-# The Magic session that draws the core writes its GDS and extracts nothing: a res_high_po went
-# missing from a GDS written after an extraction in the same session.
-layout: $(CORE_GDS)
+# --- the drawn blocks: layouts, extraction and a bench on each extracted block ---------------------
+# One Magic session a block, each writing its GDS and extracting nothing: a res_high_po went missing
+# from a GDS written after an extraction in the same session.
+layout: $(LAYOUTS)
 
-$(CORE_GDS): layout/cta_cmp.tcl
-	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cta_cmp.tcl \
-	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log >&2; \
-	  echo "error: Magic could not draw the core (see build/layout/magic.log)" >&2; rm -f cta_cmp.gds; exit 1; }
-	@test -s $@ || { echo "error: Magic wrote no $@ (see build/layout/magic.log)" >&2; exit 1; }
-	@grep '^cta_cmp:' build/layout/magic.log
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout && rm -f $@
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl \
+	  < /dev/null > $*.log 2>&1 || { tail -20 $*.log >&2; \
+	  echo "error: Magic could not draw $* (see build/layout/$*.log)" >&2; rm -f $*.gds; exit 1; }
+	@test -s $@ || { echo "error: Magic wrote no $@ (see build/layout/$*.log)" >&2; exit 1; }
+	@grep '^$*:' build/layout/$*.log
 
-pex: $(CORE_GDS)
+$(CDAC_GDS): layout/cdac_drv.tcl
+
+pex: $(LAYOUTS)
 	$(SIGNOFF) extract signoff/core.toml cta_cmp
 	$(SIGNOFF) sim signoff/core.toml decision --corner tt --out build/make/pex
+	$(SIGNOFF) extract signoff/cdac.toml cdac
+	$(SIGNOFF) sim signoff/cdac.toml dacw --corner tt --out build/make/pex-cdac
 
-layout-png: $(CORE_GDS)
+layout-png: $(LAYOUTS)
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $(CORE_GDS) doc/cta_cmp_layout.png
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $(CDAC_GDS) doc/cdac_layout.png
 
 # --- the crossings: outside CI, one signoff sim a bench and corner, each into build/crossings/BENCH-CORNER
 # JOBS runs at once (each one thread; a converter run keeps an Icarus thread busy too). BENCHES, CROSSINGS
@@ -207,16 +215,17 @@ crossing-run-%:
 # make model: the linearity bench once at CORNER (no mismatch draw): the model's parameters, the 8 DC
 # inputs' codes, DNL, INL and SNDR. make dnl / make sndr: longer records over SEEDS mismatch seeds at
 # CORNER (records/records.toml), written to doc/records/ with the run named, failed runs too.
-# make model-check: one run at tt (no mismatch draw) that fails when the peak DNL passes 0.8 LSB (the
-# circuit fault's check).
-model: check-corner $(CORE_GDS)
+# make model-check: one run at tt (no mismatch draw) that fails when the peak DNL passes 0.8 LSB;
+# SCHEMATIC=1 runs it on the schematics, where the circuit fault cdac_bits_swapped lands (the DAC is
+# otherwise simulated from its layout).
+model: check-corner $(LAYOUTS)
 	$(SIGNOFF) sim $(CONFIG) linearity --corner $(CORNER) --samples 0 --out build/make/model-$(CORNER)
 	@echo "== the model's parameters (fF, V, mV, uV), build/make/model-$(CORNER)"
 	@cat build/make/model-$(CORNER)/spec/linearity/*/model.params
 
-model-check: $(CORE_GDS)
+model-check: $(LAYOUTS)
 	@mkdir -p build/make
-	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --samples 0 --out build/make/model-check > build/make/model-check.log 2>&1 \
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --samples 0 $(if $(SCHEMATIC),--schematic) --out build/make/model-check > build/make/model-check.log 2>&1 \
 	  || { cat build/make/model-check.log; echo "error: the linearity run failed" >&2; exit 2; }
 	$(PYTHON) scripts/records.py check build/make/model-check --bench linearity --max-dnl 0.8
 
@@ -224,7 +233,7 @@ REC_SEEDS ?= 20
 check-records:
 	@[[ "$(REC_SEEDS)" =~ ^[0-9]+$$ ]] && [ "$(REC_SEEDS)" -ge 2 ] || { echo "error: REC_SEEDS=$(REC_SEEDS) is not a count of 2 or more" >&2; exit 2; }
 
-dnl sndr: check-corner check-records $(CORE_GDS)
+dnl sndr: check-corner check-records $(LAYOUTS)
 	rm -rf build/make/$@-$(CORNER) && mkdir -p build/make
 	rev="$$($(PYTHON) scripts/records.py revision)"; \
 	$(SIGNOFF) sim records/records.toml $@_record --corner $(CORNER) --samples $(REC_SEEDS) -j $(JOBS) \
@@ -240,7 +249,7 @@ dnl sndr: check-corner check-records $(CORE_GDS)
 OFFSET_RUN ?= build/signoff/schavo
 OFFSET_NAME ?= signoff run signoff/schavo.toml
 SWEEP := 0.5m,1m,2m,5m,10m,20m
-plots: $(CORE_GDS)
+plots: $(LAYOUTS)
 	@mkdir -p doc/plots build/make
 	@for d in build/make/dnl-tt build/make/sndr-tt $(OFFSET_RUN)/spec/offset; do [ -d $$d ] || \
 	  { echo "error: $$d is missing (make dnl CORNER=tt, make sndr CORNER=tt, or a signoff run)" >&2; exit 2; }; done

@@ -4,7 +4,8 @@
 * difference at the two codes gives the sampled input in the DR-1 frame.
 * Prints track_err_lsb (against the pins), track_src_err_lsb (against the source), track_dly_ns and
 * track_res_lsb (common delay fitted, worst residual), and ron_max_ohm, the MSB input path's worst
-* on-resistance over VIN 0 to 1.2 V at a forced 10 uA.
+* on-resistance over VIN 0 to 1.2 V: a DC sweep of the P input in track, 10 uA drawn from the MSB's
+* bottom plate inside the DAC.
 .include $ROOT/circuits/cdac.spice
 
 VDD vdd 0 {vdd}
@@ -42,21 +43,13 @@ XVCM vcm vdd 0 vcm
 CCP xp 0 100f
 CCN xn 0 100f
 
-* Ron of the MSB's input path: a copy of the MSB driver held in track, 10 uA drawn from its bottom plate,
-* its input ramped 0 .. 1.2 V over the run (0.11 V/us: the junctions' current is 1e-4 of the 10 uA)
-VRON vinr 0 PWL(0 0 11u 1.2)
-VTH trkh 0 {vdd}
-VDL dpl 0 0
-XRON bpr trkh dpl vinr vrefp vrefn vdd 0 bpdrv k=512
-IRON bpr 0 10u
+* Ron of the MSB's input path: 10 uA out of the MSB's bottom plate, on in the DC sweep only
+IRON xdac.bpp9 0 DC 0
 
 .control
-save v(xp) v(xn) v(inp) v(inn) v(vinr) v(bpr)
+save v(xp) v(xn) v(inp) v(inn) v(xdac.bpp9)
 * a 2 ns maximum step: the sampled values and the fitted delay must not follow the solver's step
 tran 10n 11u 0 2n
-let ron = (v(vinr) - v(bpr)) / 10u
-let ron_max_ohm = vecmax(ron)
-echo "ron_max_ohm = $&ron_max_ohm"
 let vdx = v(xp) - v(xn)
 let vdi = v(inp) - v(inn)
 let lsb = 2.4 / 1024
@@ -126,5 +119,11 @@ echo "track_src_err_lsb = $&track_src_err_lsb"
 echo "track_dly_ns = $&track_dly_ns"
 echo "track_res_lsb = $&track_res_lsb"
 echo "track_att = $&att"
+* Ron: the sources at their values at 0 s hold TOP and TRK high (track); the P input swept 0 .. 1.2 V
+alter iron dc = 10u
+dc vinp 0 1.2 0.02
+let ron = (v(inp) - v(xdac.bpp9)) / 10u
+let ron_max_ohm = vecmax(ron)
+echo "ron_max_ohm = $&ron_max_ohm"
 .endc
 .end

@@ -1,4 +1,5 @@
 * Bottom-plate driver of one DAC bit
+.include tgate.spice
 
 * INVERTER (also the N side's DP inverter)
 .subckt bpdrv_inv A Y VDD VSS wn=0.42 wp=0.84
@@ -11,30 +12,31 @@ XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1
 * DRIVER
 * k = bit weight in units; sizes scale with k, so every bottom plate has the same RC
 .subckt bpdrv BP TRK DP VIN VREFP VREFN VDD VSS k=1
+* sizes as parameters of the subcircuit: a .param inside one breaks ngspice when it is defined twice
 * track TG 0.0625 k / 0.125 k: Ron <= 400 Ohm at ss, 1.62 V, -40 C (worst near VIN 0.85 V)
-.param wtn = {max(0.42, 0.0625*k)}
-.param wtp = {max(0.42, 0.125*k)}
++ wtn={max(0.42, 0.0625*k)}
++ wtp={max(0.42, 0.125*k)}
 * VREFP lvt pfet 0.047 k, L = 0.35: ~300 Ohm on the MSB at ss, 1/4 LSB in ~13 ns
-.param wrp = {max(0.42, 0.047*k)}
++ wrp={max(0.42, 0.047*k)}
 * VREFN nfet 0.005 k, matched to the pfet's drive
 * (at 0.016 k the falling MSB plate ran ahead and the top plate undershot 0.2 V)
-.param wrn = {max(0.42, 0.005*k)}
++ wrn={max(0.42, 0.005*k)}
 * gtp driver: pfet 0.008 k turns the TG pfet off in ~0.3 ns
 * nfet 0.42 / 0.5 turns it on in ~2 ns, after VREFP is off (a 2 um nfet overlapped by ~90 ps)
-.param w1n = 0.42
-.param w1p = {max(0.84, 0.008*k)}
++ w1n=0.42
++ w1p={max(0.84, 0.008*k)}
 * gtn driver: nfet 0.008 k turns the TG nfet off before gp can fall
 * pfet 0.84 / 0.5 turns it on late, after gp is high (0.016 k came on up to 0.5 ns early)
-.param w2n = {max(0.42, 0.008*k)}
-.param w2p = 0.84
++ w2n={max(0.42, 0.008*k)}
++ w2p=0.84
 * gp NAND: pull-up 0.016 k turns VREFP off in < 0.2 ns
 * series nfets 0.004 k at L = 0.5: VREFP on in ~1 ns on the MSB
-.param wpu = {max(0.84, 0.016*k)}
-.param wpd = {max(0.42, 0.004*k)}
++ wpu={max(0.84, 0.016*k)}
++ wpd={max(0.42, 0.004*k)}
 * gn NOR3: pull-down 0.003 k turns VREFN off in < 0.1 ns, ahead of gp's fall
 * series pfets 1.05 / 0.35 match gp's turn-on (0.84 / 0.5 came on 0.5 ns late at ss)
-.param wnd = {max(0.42, 0.003*k)}
-.param wnu = 1.05
++ wnd={max(0.42, 0.003*k)}
++ wnu=1.05
 
 * TG GATES: gtp = not TRK, gtn = not gtp
 XI1N gtp TRK VSS VSS sky130_fd_pr__nfet_01v8 w={w1n} l=0.5 nf=1
@@ -75,10 +77,4 @@ XNU3 gn DP nu2 VDD sky130_fd_pr__pfet_01v8 w={wnu} l=0.35 nf=1
 + ad={wnu*0.29} as={wnu*0.29} pd={2*(wnu+0.29)} ps={2*(wnu+0.29)}
 XMRN BP gn VREFN VSS sky130_fd_pr__nfet_01v8 w={wrn} l=0.15 nf=1
 + ad={wrn*0.29} as={wrn*0.29} pd={2*(wrn+0.29)} ps={2*(wrn+0.29)}
-
-* wire loads: the gate nets, ~20 um of met1 each
-CwGP gp VSS 3f
-CwGN gn VSS 3f
-CwGT gtn VSS 3f
-CwGTP gtp VSS 3f
 .ends bpdrv

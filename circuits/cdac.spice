@@ -71,37 +71,4 @@ XDPD BPPD TRK VSS VINP VREFP VREFN VDD VSS bpdrv k=1
 XCND XN BPND sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1
 XDND BPND TRK VDD VINN VREFP VREFN VDD VSS bpdrv k=1
 
-* WIRE LOADS
-* the kit's MIM model has no plate parasitic to substrate, so both are estimated here
-* top plates: ~2.5 mm of met4 strap and the route to the core
-CwXP XP VSS 250f
-CwXN XN VSS 250f
-* bottom plates: ~0.05 fF a unit and the route to the driver (~30 um; ~100 um for bits 9 and 8)
-CwBPP9 BPP9 VSS 37.6f
-CwBPN9 BPN9 VSS 37.6f
-CwBPP8 BPP8 VSS 24.8f
-CwBPN8 BPN8 VSS 24.8f
-CwBPP7 BPP7 VSS 10.4f
-CwBPN7 BPN7 VSS 10.4f
-CwBPP6 BPP6 VSS 7.2f
-CwBPN6 BPN6 VSS 7.2f
-CwBPP5 BPP5 VSS 5.6f
-CwBPN5 BPN5 VSS 5.6f
-CwBPP4 BPP4 VSS 4.8f
-CwBPN4 BPN4 VSS 4.8f
-CwBPP3 BPP3 VSS 4.4f
-CwBPN3 BPN3 VSS 4.4f
-CwBPP2 BPP2 VSS 4.2f
-CwBPN2 BPN2 VSS 4.2f
-CwBPP1 BPP1 VSS 4.1f
-CwBPN1 BPN1 VSS 4.1f
-CwBPP0 BPP0 VSS 4.0f
-CwBPN0 BPN0 VSS 4.0f
-CwBPPD BPPD VSS 4f
-CwBPND BPND VSS 4f
-* input and reference buses, ~600 um each
-CwVINP VINP VSS 60f
-CwVINN VINN VSS 60f
-CwVREFP VREFP VSS 90f
-CwVREFN VREFN VSS 90f
 .ends cdac

@@ -1,4 +1,6 @@
 * Top-plate switches of the DAC
+.include tgate.spice
+
 .subckt topsw XP XN VCM TOP VDD VSS
 * TOPB: minimum inverter, ~1 ns into the three pfet gates
 XMIN TOPB TOP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

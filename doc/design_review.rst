@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit existed (DR-1 to DR-9), read again against the
 specification (R2-1, R2-2), and reviewed once more with the landed converter before the drawn core
 and the model (RV-1 to RV-7). The drawn core's crossings added CX-1 to CX-6, and the model, the
-logic's bench and flow and the datasheet's runs added MD-1 to MD-10. Each finding was shown on a
-concrete failing case and then mended in the plan or the design, or listed. None eases a limit.
+logic's bench and flow and the datasheet's runs added MD-1 to MD-12. The plan for the drawn DAC,
+the drawn macro and its modes was reviewed with the signed-off converter (MR-1 to MR-7), and drawing
+the DAC added DA-1 to DA-4. Each finding was shown on a concrete failing case and then mended in the
+plan or the design, or listed. None eases a limit.
 
 The table below holds every finding with its severity, its fix and the bench, row of
 ``signoff/schavo.toml`` or test that covers it. Severity is decided from the failing case:
@@ -14,8 +16,9 @@ The table below holds every finding with its severity, its fix and the bench, ro
 - medium: a row or a budget is at risk at some corner.
 - low: a gap in a test or in the tooling.
 
-A figure is from the schematic unless it says "extracted" (the comparator core extracted from its
-layout). Later findings and planted faults are added as rows at the end.
+A figure is from the schematic unless it says "extracted" (the comparator core or the DAC extracted
+from its layout). Later findings and planted faults are added as rows at the end. A finding whose
+part is not built yet says so and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -250,8 +253,11 @@ layout). Later findings and planted faults are added as rows at the end.
      - high
      - None, because it is a deliberate test bug (``tests/faults/input_tg_phase_swap.patch``)
        that signoff applies to a copy.
-     - ``track`` (row ``input_tg_ron``) in the faults check. ``ron_max_ohm`` at tt, ss and ff
-       is 118, 382 and 69 Ohm without the fault and 157, 166 and 143 kOhm with it.
+     - Since the DAC is drawn (MR-1), a command fault: ``track`` at tt on the schematic
+       (``signoff sim signoff/schavo.toml track --corner tt --schematic``) must miss
+       ``input_tg_ron``: 155.8 kOhm with the patch, 118 Ohm without. Before, the row itself in the
+       faults check: 118, 382 and 69 Ohm at tt, ss and ff without the fault, 157, 166 and 143 kOhm
+       with it.
    * - F-2
      - Planted fault ``latch_gate_wrong_output`` (guards DR-4 and RV-3 on the drawn core). One of
        the latch's input-pair fingers is drawn with its gate on the CTA output ON instead of OP, so
@@ -317,7 +323,9 @@ layout). Later findings and planted faults are added as rows at the end.
      - None, because it is a deliberate test bug (``tests/faults/cdac_bits_swapped.patch``).
      - A command fault: ``make model-check`` runs the linearity bench once at tt (no mismatch
        draw) and fails above 0.8 LSB of peak DNL. Clean: 0.0000 LSB; with the patch: 64 LSB
-       (``model-check: peak DNL 64.0000 LSB at tt, above the 0.8 LSB bound``).
+       (``model-check: peak DNL 64.0000 LSB at tt, above the 0.8 LSB bound``). Since the DAC is
+       drawn (MR-1) the command is ``make model-check SCHEMATIC=1``, the same run on the
+       schematic, which is where the patch lands.
    * - F-4
      - Planted fault ``tcode_read_live`` (guards the tester mode's capture). At the end of a
        tester conversion DOUT takes the TCODE pin's value of that moment instead of the one
@@ -425,3 +433,116 @@ layout). Later findings and planted faults are added as rows at the end.
        (``model.signoff_number``).
      - ``tests/test_model.py::test_a_corner_figure_must_be_set``; ``linearity`` and ``agree`` at tt
        after the change.
+   * - MR-1
+     - Drawing the DAC blinds ``cdac_bits_swapped``. The patch edits ``circuits/cdac.spice``, but
+       with ``cdac``'s layout key the cdac charge bench simulates the netlist extracted from the
+       GDS, and the command fault has no build step, so ``make model-check`` sees the clean array.
+     - low
+     - The circuit faults stay on the schematics and are caught by runs that simulate the
+       schematic on purpose: ``cdac_bits_swapped`` by ``make model-check SCHEMATIC=1`` (F-3) and
+       ``input_tg_phase_swap`` by ``track`` at tt with ``--schematic`` (F-1). The bit-count slip
+       is planted where it is drawn too (F-5), caught by LVS. A drawn slip cannot reach a row: the
+       extraction stops on a layout that does not match its schematic, so the nominal DNL row
+       (``dac_dnl_nominal``) judges the wiring, not the slip.
+     - ``signoff run`` faults checks of ``signoff/cdac.toml`` (F-5) and ``signoff/schavo.toml``
+       (F-1, F-3), in the CI run named in the README.
+   * - MR-2
+     - Ideal wire-load capacitors in drawn blocks' schematics break LVS. ``cdac.spice`` and
+       ``bpdrv.spice`` held estimated wire loads, ``schavo.spice``, ``topsw.spice`` and
+       ``vcm.spice`` hold theirs, and neither ``bpdrv.spice`` nor ``topsw.spice`` included
+       ``tgate``.
+     - medium
+     - The drawn DAC's schematics lost their wire loads (the extraction gives them), and
+       ``bpdrv.spice`` and ``topsw.spice`` include ``tgate.spice``. The macro's part (the wire
+       loads of the blocks that stay schematic moved to a file that only the converter's benches
+       include) is not built yet.
+     - LVS of ``cdac`` in ``signoff/cdac.toml``. The macro's part stands in ``signoff/pending``.
+   * - MR-3
+     - At 20 kS/s (CLK 320 kHz) at ff, 1.98 V, 105 C the top plates float 34.4 us instead of
+       3.44 us and droop 1 to 2.5 LSB through the top-plate switches' leakage.
+     - medium
+     - A T-switch (or a mend with the same effect) keeping ``sampling_error``, and a low-rate row
+       that prints the droop. Not built yet.
+     - ``signoff/pending`` (MR-3).
+   * - MR-4
+     - The plan's CI budgets contradict each other: the macro's extracted conversion at three
+       corners and two more drawn blocks' checks take CI to about 34 min on 8 cores, and a run is
+       allowed 15 min in one place and 10 in another.
+     - medium
+     - The macro's row runs at tt in CI, ss and ff with ``make crossings``; at most 10 min a run;
+       CI re-budgeted with each new configuration. The drawn DAC's share is measured (DA-4).
+     - The CI log's wall time and each bench's run time, in the README's results. The macro's
+       row is not built yet (``signoff/pending``).
+   * - MR-5
+     - The macro's LEF leaves metal 5 free over the top plates, so a chip's metal-5 bus across an
+       array couples 3 to 6 fF a wire into XP (0.25 to 0.4 LSB each).
+     - medium
+     - The LEF blocks every routing layer over both arrays and along XP and XN. Not built yet.
+       The drawn DAC uses no metal 5.
+     - ``signoff/pending`` (MR-5).
+   * - MR-6
+     - At ss, 1.62 V, 105 C the tail reset releases 128.7 ns after CLK rises, so the tail parks for
+       27 ns; at VCMI 0.5 V the pair's least Vds is 81 mV and the gain at the trip 8.1 (CX-2). No
+       row bounds the release from above.
+     - medium
+     - Phases that track the transfer, with the release between 65 and 120 ns at every corner and
+       crossing. Not built yet.
+     - ``signoff/pending`` (MR-6, CX-2).
+   * - MR-7
+     - Smaller slips in the modes' plan: power-down gated after the clock buffer leaves 0.24 uA
+       (over 0.2), the current arithmetic gives 12.5 uA rather than 10, and at 20 kS/s the tail
+       creeps up during a 1.56 us CLK-high phase.
+     - low
+     - CLK gated ahead of the buffer, a 12.5 uA budget with 10 as the goal, and the low-rate row
+       printing the CTA's drop and gain. Not built yet.
+     - ``signoff/pending`` (MR-7).
+   * - F-5
+     - Planted fault ``cdac_column_wrong_bit`` (guards the drawn DAC, MR-1). In each array the pair
+       of columns meant for bit 7 nearest the edges is drawn as bit 8, so bit 8 holds 320 units a
+       side and bit 7 64.
+     - high
+     - None, because it is a deliberate test bug (``tests/faults/cdac_column_wrong_bit.patch``, a
+       patch to ``layout/cdac.tcl``) that signoff applies to a copy, rebuilt by ``make layout``.
+     - ``signoff run signoff/cdac.toml`` faults check: ``lvs`` fails on it and passes without it.
+   * - DA-1
+     - One array extracted with straps over its columns and nothing between them: a strap's fringe
+       reaches the next column's bottom plate, and the two outer columns (bit 9) have a VSS ring
+       column on one side. Bit 9 came 0.63 fF short, an estimated -0.09 LSB at the MSB's
+       transition against the wiring's 0.1 LSB budget.
+     - medium
+     - A metal4 VSS line between every two straps: bits 9 to 6 within 0.0001 fF a unit, about
+       -0.03 LSB. The top plate's parasitic rose to 370 fF a side with the drivers (500 allowed).
+     - Rows ``dac_dnl_nominal`` and ``dac_inl_nominal`` (the extracted arrays with no mismatch
+       draw through the model, 0.1 LSB each) in ``signoff/schavo.toml``: 0.039 and 0.035 LSB at
+       tt (``signoff sim signoff/schavo.toml linearity --corner tt --samples 0``); rows
+       ``top_plate_parasitic_p``, ``top_plate_parasitic_n`` and ``top_plate_parasitic_match`` in
+       ``signoff/cdac.toml``.
+   * - DA-2
+     - Each driver row is fed from its own side, so its supplies, references and logic inputs are
+       pins in two pieces. Without ``joined`` the extraction for simulation kept the N row apart
+       from the ports and it floated: ``track`` read 43.6 LSB and the cdac charge bench a negative
+       capacitance at tt, with no error from the run.
+     - medium
+     - Every configuration that lists ``cdac`` declares the same pieces ``joined``, and the macro
+       joins them. ``scripts/crossings_table.py`` holds ``joined`` among the keys that must agree
+       between the crossings' configuration and the sign-off's.
+     - ``tests/test_crossings.py::test_joined_pieces_on_one_side_only_are_out_of_step``; ``track``,
+       ``conv`` and ``linearity`` on the extracted DAC.
+   * - DA-3
+     - The drawn driver's gate nets carry 10 to 20 fF of wiring (MSB: gtp 19.9, gp 17.1, gtn
+       13.2, gn 9.5 fF) against the 3 fF that the schematic estimated, on which the
+       break-before-make skews were set.
+     - medium
+     - None needed where the extracted DAC keeps its rows: the skews are simulated from the
+       extraction in every bench that holds the DAC.
+     - ``top_plate_window`` (the undershoot of DR-9) and ``code_error`` from ``conv``, and
+       ``dac_settle`` in both ``signoff/cdac.toml`` and ``signoff/schavo.toml``, at every corner.
+   * - DA-4
+     - The extracted DAC holds 2,316 MIM units (the 268 edge dummies among them), 504 transistors
+       and 1,984 wiring capacitors against 22 capacitor banks and 394 transistors in the schematic:
+       a conversion deck takes 1.69 times as long (``conv`` at tt, 8 min 58 s against 5 min 18 s,
+       side by side).
+     - medium
+     - The whole-converter benches keep every corner and case. CI's time with the drawn DAC is
+       measured and recorded, and what it misses of the 30-minute aim is stated in the README.
+     - The CI log's wall time and each bench's run time (``scripts/run_times.py``).

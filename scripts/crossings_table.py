@@ -53,8 +53,9 @@ class TableError(Exception):
     """The plan or an asked run cannot be read."""
 
 
-# The keys that decide which netlist a cell is simulated from: they must agree between the two files.
-NETLIST_KEYS = ("schematic", "layout", "mag_path", "extracted", "parasitics", "netlist")
+# The keys that decide which netlist a cell is simulated from: they must agree between the two files
+# (joined too: an extraction that keeps a port's pieces apart leaves part of the block floating).
+NETLIST_KEYS = ("schematic", "layout", "mag_path", "extracted", "parasitics", "netlist", "joined")
 
 
 def read_toml(path):

@@ -240,7 +240,7 @@ LAYOUT = '\n[[cell]]\nname = "cta_cmp"\nlayout = "build/layout/cta_cmp.gds"\n'
 def test_the_committed_configurations_name_the_same_cells():
     assert crossings_table.out_of_step() == []
     signoff = crossings_table.cell_keys(crossings_table.read_config(ROOT / "signoff" / "schavo.toml"))
-    assert "cta_cmp" in signoff
+    assert "cta_cmp" in signoff and "cdac" in signoff
     assert crossings_table.layouts() == [keys["layout"] for keys in signoff.values() if "layout" in keys]
 
 
@@ -269,6 +269,14 @@ def test_a_different_layout_path_is_out_of_step(tmp_path):
     lines = crossings_table.out_of_step(*write_pair(tmp_path, other, LAYOUT))
     assert lines == ["cell cta_cmp: layout is 'layout/cta_cmp.gds' in the crossings' configuration, "
                      "'build/layout/cta_cmp.gds' in the sign-off's"]
+
+
+def test_joined_pieces_on_one_side_only_are_out_of_step(tmp_path):
+    joined = LAYOUT + 'joined = ["VSS", "VDD"]\n'
+    assert crossings_table.out_of_step(*write_pair(tmp_path, joined, joined)) == []
+    lines = crossings_table.out_of_step(*write_pair(tmp_path, LAYOUT, joined))
+    assert lines == ["cell cta_cmp: joined is 'unset' in the crossings' configuration, "
+                     "['VSS', 'VDD'] in the sign-off's"]
 
 
 @pytest.mark.parametrize("cells,side", [('["tgate"]', "sign-off's"), ('["tgate", "cta_cmp", "vcm"]', "crossings'")])

@@ -84,7 +84,7 @@ def test_crossings_build_the_core_layout_first(tree):
     shutil.copytree(ROOT / "layout", tree / "layout")
     result = make(tree, "crossings", "RUNS=decision-ss_hot", "COSIM=", "MAGIC=false")
     assert result.returncode != 0
-    assert "Magic could not draw the core" in result.stderr
+    assert "Magic could not draw cta_cmp" in result.stderr
     assert not (tree / "build" / "crossings").exists()
 
 
@@ -96,7 +96,7 @@ def test_crossings_with_a_layout_and_no_rule_to_build_it_stop(tree):
     assert not (tree / "build" / "crossings").exists()
 
 
-# --- the drawn core: a Magic that fails leaves no layout, and no picture is made from none -----------
+# --- the drawn blocks: a Magic that fails leaves no layout, and no picture is made from none ----------
 @pytest.fixture()
 def layout_tree(tmp_path):
     shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
@@ -107,9 +107,11 @@ def layout_tree(tmp_path):
 
 @pytest.mark.parametrize("target", ["layout", "layout-png"])
 def test_failing_magic_leaves_no_gds_and_no_png(layout_tree, target):
-    result = subprocess.run(["make", "-s", target, "MAGIC=false", "SIGNOFF=false"], cwd=layout_tree,
+    # -k: make goes on to the second block after the first fails
+    result = subprocess.run(["make", "-s", "-k", target, "MAGIC=false", "SIGNOFF=false"], cwd=layout_tree,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
-    assert "Magic could not draw the core" in result.stderr
-    assert not (layout_tree / "build/layout/cta_cmp.gds").exists()
-    assert not (layout_tree / "doc/cta_cmp_layout.png").exists()
+    for cell in ("cta_cmp", "cdac"):
+        assert f"Magic could not draw {cell}" in result.stderr
+        assert not (layout_tree / f"build/layout/{cell}.gds").exists()
+        assert not (layout_tree / f"doc/{cell}_layout.png").exists()

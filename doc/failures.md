@@ -157,6 +157,52 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
   plate at ss (the same bench). Cause: VREFN turned on 0.76 ns after VREFP, so the MSB plate floated
   while bit 8 moved. Fix: the NOR pull-up above.
 
+## DAC layout (`layout/cdac.tcl`, `layout/cdac_drv.tcl`)
+
+- **The outer columns short of a neighbour.** Symptom: in a first extraction of one array (straps
+  over the columns, no lines between them), bit 9's top-to-bottom-plate parasitic came to 0.3825 fF a
+  unit against 0.3837 for bits 8 to 6, 0.63 fF short over the bit, and the MSB's transition moved
+  by an estimated -0.09 LSB of the 0.1 LSB that the wiring may take (`signoff extract` of the array
+  alone, the per-bit couplings read from its netlist). Cause: a strap's fringe reaches the next
+  column's bottom plate, and the two outer columns, both bit 9, have a ring column on one side, whose
+  strap is on VSS. Fix: a metal4 VSS line between every two straps, so that every column sees VSS on
+  both sides: bits 9 to 6 within 0.0001 fF a unit, the estimate -0.03 LSB. The top plate's
+  parasitic in the array grew from 57 to 339 fF a side (370 fF with the drivers, row
+  `top_plate_parasitic_p`, limit 500).
+- **A second array that was never placed.** Symptom: the GDS held one array, the N side's (a picture
+  of a first build with stand-in driver rows). Cause: Magic does not place a second instance of a cell
+  where an identical one already sits, and both arrays were fetched at the origin before the N side
+  was flipped and moved. Fix: the N array is fetched away from the first and then moved. The driver
+  rows met the same with generated devices, each now made at a position of its own and then moved.
+- **Track lines crossing at the channel.** Symptom: DRC found metal1 spacing and width errors where
+  four bit lines of a gap dropped onto their tracks (`signoff run` on the array with a test channel).
+  Cause: lines 0.28 um apart have no room for a via pad between them. Fix: below the ring the lines
+  fan out to 0.66 um, in two levels of jogs that cross nothing.
+- **Bottom-plate metal3 too near the channel.** Symptom: KLayout's capm.2b_a (1.2 um between a
+  bottom plate's metal3 and other metal3) and Magic's capm.11 at the first track's drops. Cause: the
+  channel began 0.6 um below the ring. Fix: 1.2 um. The kit's KLayout deck codes capm.2b, capm.3 and
+  capm.11 on metal2, so metal2 is also kept 0.14 um from every capm (the tabs' pads are wide, not
+  tall).
+- **A driver row left floating in simulation.** Symptom: with the rows' shared pins drawn in two
+  pieces but not yet declared `joined` in `signoff/schavo.toml`, `track` at tt read 43.6 LSB of
+  `track_res_lsb`, the cdac charge bench a negative cn0, and `conv` stopped (`signoff sim`, tt,
+  extracted DAC). Cause: the extraction kept the N row's supplies, references and logic inputs apart
+  from the ports, so that row floated. Fix: the pieces are `joined` in every configuration that lists
+  `cdac`: 0.048 LSB, cn0 9.7 fF, codes exact.
+- **A duplicated subcircuit with `.param` lines.** Symptom: `dacpar` on the schematic stopped with
+  "Undefined parameter [w1n]" (`signoff sim signoff/cdac.toml dacpar --schematic`, tt). Cause: the deck's
+  own include of `cdac.spice` and signoff's copy of the schematic both define `bpdrv`, and ngspice
+  cannot read a second definition whose sizes are `.param` lines inside it. Fix: the sizes are
+  parameters of the `.subckt` line, with their reasons beside them.
+- **Driver rows (from the notes kept while drawing them).** The channel between the logic rows had
+  ordering cycles between pins from above and below that shared a column: a pin that would close a
+  cycle is refused while the devices are placed. DRC found metal3 pads under their least area in the
+  metal1-to-metal4 stacks (now 0.66 um long), two pins of one net reaching a track from opposite sides
+  too close (they now share a column or keep a full pitch) and n-well notches (the row's well now
+  reaches lower). The dummy driver's tied DP had no room for its gate pin until the tie went through
+  a rail strip of its stack. The N row first came out 120.75 um wide, over the array's 117 um, with
+  its three rows advancing slice by slice together; they now advance independently: 114.4 um.
+
 ## SAR logic (`rtl/`, `synth/`, `flow/`, `circuits/sar_logic_cosim.spice`, `tests/rtl/`)
 
 - **False unknown outputs.** Symptom: the logic bench reported unknown outputs after reset. Cause:
