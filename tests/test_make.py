@@ -115,3 +115,14 @@ def test_failing_magic_leaves_no_gds_and_no_png(layout_tree, target):
         assert f"Magic could not draw {cell}" in result.stderr
         assert not (layout_tree / f"build/layout/{cell}.gds").exists()
         assert not (layout_tree / f"doc/{cell}_layout.png").exists()
+
+
+def test_model_check_fails_when_the_run_is_missing(tree):
+    # a run that missed a row still goes to the check, so a run that never ran must fail there
+    shutil.copytree(ROOT / "layout", tree / "layout")
+    (tree / "build" / "layout").mkdir(parents=True)
+    for cell in ("cta_cmp", "cdac"):
+        (tree / "build" / "layout" / f"{cell}.gds").write_text("stand-in")
+    result = make(tree, "model-check")
+    assert result.returncode != 0
+    assert "no run of linearity" in result.stderr

@@ -203,6 +203,19 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
   a rail strip of its stack. The N row first came out 120.75 um wide, over the array's 117 um, with
   its three rows advancing slice by slice together; they now advance independently: 114.4 um.
 
+- **The model fault not counted as caught.** Symptom: `signoff run signoff/schavo.toml`'s faults check
+  reported that `make model-check SCHEMATIC=1` exited with 2 and did not print "above the 0.8 LSB
+  bound" (CI on a clean clone of d9a6d37). Cause: the new rows `dac_dnl_nominal` and
+  `dac_inl_nominal` use the same nominal linearity run, so with the bits swapped `signoff sim` itself
+  exited 1 on their miss, and the target stopped before its own check. Fix: the target goes on to
+  `scripts/records.py check`, which reads the run and fails on a run that gave no DNL
+  (`tests/test_make.py::test_model_check_fails_when_the_run_is_missing`).
+- **A failing configuration's log not printed.** Symptom: in the same CI run the log of
+  `signoff/schavo.toml` was missing from CI's output, while those of the two passing configurations
+  were there. Cause: make runs its recipes with `-e`, so the subshell that runs a configuration ended
+  at the non-zero exit of `signoff run`, before it printed the log. Fix: the exit code is taken with
+  `&& rc=0 || rc=$?`.
+
 ## SAR logic (`rtl/`, `synth/`, `flow/`, `circuits/sar_logic_cosim.spice`, `tests/rtl/`)
 
 - **False unknown outputs.** Symptom: the logic bench reported unknown outputs after reset. Cause:
