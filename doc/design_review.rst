@@ -543,6 +543,10 @@ part is not built yet says so and stands in ``signoff/pending``.
        a conversion deck takes 1.69 times as long (``conv`` at tt, 8 min 58 s against 5 min 18 s,
        side by side).
      - medium
-     - The whole-converter benches keep every corner and case. CI's time with the drawn DAC is
-       measured and recorded, and what it misses of the 30-minute aim is stated in the README.
-     - The CI log's wall time and each bench's run time (``scripts/run_times.py``).
+     - None yet: the whole-converter benches keep every corner and case. On a 5 us slice of
+       ``conv`` at tt a 4 ns maximum step saved 12% (with other numerics) and gear integration cost
+       45% more; the extraction's wiring capacitors and edge dummies account for about 20%.
+       Listed in ``signoff/pending`` (DA-4), for the macro's re-budget (MR-4).
+     - The CI log's wall time and each bench's run time (``scripts/run_times.py``): clean-clone CI
+       of b3dd92f, 38 min 0 s wall against the 30-minute aim, ``testmode`` 12.1 to 15.6 min a run,
+       ``conv`` 11.0 to 12.5, ``agree`` 11.2 to 12.6, about 261 run-minutes (196 before).

@@ -69,17 +69,18 @@ that the macro joins (`joined` in the configurations). Layout of `build/layout/c
 
 ## Results
 
-Run: `.ci/run` on a clean clone of commit 1b51d08 (2026-12-23, fixed seeds, empty HOME), which runs
-`signoff run signoff/core.toml` and `signoff run signoff/schavo.toml` side by side. The comparator
-core `cta_cmp` is extracted from its layout (`make layout`) in every bench that simulates it; the
-other blocks are hand-written transistors (schematic); `linearity` and `agree` run the real-number
-model with parameters from block benches through the sign-off's netlists. signoff's table calls a
-deck's netlist "schematic" whenever any block of it is, so its rows say "on the schematic"; each
-run's `cells.spice` says "cta_cmp, extracted by Magic", and `agree` prints `extracted_core = 1`.
-Verdicts: **`SIGNOFF PASS core`** (DRC, LVS, extraction, `decision_time`, its layout fault) and
-**`SIGNOFF PASS schavo`** (33 of 33 rows, 3 of 3 faults). Corners tt (1.8 V, 27 C), ss (1.62 V,
--40 C, res and cap high), ff (1.98 V, 105 C, res and cap low). The datasheet's key-parameter table
-(`doc/datasheet.md`) is generated from this run's values.
+Run: `.ci/run` on a clean clone of commit b3dd92f (2026-12-23, fixed seeds, empty HOME), which runs
+`signoff run` on `signoff/core.toml`, `signoff/cdac.toml` and `signoff/schavo.toml` side by side.
+The comparator core `cta_cmp` and the DAC `cdac` are extracted from their layouts (`make layout`) in
+every bench that simulates them; the other blocks are hand-written transistors (schematic);
+`linearity` and `agree` run the real-number model with parameters from block benches through the
+sign-off's netlists. signoff's table calls a deck's netlist "schematic" whenever any block of it is,
+so its rows say "on the schematic"; each run's `cells.spice` names the cells extracted by Magic, and
+`agree` prints `extracted_core = 1`. Verdicts: **`SIGNOFF PASS core`** (DRC, LVS, extraction,
+`decision_time`, its layout fault), **`SIGNOFF PASS cdac`** (DRC, LVS, extraction, 5 of 5 rows, its
+layout fault) and **`SIGNOFF PASS schavo`** (35 of 35 rows, 3 of 3 faults). Corners tt (1.8 V,
+27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 105 C, res and cap low). The datasheet's
+key-parameter table (`doc/datasheet.md`) is generated from this run's values.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -87,13 +88,13 @@ Verdicts: **`SIGNOFF PASS core`** (DRC, LVS, extraction, `decision_time`, its la
 | `offset_sigma_stretch` | <= 1 mV | 0.81 mV | 0.79 mV | 0.85 mV | core extracted | stretch, met |
 | `decision_time`: 1 mV input | <= 120 ns | 64.1 ns | 73.0 ns | 56.0 ns | core extracted | met |
 | `decision_time` in `signoff/core.toml` (the core alone) | <= 120 ns | 64.1 ns | 73.0 ns | 56.0 ns | core extracted | met; DRC 0, LVS match |
-| `code_error_typ`: 8 DC inputs | <= 1.5 LSB | 0 LSB | | | transistors, logic co-simulated | met |
-| `code_error`: 8 DC inputs | <= 3 LSB | 0 LSB | 0 LSB | 0 LSB | transistors, logic co-simulated | met |
-| `testmode`: wrong decisions at +/-2 LSB | 0 | 0 | 0 | 0 | transistors, logic co-simulated | met |
-| `supply_current` at 200 kS/s | <= 50 uA | 17.9 uA (3.9 uA of it reference charge) | | | transistors, logic as kit gates | met |
-| `dnl`: peak DNL, each of 20 seeds | <= 0.8 LSB | 0.016 .. 0.121 | 0.023 .. 0.105 | 0.016 .. 0.129 | model | met |
-| `inl`: peak INL, each of 20 seeds | <= 1 LSB | 0.018 .. 0.070 | 0.019 .. 0.072 | 0.020 .. 0.077 | model | met |
-| `sndr`: 97 kHz full-scale sine, each of 20 seeds | >= 58 dB | 61.62 .. 61.73 | 61.77 .. 61.85 | 61.40 .. 61.53 | model, noise on | met |
+| `code_error_typ`: 8 DC inputs | <= 1.5 LSB | 0 LSB | | | transistors (core and DAC extracted), logic co-simulated | met |
+| `code_error`: 8 DC inputs | <= 3 LSB | 0 LSB | 0 LSB | 0 LSB | transistors (core and DAC extracted), logic co-simulated | met |
+| `testmode`: wrong decisions at +/-2 LSB | 0 | 0 | 0 | 0 | transistors (core and DAC extracted), logic co-simulated | met |
+| `supply_current` at 200 kS/s | <= 50 uA | 18.8 uA (4.5 uA of it reference charge) | | | transistors (core and DAC extracted), logic as kit gates | met |
+| `dnl`: peak DNL, each of 20 seeds | <= 0.8 LSB | 0.027 .. 0.098 | 0.023 .. 0.090 | 0.031 .. 0.109 | model, weights from the extracted DAC | met |
+| `inl`: peak INL, each of 20 seeds | <= 1 LSB | 0.031 .. 0.077 | 0.024 .. 0.073 | 0.034 .. 0.085 | model, weights from the extracted DAC | met |
+| `sndr`: 97 kHz full-scale sine, each of 20 seeds | >= 58 dB | 61.62 .. 61.75 | 61.79 .. 61.86 | 61.37 .. 61.50 | model, noise on | met |
 | `sndr_stretch` | >= 60 dB | as `sndr` | | | model | stretch, met |
 | `model_agreement`: 8 DC inputs | <= 1 LSB | 0 LSB | 0 LSB | 0 LSB | model against transistors | met |
 | `logic_bench`: failed checks | 0 | 0 (14,460 checks, 86 conversions) | | | RTL around the model, Icarus | met |
@@ -105,14 +106,21 @@ Verdicts: **`SIGNOFF PASS core`** (DRC, LVS, extraction, `decision_time`, its la
 DNL and INL come from noise-free transitions (DR-5) and SNDR from a coherent 4,096-point sine with
 the decision noise on; the offset is left out of `linearity` (it moves every code alike) and taken
 from the offset search in `agree` (the extracted core's systematic offset, with no mismatch draw:
-+0.29, +0.25 and +0.37 mV at tt, ss and ff). The flow's Liberty views are at 1.60 V (slow, below
-the 1.62 V minimum) and 1.95 V (fast, below the 1.98 V maximum). The cdac charge bench that gives the model its
-bit weights was corrected after this run (review finding MD-11, a rounding of about 0.002 fF on the
-N side's weights): on seeds 1 and 2 at tt the peak INL moves by +0.003 and +0.001 LSB, the peak DNL
-not at all, the SNDR by less than 0.01 dB, and `agree` at tt stays at 0 LSB (single runs after the
-fix).
++0.29, +0.25 and +0.37 mV at tt, ss and ff). The model's bit weights come from the cdac charge bench
+on the extracted DAC, where every unit has its own mismatch draw. The flow's Liberty views are at
+1.60 V (slow, below the 1.62 V minimum) and 1.95 V (fast, below the 1.98 V maximum).
 
-The project's own rows (design review and budgets), same run, core extracted:
+The drawn DAC alone (`signoff/cdac.toml`, same run, extracted):
+
+| Row | Bound | tt | ss | ff |
+|---|---|---|---|---|
+| `dac_settle`: MSB step to 1/4 LSB | <= 60 ns | 10.6 ns | 14.9 ns | 8.1 ns |
+| `top_plate_parasitic_p` / `_n`: the arrays' wiring and drivers | <= 500 fF | 370.6 / 370.5 fF | 370.6 / 370.5 fF | 370.9 / 370.4 fF |
+| `top_plate_parasitic_match` | <= 1% | 0.025% | 0.024% | 0.13% |
+| `dac_area`: both arrays with their drivers | <= 40,000 um^2 | 32,256 um^2 (238.9 x 134.9 um) | | |
+
+The project's own rows (design review and budgets) in `signoff/schavo.toml`, same run, core and DAC
+extracted:
 
 | Row | Bound | tt | ss | ff |
 |---|---|---|---|---|
@@ -125,73 +133,87 @@ The project's own rows (design review and budgets), same run, core extracted:
 | `tail_reset_release_ff_cold` (RV-1), ff at -40 C | >= 65 ns | | | 83.3 ns |
 | `decision_time_ss_hot` (RV-1), ss at 105 C | <= 100 ns | | 78.5 ns | |
 | `cta_vds_min_ss_hot` (RV-1), ss at 105 C | >= 100 mV | | 142 mV | |
-| `code_error_vcmi` (R2-1), VCMI 0.5 / 0.7 V | <= 1.5 LSB | 0 / 0 LSB | 0 / 0 LSB (crossings) | 0 / 0 LSB (crossings) |
-| `testmode_vcmi` (R2-1), VCMI 0.5 / 0.7 V | 0 | 0 / 0 | 0 / 0 (crossings) | 0 / 0 (crossings) |
-| `top_plate_window` (DR-9): margin inside -0.2 V .. VDD + 0.2 V | >= 0 V | 0.35 V | 0.17 V | 0.52 V |
-| `top_plate_window_vcmi` (DR-9), VCMI 0.5 / 0.7 V | >= 0 V | 0.29 / 0.42 V | 0.11 / 0.23 V (crossings) | 0.46 / 0.49 V (crossings) |
-| `input_tg_ron` (DR-3) | <= 500 Ohm | 118 Ohm | 382 Ohm | 69 Ohm |
-| `sampling_error` (DR-3) | <= 0.5 LSB | 0.04 LSB | 0.19 LSB | 0.02 LSB |
+| `code_error_vcmi` (R2-1), VCMI 0.5 / 0.7 V | <= 1.5 LSB | 0 / 0 LSB | see the crossings | see the crossings |
+| `testmode_vcmi` (R2-1), VCMI 0.5 / 0.7 V | 0 | 0 / 0 | see the crossings | see the crossings |
+| `top_plate_window` (DR-9): margin inside -0.2 V .. VDD + 0.2 V | >= 0 V | 0.34 V | 0.18 V | 0.50 V |
+| `top_plate_window_vcmi` (DR-9), VCMI 0.5 / 0.7 V | >= 0 V | 0.28 / 0.40 V | see the crossings | see the crossings |
+| `input_tg_ron` (DR-3) | <= 500 Ohm | 122 Ohm | 402 Ohm | 67 Ohm |
+| `sampling_error` (DR-3) | <= 0.5 LSB | 0.05 LSB | 0.21 LSB | 0.03 LSB |
 | `dac_sign` (DR-1) | 0.24 .. 0.26 | 0.250 | 0.250 | 0.250 |
-| `dac_settle` (DR-8 bench): MSB step to 1/4 LSB | <= 60 ns | 9.5 ns | 13.3 ns | 6.9 ns |
+| `dac_settle` (DR-8 bench): MSB step to 1/4 LSB | <= 60 ns | 10.6 ns | 14.9 ns | 8.1 ns |
+| `dac_dnl_nominal` (DA-1): the extracted arrays, no mismatch draw | <= 0.1 LSB | 0.039 LSB | 0.035 LSB | 0.051 LSB |
+| `dac_inl_nominal` (DA-1): the same | <= 0.1 LSB | 0.035 LSB | 0.032 LSB | 0.047 LSB |
 | `decision_noise` (an estimate from .noise on the CTA) | <= 350 uV | 175 uV | 129 uV | 236 uV |
 
-"(crossings)" marks figures from `make crossings` (`doc/crossings.md`, outside CI). Also printed by
-the same run: a DAC side's capacitance (`dacw.ctot_pf`) 9.47 / 11.52 / 7.70 pF at tt / ss / ff; the
-core's own supply current clocked at 3.2 MHz (`decision.idd_core_ua`) 9.6 / 7.7 / 13.0 uA; the CTA
-output common-mode drop at the latch's trip 1044 / 1010 / 1027 mV; the offset mean over 40 seeds
-0.04 / 0.01 / 0.08 mV; the decision's memory band (`offset.hyst_mv`) within -0.04 .. +0.04 mV, one
-step of the search. The offset split by device group is in `doc/offset_split.md`.
+Also printed by the same run: a DAC side's capacitance (`dacw.ctot_pf`) 9.83 / 11.95 / 8.09 pF at
+tt / ss / ff (9.47 / 11.52 / 7.70 pF on the schematic before the DAC was drawn: each unit gains about
+0.38 fF of top-plate strap over its own bottom plate); the top plate's parasitic as the model takes
+it, with the top-plate switches and the core's input (`cpar_p`) 526 / 533 / 531 fF; the core's own
+supply current clocked at 3.2 MHz (`decision.idd_core_ua`) 9.6 / 7.7 / 13.0 uA; the CTA output
+common-mode drop at the latch's trip 1044 / 1010 / 1027 mV; the offset mean over 40 seeds 0.04 /
+0.01 / 0.08 mV; the decision's memory band (`offset.hyst_mv`) within -0.04 .. +0.04 mV, one step
+of the search. The offset split by device group is in `doc/offset_split.md`.
 
 Planted faults, each passing on the clean design and caught on a copy: `input_tg_phase_swap` (a
-patch to `circuits/bpdrv.spice`) by `input_tg_ron`; `cdac_bits_swapped` (two bits' capacitor counts
-exchanged in `circuits/cdac.spice`) by `make model-check`, one model run at tt (peak DNL 64 LSB
-against 0.8); `tcode_read_live` (a patch to `rtl/sar_ctrl.sv`) by `logic_bench`; and
-`latch_gate_wrong_output` (a patch to `layout/cta_cmp.tcl`, rebuilt by `make layout`) by LVS in
-`signoff/core.toml`.
+patch to `circuits/bpdrv.spice`) by `track` at tt on the schematic (`input_tg_ron` 155.8 kOhm
+against 500); `cdac_bits_swapped` (two bits' capacitor counts exchanged in `circuits/cdac.spice`) by
+`make model-check SCHEMATIC=1`, one model run at tt on the schematic (peak DNL 64 LSB against 0.8);
+`tcode_read_live` (a patch to `rtl/sar_ctrl.sv`) by `logic_bench`; `latch_gate_wrong_output` (a
+patch to `layout/cta_cmp.tcl`, rebuilt by `make layout`) by LVS in `signoff/core.toml`; and
+`cdac_column_wrong_bit` (a column pair of bit 7 drawn as bit 8 in `layout/cdac.tcl`) by LVS in
+`signoff/cdac.toml`. The two circuit faults are caught on the schematic because every other bench
+simulates the drawn DAC from its layout, which a patch to its schematic does not reach (MR-1).
 
 Longer model records outside CI (`make dnl`, `make sndr`, 20 seeds at each of tt, ss and ff, in
-`doc/records/`): peak DNL 0.129 LSB at most by transitions and 0.188 LSB by code density with the
-noise on; SNDR of a 16,384-point sine 61.4 dB at least; every seed met. The supply current split
-between the blocks (`make power-split`) is in the datasheet.
+`doc/records/`, run before the DAC was drawn, on the schematic DAC's weights): peak DNL 0.129 LSB at
+most by transitions and 0.188 LSB by code density with the noise on; SNDR of a 16,384-point sine
+61.4 dB at least; every seed met. The supply current split between the blocks (`make power-split`)
+is in the datasheet.
 
-Run times (DR-6, RV-5), from the same run, printed by `scripts/run_times.py` after the sign-off: wall
-seconds of each run on one thread (a co-simulated deck also keeps an Icarus thread busy; a command
-bench's run counts its own simulations and model runs), `signoff/core.toml` on 1 core beside
-`signoff/schavo.toml` on 8:
+Run times (DR-6, RV-5, DA-4), from the same run, printed by `scripts/run_times.py` after the
+sign-off: wall seconds of each run on one thread (a co-simulated deck also keeps an Icarus thread
+busy; a command bench's run counts its own simulations and model runs), `signoff/core.toml` and
+`signoff/cdac.toml` on 1 core each beside `signoff/schavo.toml` on 8:
 
 | Bench | Runs | Shortest | Longest | Sum |
 |---|---|---|---|---|
-| `decision` (core alone) | 3 | 15.0 s | 28.3 s | 71 s |
-| `offset` | 120 samples | 22.5 s | 30.7 s | 51.0 min |
-| `decision` | 15 | 11.3 s | 17.7 s | 226 s |
-| `conv` | 5 | 7.4 min | 8.7 min | 40.6 min |
-| `testmode` | 5 | 8.6 min | 9.6 min | 44.6 min |
-| `power` (one conversion after a settled start) | 1 | 6.4 min | 6.4 min | 6.4 min |
-| `linearity` (model) | 60 samples | 14.5 s | 23.0 s | 18.0 min |
-| `agree` (model and a transistor conversion) | 3 | 8.4 min | 9.0 min | 25.8 min |
-| `noise` | 3 | 2.1 s | 3.1 s | 7 s |
+| `decision` (core alone) | 3 | 14.8 s | 29.9 s | 75 s |
+| `dacw` (DAC alone) | 3 | 65.9 s | 107.4 s | 270 s |
+| `dacpar` (DAC alone) | 3 | 1.6 s | 57.3 s | 64 s |
+| `offset` | 120 samples | 23.4 s | 37.5 s | 57.2 min |
+| `decision` | 15 | 12.1 s | 21.7 s | 212 s |
+| `conv` | 5 | 11.0 min | 12.5 min | 58.5 min |
+| `testmode` | 5 | 12.1 min | 15.6 min | 68.4 min |
+| `power` (one conversion after a settled start) | 1 | 6.5 min | 6.5 min | 6.5 min |
+| `linearity` (model) | 63 samples | 13.6 s | 21.1 s | 16.1 min |
+| `agree` (model and a transistor conversion) | 3 | 11.2 min | 12.6 min | 36.3 min |
+| `noise` | 3 | 1.9 s | 2.5 s | 7 s |
 | `logic` | 1 | 0.2 s | 0.2 s | 0.2 s |
-| `flow` (stock OpenROAD flow, one thread) | 1 | 3.1 min | 3.1 min | 3.1 min |
-| `track` | 3 | 24.5 s | 25.4 s | 75 s |
-| `dacw` | 3 | 19.5 s | 23.2 s | 64 s |
+| `flow` (stock OpenROAD flow, one thread) | 1 | 2.7 min | 2.7 min | 2.7 min |
+| `track` | 3 | 41.5 s | 60.1 s | 145 s |
+| `dacw` | 3 | 37.3 s | 41.0 s | 117 s |
 
-About 196 run-minutes in all. The core's configuration ended in 54 s; `signoff run
-signoff/schavo.toml` took 1,586 s wall, 1,532 s of it for its rows and 53 s for its three faults.
-The whole of CI (`.ci/run`, wall): 27 min 2 s (1,622 s), within the 30-minute aim; the longest single
-run, `testmode` at 9.6 min, is within the plan's 10 minutes. The runs here took longer than one
-alone (a `linearity` sample takes 14 s on an idle machine) because all eight cores were busy.
+About 261 run-minutes in all. The core's configuration ended in 58 s and the DAC's in 203 s;
+`signoff run signoff/schavo.toml` took 2,215 s wall, 2,172 s of it for its rows and 43 s for its
+three faults. The whole of CI (`.ci/run`, wall): 38 min 0 s (2,280 s), **over the 30-minute aim**,
+and the whole-converter decks take 11 to 15.6 min a run against the plan's 10 minutes (listed in
+`signoff/pending` as DA-4). The drawn DAC makes each conversion deck about 1.7 times as long as with
+the schematic DAC (8 min 58 s against 5 min 18 s for `conv` at tt, side by side on an otherwise
+quiet machine): its 2,316 MIM units (268 of them the edge dummies on VSS), 1,984 wiring capacitors
+and 504 transistors against 22 capacitor banks and 394 transistors. Before the DAC was drawn the same
+CI took 27 min 2 s (commit 1b51d08).
 
 ## Overrange and the crossings
 
 `overrange` (generated from `tests/cases/overrange.csv`) converts INP at VDD with INN at VSS, an input
 near mid-scale (code 511), INN at VDD with INP at VSS, then an input near full scale (code 1020), the
 sources at the rails behind their 1 kOhm. It runs with the crossings, outside CI (`make crossings`,
-`doc/crossings.md`, core extracted):
+`doc/crossings.md`, core and DAC extracted):
 
 | Corner | Codes | `code_err_lsb` | Top plates, lowest / highest | `top_window_v`, rail inputs included |
 |---|---|---|---|---|
-| ss (1.62 V, -40 C) | 1023, 511, 0, 1020 | 0 | -0.17 / 1.64 V | 0.03 V |
-| ff (1.98 V, 105 C) | 1023, 511, 0, 1020 | 0 | -0.30 / 1.68 V | -0.10 V |
+| ss (1.62 V, -40 C) | 1023, 511, 0, 1020 | 0 | -0.16 / 1.65 V | 0.04 V |
+| ff (1.98 V, 105 C) | 1023, 511, 0, 1020 | 0 | -0.29 / 1.70 V | -0.09 V |
 
 Every code is right, and the conversion after each overload is unharmed. With a rail input the
 first trial takes the input-side top plate to about VCM + (0.6 V - VDD) Ct/(Ct + Cp), below
@@ -207,10 +229,11 @@ rails (review finding CX-6).
 the table then marks itself partial and names the runs that did not run. `crossings/crossings.toml`
 must name the same cells, schematics and layouts as `signoff/schavo.toml` (else nothing runs), and a
 layout that its cells name is built first. The committed table is the whole run on the drawn core
-(2026-12-23, 58 of 58 runs, every row met; 2.6 CPU hours at 6 runs at a time, 31 min wall); the
-worst figures: decision 78.5 ns and the CTA pair's least Vds 142 mV at ss, 1.62 V, 105 C; gain at
-the trip 11.5 at ss, 105 C and ff, 1.62 V; latch regeneration 21.7 ns at sf, 1.62 V, -40 C, res and
-cap low. A case beyond the rows, ss at 105 C with VCMI 0.5 V, is listed in `signoff/pending` (CX-2).
+and DAC (`make crossings JOBS=7` on the tree of commit b3dd92f, 2026-12-23, 58 of 58 runs, every row
+met; 3.0 CPU hours, 36 min wall); the worst figures: decision 78.5 ns and the CTA pair's least Vds
+142 mV at ss, 1.62 V, 105 C; gain at the trip 11.5 at ss, 105 C and ff, 1.62 V; latch regeneration
+21.7 ns at sf, 1.62 V, -40 C, res and cap low; the input path's Ron 402 Ohm at ss, 1.62 V, -40 C, res and cap
+low; the DAC's settling 23.5 ns at ss, 105 C; the top plates' margin 0.11 V at ss with VCMI 0.5 V. A case beyond the rows, ss at 105 C with VCMI 0.5 V, is listed in `signoff/pending` (CX-2).
 
 ## Set-up
 

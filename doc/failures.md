@@ -203,6 +203,11 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
   a rail strip of its stack. The N row first came out 120.75 um wide, over the array's 117 um, with
   its three rows advancing slice by slice together; they now advance independently: 114.4 um.
 
+- **The input path's Ron measured on a copy.** Symptom: with the DAC drawn, `track`'s copy of the
+  MSB driver (a schematic `bpdrv`) would have judged `input_tg_ron` on a circuit that no longer stands
+  in the converter. Cause: the copy was there to keep a slow `.dc` sweep of the whole DAC out of the
+  bench (3.3 min at ss, above). Fix: the sweep is back, on the extracted DAC itself, drawing 10 uA
+  from the MSB's bottom plate: 402 Ohm at ss, the longest `track` run 60 s (CI of b3dd92f).
 - **The model fault not counted as caught.** Symptom: `signoff run signoff/schavo.toml`'s faults check
   reported that `make model-check SCHEMATIC=1` exited with 2 and did not print "above the 0.8 LSB
   bound" (CI on a clean clone of d9a6d37). Cause: the new rows `dac_dnl_nominal` and
