@@ -1,7 +1,7 @@
 # Schavo: 10-bit 200 kS/s SAR ADC macro. Commands of the specification; see README.md.
 #
 #   make typ                                  the 8 DC inputs converted at tt (transistors, logic co-simulated)
-#   make conv CORNER=ss VDD=1.62 TEMP=-40     the same at one corner (VDD and TEMP optional)
+#   make conv CORNER=ss VDD=1.62 TEMP=-40     the same at one corner (VDD, TEMP and VCMI optional)
 #   make mc BLOCK=cta_cmp SEEDS=40            comparator offset with mismatch, at tt
 #   make testmode CODE=0x200 VIN=+2LSB        one forced-code decision at tt
 #   make test                                 builds the logic and layouts, runs the tests and signoff run, prints signoff/pending
@@ -25,6 +25,7 @@ BLOCKS := cta_cmp
 CORNER ?= tt
 VDD ?=
 TEMP ?=
+VCMI ?= 0.6
 BLOCK ?= cta_cmp
 SEEDS ?= 40
 CODE ?=
@@ -66,6 +67,8 @@ check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: CORNER=$(CORNER) is not a corner of $(CONFIG) (tt, ss or ff)" >&2; exit 2;; esac
 	@if [ -n "$(VDD)" ]; then $(PYTHON) -c 'import sys; v=float(sys.argv[1]); sys.exit(0 if 1.62 <= v <= 1.98 else 1)' "$(VDD)" 2>/dev/null \
 	  || { echo "error: VDD=$(VDD) is not a supply of the specification (1.62 to 1.98 V)" >&2; exit 2; }; fi
+	@$(PYTHON) -c 'import sys; v=float(sys.argv[1]); sys.exit(0 if 0.5 <= v <= 0.7 else 1)' "$(VCMI)" 2>/dev/null \
+	  || { echo "error: VCMI=$(VCMI) is not an input common mode of the specification (0.5 to 0.7 V)" >&2; exit 2; }
 	@if [ -n "$(TEMP)" ]; then $(PYTHON) -c 'import sys; v=float(sys.argv[1]); sys.exit(0 if -40 <= v <= 105 else 1)' "$(TEMP)" 2>/dev/null \
 	  || { echo "error: TEMP=$(TEMP) is not a temperature of the specification (-40 to 105 C)" >&2; exit 2; }; fi
 
@@ -80,12 +83,15 @@ check-testmode:
 	  exec("try:\n benchgen.parse_code(sys.argv[1]); benchgen.parse_vin(sys.argv[2])\nexcept adc.RunError as e:\n print(\"error:\", e, file=sys.stderr); sys.exit(2)")' "$(CODE)" "$(VIN)"
 
 # --- the specification's commands -----------------------------------------------------------------
+# One point each (FR-2): the conv bench converts on transistors and runs the model on the same inputs;
+# without --at, signoff sim would also run the VCMI rows' points. VCMI=0.5 or 0.7 runs one of those.
 typ: $(COSIM) $(LAYOUTS)
-	$(SIGNOFF) sim $(CONFIG) conv --corner tt --out build/make/typ
+	$(SIGNOFF) sim $(CONFIG) conv --corner tt --at vcmi=0.6 --out build/make/typ
+	@echo "make typ ran VCMI 0.6 V; the VCMI rows' points: make conv CORNER=tt VCMI=0.5 (or 0.7)"
 
 conv: check-corner $(COSIM) $(LAYOUTS)
-	$(SIGNOFF) sim $(CONFIG) conv --corner $(CORNER) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) \
-	  --out build/make/conv-$(CORNER)$(if $(VDD),-$(VDD)V)$(if $(TEMP),-$(TEMP)C)
+	$(SIGNOFF) sim $(CONFIG) conv --corner $(CORNER) --at vcmi=$(VCMI) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) \
+	  --out build/make/conv-$(CORNER)-$(VCMI)$(if $(VDD),-$(VDD)V)$(if $(TEMP),-$(TEMP)C)
 
 mc: check-mc $(CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples $(SEEDS) --out build/make/mc-$(BLOCK)-$(SEEDS)

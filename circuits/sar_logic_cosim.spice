@@ -24,6 +24,10 @@ CinTCODE2 TCODE2 VSS 4f
 CinTCODE1 TCODE1 VSS 4f
 CinTCODE0 TCODE0 VSS 4f
 
+* WIRE LOADS
+* the estimated wires between the converter's blocks (circuits/wireloads.spice, which the bench includes)
+XWL CLK TRK TOP EN DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 VSS schavo_wires
+
 * INPUT BRIDGES
 * one threshold at VDD/2: a CMP caught mid-transition enters as 0 or 1, never X (DR-7)
 * vector order is port order, MSB first (the Icarus shim is big-endian)

@@ -95,6 +95,7 @@ HEAD = """\
 .param vcmi=0.6
 .include $ROOT/circuits/schavo.spice
 .include $ROOT/{logic_file}
+.include $ROOT/circuits/wireloads.spice
 
 VDD vdd 0 {{vdd}}
 VREF vref_s 0 {{vref}}

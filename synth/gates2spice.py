@@ -122,6 +122,9 @@ def main(argv):
         pins = [SUPPLY.get(p, {"A": inner, "X": name}.get(p)) for p in orders[ctype]]
         assert None not in pins, (ctype, orders[ctype])
         out.append(f"XOB{name} " + " ".join(pins) + " " + ctype)
+    out.append("* The estimated wires between the converter's blocks (circuits/wireloads.spice, which the bench includes).")
+    wired = [port_list[0]] + port_list[14:27] + ["VSS"]
+    out.append(wrap("XWL " + " ".join(wired) + " schavo_wires"))
     out.append(".ends sar_logic")
     with open(out_path, "w") as f:
         f.write("\n".join(out) + "\n")

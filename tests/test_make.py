@@ -14,6 +14,7 @@ CASES = [
     (["conv", "CORNER=ss", "VDD=2.5"], "VDD=2.5 is not a supply"),
     (["conv", "CORNER=ss", "VDD=abc"], "VDD=abc is not a supply"),
     (["conv", "CORNER=ff", "TEMP=150"], "TEMP=150 is not a temperature"),
+    (["conv", "CORNER=tt", "VCMI=0.9"], "VCMI=0.9 is not an input common mode"),
     (["mc", "BLOCK=cdac"], "BLOCK=cdac has no mismatch bench"),
     (["mc", "SEEDS=many"], "SEEDS=many is not a count"),
     (["testmode", "CODE=0x400", "VIN=+2LSB"], "outside 0..0x3FF"),
@@ -126,3 +127,18 @@ def test_model_check_fails_when_the_run_is_missing(tree):
     result = make(tree, "model-check")
     assert result.returncode != 0
     assert "no run of linearity" in result.stderr
+
+
+def test_typ_runs_one_point(tree):
+    # FR-2: the main job converts at tt and VCMI 0.6 V only, not the VCMI rows' points as well; a dry run
+    # in a fresh tree also names the layouts and the logic that it simulates
+    for folder in ("rtl", "layout"):
+        shutil.copytree(ROOT / folder, tree / folder)
+    result = subprocess.run(["make", "-n", "typ", "SIGNOFF=signoff", "PYTHON=python3"], cwd=tree,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0
+    runs = [line for line in result.stdout.splitlines() if line.startswith("signoff sim")]
+    assert len(runs) == 1
+    assert "conv --corner tt" in runs[0] and runs[0].count("--at") == 1 and "--at vcmi=0.6" in runs[0]
+    assert "../../layout/cta_cmp.tcl" in result.stdout and "../../layout/cdac.tcl" in result.stdout
+    assert "iverilog" in result.stdout

@@ -68,6 +68,6 @@ def test_command_bench_times(tmp_path):
 
 
 def test_command_run_without_its_log_fails(tmp_path):
-    make_command_run(tmp_path, "agree", "tt", 0, 10, log=False)
+    make_command_run(tmp_path, "conv", "tt", 0, 10, log=False)
     with pytest.raises(run_times.RunTimeError):
         run_times.bench_times(tmp_path)
