@@ -36,7 +36,18 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_GDS := build/layout/cta_cmp.gds
 CDAC_GDS := build/layout/cdac.gds
-LAYOUTS := $(CORE_GDS) $(CDAC_GDS)
+TOPSW_GDS := build/layout/topsw.gds
+VCM_GDS := build/layout/vcm.gds
+# the drawn leaf blocks, which the converter's benches simulate from their layouts
+LAYOUTS := $(CORE_GDS) $(CDAC_GDS) $(TOPSW_GDS) $(VCM_GDS)
+# the macro: its top cell (and LEF) from the leaf blocks and the logic's routed block (the stock flow)
+MACRO_GDS := build/layout/schavo.gds
+FLOW_RESULTS := build/flow/results/sky130hd/sar_ctrl/base
+LOGIC_LVS := build/flow/sar_logic_lvs.spice
+MACRO_MERGED := build/extracted/schavo_merged.spice
+CDAC_MERGED := build/extracted/cdac_merged.spice
+# what the converter's benches simulate of the drawn blocks: their layouts, and the DAC's merged extraction
+SIM_NETLISTS = $(LAYOUTS) $(CDAC_MERGED)
 
 RTL := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 COSIM := build/cosim/sar_cosim.vvp
@@ -85,20 +96,20 @@ check-testmode:
 # --- the specification's commands -----------------------------------------------------------------
 # One point each (FR-2): the conv bench converts on transistors and runs the model on the same inputs;
 # without --at, signoff sim would also run the VCMI rows' points. VCMI=0.5 or 0.7 runs one of those.
-typ: $(COSIM) $(LAYOUTS)
+typ: $(COSIM) $(SIM_NETLISTS)
 	$(SIGNOFF) sim $(CONFIG) conv --corner tt --at vcmi=0.6 --out build/make/typ
 	@echo "make typ ran VCMI 0.6 V; the VCMI rows' points: make conv CORNER=tt VCMI=0.5 (or 0.7)"
 
-conv: check-corner $(COSIM) $(LAYOUTS)
+conv: check-corner $(COSIM) $(SIM_NETLISTS)
 	$(SIGNOFF) sim $(CONFIG) conv --corner $(CORNER) --at vcmi=$(VCMI) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) \
 	  --out build/make/conv-$(CORNER)-$(VCMI)$(if $(VDD),-$(VDD)V)$(if $(TEMP),-$(TEMP)C)
 
-mc: check-mc $(CORE_GDS)
+mc: check-mc $(SIM_NETLISTS)
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples $(SEEDS) --out build/make/mc-$(BLOCK)-$(SEEDS)
 
 # One forced code: a conversion on the other side of the threshold first, so the asked decision must
 # flip CMPO; the deck, its cases and a configuration for it are written to build/make/testmode/.
-testmode: check-testmode $(COSIM) $(LAYOUTS)
+testmode: check-testmode $(COSIM) $(SIM_NETLISTS)
 	rm -rf build/make/testmode.tmp && mkdir -p build/make/testmode.tmp
 	$(PYTHON) scripts/benchgen.py testmode --code "$(CODE)" --vin "$(VIN)" --out build/make/testmode.tmp/testmode.spice
 	$(PYTHON) scripts/oneconfig.py build/make/testmode.tmp/one.toml one build/make/testmode/testmode.spice \
@@ -109,7 +120,7 @@ testmode: check-testmode $(COSIM) $(LAYOUTS)
 # The supply current split between the blocks (outside CI, about 6 minutes): the power bench with the
 # converter flattened one level (ngspice probes the pins of top-level instances only), run once at tt
 # with the sign-off's cells (the extracted core, the logic as kit cells); prints the split in uA.
-power-split: $(GATES) $(LAYOUTS)
+power-split: $(GATES) $(SIM_NETLISTS)
 	rm -rf build/make/power-split && mkdir -p build/make/power-split
 	$(PYTHON) scripts/power_split.py deck --out build/make/power-split/power_split.spice
 	$(PYTHON) scripts/oneconfig.py build/make/power-split/one.toml power_split build/make/power-split/power_split.spice ""
@@ -134,19 +145,24 @@ rtltest: $(RTL) tests/rtl/tb_sar_ctrl.sv tests/rtl/tb_schavo.sv model/schavo_mod
 
 # Only a last line SIGNOFF PASS is signed off; OPEN means that all that failed is in signoff/pending.
 # The configurations run side by side and share the cores: JOBS_<name> runs at once each (schavo 8,
-# one a core; the core alone and the DAC alone, each about a minute of checks and short decks, on 1
-# each beside them). Each log is printed whole when its run ends; a configuration that fails fails the target
-# after all have ended.
+# one a core; the core alone, the DAC alone and the macro, each a few minutes of checks and one or two
+# decks, on 1 each beside them). The macro's own prerequisites (the logic's flow, its top cell and its
+# merged extraction) are built inside its run, so that they overlap the others. Each log is printed
+# whole when its run ends; a configuration that fails fails the target after all have ended.
 JOBS_core ?= 1
 JOBS_cdac ?= 1
+JOBS_macro ?= 1
 JOBS_schavo ?= 8
-signoff: logic $(LAYOUTS)
+signoff: logic $(SIM_NETLISTS)
 	@mkdir -p build/make/signoff; pids=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  name=$$(basename $$config .toml); jobs=$$(case $$name in core) echo $(JOBS_core);; cdac) echo $(JOBS_cdac);; *) echo $(JOBS_schavo);; esac); \
+	  name=$$(basename $$config .toml); jobs=$$(case $$name in core) echo $(JOBS_core);; cdac) echo $(JOBS_cdac);; \
+	    macro) echo $(JOBS_macro);; *) echo $(JOBS_schavo);; esac); \
 	  echo "== signoff run $$config -j $$jobs (log build/make/signoff/$$name.log)"; \
-	  ( start=$$(date +%s); $(SIGNOFF) run $$config -j $$jobs > build/make/signoff/$$name.log 2>&1 && rc=0 || rc=$$?; \
+	  ( start=$$(date +%s); rc=0; \
+	    if [ $$name = macro ]; then $(MAKE) --no-print-directory $(MACRO_MERGED) > build/make/signoff/$$name.log 2>&1 || rc=$$?; fi; \
+	    if [ $$rc = 0 ]; then $(SIGNOFF) run $$config -j $$jobs >> build/make/signoff/$$name.log 2>&1 || rc=$$?; fi; \
 	    echo "== signoff run $$config: exit $$rc, $$(( $$(date +%s) - start )) s wall"; \
 	    cat build/make/signoff/$$name.log; exit $$rc ) & pids="$$pids $$!"; \
 	done; fail=0; for pid in $$pids; do wait $$pid || fail=1; done; \
@@ -158,7 +174,7 @@ signoff: logic $(LAYOUTS)
 # --- the drawn blocks: layouts, extraction and a bench on each extracted block ---------------------
 # One Magic session a block, each writing its GDS and extracting nothing: a res_high_po went missing
 # from a GDS written after an extraction in the same session.
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(MACRO_GDS)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout && rm -f $@
@@ -170,15 +186,54 @@ build/layout/%.gds: layout/%.tcl
 
 $(CDAC_GDS): layout/cdac_drv.tcl
 
-pex: $(LAYOUTS)
+# The macro (layout/schavo.tcl) places each block by its own extent and wires to its labels, which
+# scripts/gds_pins.py reads from the block's GDS; the logic is the stock flow's routed block. Magic
+# writes the LEF (build/layout/schavo.lef) in the same session.
+MACRO_BLOCKS := cdac cta_cmp topsw vcm sar_ctrl
+$(MACRO_GDS): $(foreach b,$(MACRO_BLOCKS),build/layout/$(b).gds build/layout/$(b).pins.tcl)
+build/layout/%.pins.tcl: build/layout/%.gds scripts/gds_pins.py
+	$(KLAYOUT_PYTHON) scripts/gds_pins.py $< $@
+build/layout/sar_ctrl.gds: $(FLOW_RESULTS)/6_final.gds
+	@mkdir -p build/layout
+	cp $< $@
+
+# The SAR logic's routed block (make flow writes the same); its final netlist as kit cells for LVS
+$(FLOW_RESULTS)/6_final.gds: rtl/sar_ctrl.sv flow/config.mk flow/constraint.sdc flow/io.tcl flow/pin_metal.tcl \
+  flow/corner_slack.tcl flow/run_flow.sh
+	flow/run_flow.sh build/flow
+$(FLOW_RESULTS)/6_final.v: $(FLOW_RESULTS)/6_final.gds
+$(LOGIC_LVS): $(FLOW_RESULTS)/6_final.v synth/final2spice.py synth/gates2spice.py
+	$(PYTHON) synth/final2spice.py $< $@
+
+# The macro's netlist for simulation: its flat extraction merged like the DAC's (extracted through a
+# copy of its configuration without the `extracted` key, which names this file)
+$(MACRO_MERGED): $(MACRO_GDS) $(LOGIC_LVS) scripts/pex_merge.py signoff/macro.toml circuits/schavo_macro.spice \
+  circuits/schavo.spice circuits/cdac.spice circuits/bpdrv.spice circuits/tgate.spice circuits/topsw.spice \
+  circuits/vcm.spice circuits/cta_cmp.spice circuits/cta.spice circuits/latch.spice
+	@mkdir -p build/make
+	grep -v '^extracted = ' signoff/macro.toml > build/make/macro_extract.toml
+	$(SIGNOFF) extract build/make/macro_extract.toml schavo
+	$(PYTHON) scripts/pex_merge.py --cell schavo build/extracted/schavo.spice $@
+
+# The DAC's netlist for simulation (plan 11.4, PM-4): Magic's flat extraction of cdac with its MIM
+# units and MOS fingers in parallel merged (m = mult = the count) and couplings under 0.1 fF left out.
+# A configuration takes it through its cdac [[cell]]'s `extracted`.
+$(CDAC_MERGED): $(CDAC_GDS) scripts/pex_merge.py signoff/cdac.toml circuits/cdac.spice circuits/bpdrv.spice \
+  circuits/tgate.spice
+	$(SIGNOFF) extract signoff/cdac.toml cdac
+	$(PYTHON) scripts/pex_merge.py --cell cdac build/extracted/cdac.spice $@
+
+pex: $(LAYOUTS) $(MACRO_MERGED)
 	$(SIGNOFF) extract signoff/core.toml cta_cmp
 	$(SIGNOFF) sim signoff/core.toml decision --corner tt --out build/make/pex
 	$(SIGNOFF) extract signoff/cdac.toml cdac
 	$(SIGNOFF) sim signoff/cdac.toml dacw --corner tt --out build/make/pex-cdac
+	$(SIGNOFF) sim signoff/macro.toml macro_conv --corner tt --out build/make/pex-macro
 
-layout-png: $(LAYOUTS)
+layout-png: $(LAYOUTS) $(MACRO_GDS)
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $(CORE_GDS) doc/cta_cmp_layout.png
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $(CDAC_GDS) doc/cdac_layout.png
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $(MACRO_GDS) doc/schavo_layout.png
 
 # --- the crossings: outside CI, one signoff sim a bench and corner, each into build/crossings/BENCH-CORNER
 # JOBS runs at once (each one thread; a converter run keeps an Icarus thread busy too). BENCHES, CROSSINGS
@@ -200,7 +255,7 @@ check-crossings:
 # layout with no rule to build it stops here. With no layout key there is nothing to build.
 crossings: check-crossings $(COSIM)
 	@layouts="$$($(PYTHON) scripts/crossings_table.py --layouts)"; \
-	  if [ -n "$$layouts" ]; then $(MAKE) --no-print-directory $$layouts; fi
+	  if [ -n "$$layouts" ]; then $(MAKE) --no-print-directory $$layouts $(CDAC_MERGED); fi
 	@mkdir -p build/crossings
 	@$(MAKE) --no-print-directory -k -j$(JOBS) $(addprefix crossing-run-,$(CROSS_RUNS)) || true
 	$(MAKE) --no-print-directory crossings-table
@@ -224,12 +279,12 @@ crossing-run-%:
 # make model-check: one run at tt (no mismatch draw) that fails when the peak DNL passes 0.8 LSB;
 # SCHEMATIC=1 runs it on the schematics, where the circuit fault cdac_bits_swapped lands (the DAC is
 # otherwise simulated from its layout).
-model: check-corner $(LAYOUTS)
+model: check-corner $(SIM_NETLISTS)
 	$(SIGNOFF) sim $(CONFIG) linearity --corner $(CORNER) --samples 0 --out build/make/model-$(CORNER)
 	@echo "== the model's parameters (fF, V, mV, uV), build/make/model-$(CORNER)"
 	@cat build/make/model-$(CORNER)/spec/linearity/*/model.params
 
-model-check: $(LAYOUTS)
+model-check: $(SIM_NETLISTS)
 	@mkdir -p build/make
 	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --samples 0 $(if $(SCHEMATIC),--schematic) --out build/make/model-check > build/make/model-check.log 2>&1 \
 	  || echo "signoff sim exited $$?: a row missed or the run failed (build/make/model-check.log); the check reads the run"
@@ -239,7 +294,7 @@ REC_SEEDS ?= 20
 check-records:
 	@[[ "$(REC_SEEDS)" =~ ^[0-9]+$$ ]] && [ "$(REC_SEEDS)" -ge 2 ] || { echo "error: REC_SEEDS=$(REC_SEEDS) is not a count of 2 or more" >&2; exit 2; }
 
-dnl sndr: check-corner check-records $(LAYOUTS)
+dnl sndr: check-corner check-records $(SIM_NETLISTS)
 	rm -rf build/make/$@-$(CORNER) && mkdir -p build/make
 	rev="$$($(PYTHON) scripts/records.py revision)"; \
 	$(SIGNOFF) sim records/records.toml $@_record --corner $(CORNER) --samples $(REC_SEEDS) -j $(JOBS) \
@@ -255,7 +310,7 @@ dnl sndr: check-corner check-records $(LAYOUTS)
 OFFSET_RUN ?= build/signoff/schavo
 OFFSET_NAME ?= signoff run signoff/schavo.toml
 SWEEP := 0.5m,1m,2m,5m,10m,20m
-plots: $(LAYOUTS)
+plots: $(SIM_NETLISTS)
 	@mkdir -p doc/plots build/make
 	@for d in build/make/dnl-tt build/make/sndr-tt $(OFFSET_RUN)/spec/offset; do [ -d $$d ] || \
 	  { echo "error: $$d is missing (make dnl CORNER=tt, make sndr CORNER=tt, or a signoff run)" >&2; exit 2; }; done

@@ -13,6 +13,4 @@ XTP XP VCM TOP TOPB VDD VSS tgate wn=4 wp=8 l=0.5
 XTN XN VCM TOP TOPB VDD VSS tgate wn=4 wp=8 l=0.5
 XTD XP XN TOP TOPB VDD VSS tgate wn=4 wp=8 l=0.5
 
-* wire load: TOPB to the three TGs, ~60 um of met1
-CwTOPB TOPB VSS 8f
 .ends topsw

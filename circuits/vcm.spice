@@ -17,7 +17,4 @@ XMC2 VSS VCM VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.
 XMC3 VSS VCM VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMC4 VSS VCM VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* wire loads: string routing, ~300 um of met1 a half
-CwRU ru2 VSS 20f
-CwRD rd2 VSS 20f
 .ends vcm

@@ -93,9 +93,7 @@ HEAD = """\
 * KLU saves another quarter (it breaks only .noise)
 .options reltol=1e-3 klu
 .param vcmi=0.6
-.include $ROOT/circuits/schavo.spice
-.include $ROOT/{logic_file}
-.include $ROOT/circuits/wireloads.spice
+{includes}
 
 VDD vdd 0 {{vdd}}
 VREF vref_s 0 {{vref}}
@@ -248,17 +246,25 @@ def deck(bench, vinds=None, codes=None, source="", logic="cosim", sides=None):
         pwl_p, pwl_n = input_pwl(vinds)
         inputs = INPUTS_CM.format(pwl_p=pwl_p, pwl_n=pwl_n)
         count = len(vinds)
-    logic_file = {"cosim": "circuits/sar_logic_cosim.spice", "gates": "build/synth/sar_logic.spice"}[logic]
+    if logic == "macro":
+        # the drawn macro: signoff's netlist gives schavo, extracted whole (its logic the routed block's cells)
+        includes = "* schavo: the extracted macro, from the sign-off's netlist"
+    else:
+        logic_file = {"cosim": "circuits/sar_logic_cosim.spice", "gates": "build/synth/sar_logic.spice"}[logic]
+        includes = "\n".join([".include $ROOT/circuits/schavo.spice", f".include $ROOT/{logic_file}",
+                               ".include $ROOT/circuits/wireloads.spice"])
     what = {
         "conv": "the 8 DC inputs, converted in normal mode; prints each code and code_err_lsb (scripts/conv_post.py)",
         "testmode": "forced codes at +/-2 LSB from their thresholds; prints wrong_decisions (scripts/conv_post.py)",
         "overrange": "inputs at the rails, each followed by an in-range input; prints each code and code_err_lsb (scripts/conv_post.py)",
         "power": "supply current at 200 kS/s over one conversion from a settled start; prints idd_ua",
+        "macro_conv": "the code centres of 3 and 1020 after a short reset; prints each code and code_err_lsb (scripts/conv_post.py)",
     }.get(bench, "one forced code (make testmode)")
     text = HEAD.format(
         bench=bench, what=what, source=source,
-        logic="co-simulated in Icarus (d_cosim)" if logic == "cosim" else "as synthesised kit cells at transistor level",
-        logic_file=logic_file, first_edge=FIRST_EDGE * 1e9, high=PERIOD / 2 * 1e9 - 1, period=PERIOD * 1e9,
+        logic={"cosim": "co-simulated in Icarus (d_cosim)", "gates": "as synthesised kit cells at transistor level",
+               "macro": "as the routed block's kit cells, the whole macro extracted from its layout"}[logic],
+        includes=includes, first_edge=FIRST_EDGE * 1e9, high=PERIOD / 2 * 1e9 - 1, period=PERIOD * 1e9,
         test="{vdd}" if codes else "0", inputs=inputs)
     if codes:
         # The code of conversion n goes on TCODE in cycle 8 of conversion n - 1 (rising edge 16(n-2)+10,
@@ -331,9 +337,16 @@ def power_deck():
     return deck("power", vinds, source=f"the code centre of {POWER_CODE}", logic="gates")
 
 
+def macro_deck():
+    rows = adc.read_cases(ROOT / "tests" / "cases" / "macro_inputs.csv", ["code", "vind_v"])
+    return deck("macro_conv", [float(row["vind_v"]) for row in rows], source="tests/cases/macro_inputs.csv",
+                logic="macro")
+
+
 def committed():
     return {"benches/conv.spice": conv_deck(), "benches/testmode.spice": testmode_deck(),
-            "benches/overrange.spice": overrange_deck(), "benches/power.spice": power_deck()}
+            "benches/overrange.spice": overrange_deck(), "benches/power.spice": power_deck(),
+            "benches/macro_conv.spice": macro_deck()}
 
 
 def main(argv=None):

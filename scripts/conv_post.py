@@ -3,6 +3,7 @@
     python3 scripts/conv_post.py conv       # code_err_lsb and each code, against tests/cases/dc_inputs.csv
     python3 scripts/conv_post.py overrange  # the same against tests/cases/overrange.csv, and rail_err_lsb
     python3 scripts/conv_post.py testmode   # wrong_decisions, against tests/cases/testmode_cases.csv
+    python3 scripts/conv_post.py macro_conv # code_err_lsb and each code of the drawn macro, against tests/cases/macro_inputs.csv
 
 Each conversion is scored against the ideal code of the differential input that the run applied at its
 sampling instant (clamped to 0..1023, so a rail input expects 0 or 1023); the case file's own code
@@ -71,7 +72,7 @@ def testmode(found, cases_path, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=["conv", "overrange", "testmode"])
+    parser.add_argument("bench", choices=["conv", "overrange", "testmode", "macro_conv"])
     parser.add_argument("--data", help="the deck's wrdata file (default: $SIGNOFF_DIR/BENCH.dat)")
     parser.add_argument("--vdd", type=float, help="the supply (default: $SIGNOFF_VDD)")
     parser.add_argument("--cases", help="the case file (default: tests/cases/dc_inputs.csv, overrange.csv or testmode_cases.csv)")
@@ -84,11 +85,12 @@ def main(argv=None):
         vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
         if not 1.0 < vdd < 2.5:
             raise adc.RunError(f"supply {vdd} V is not a supply of this macro: give --vdd or SIGNOFF_VDD")
-        default = {"conv": "dc_inputs.csv", "overrange": "overrange.csv", "testmode": "testmode_cases.csv"}[args.bench]
+        default = {"conv": "dc_inputs.csv", "overrange": "overrange.csv", "testmode": "testmode_cases.csv",
+                   "macro_conv": "macro_inputs.csv"}[args.bench]
         cases = args.cases or str(ROOT / "tests" / "cases" / default)
         times, values = adc.read_wrdata(data, NAMES)
         found = adc.conversions(times, values, vdd)
-        lines = {"conv": conv, "overrange": overrange, "testmode": testmode}[args.bench](found, cases, vdd)
+        lines = {"conv": conv, "overrange": overrange, "testmode": testmode, "macro_conv": conv}[args.bench](found, cases, vdd)
     except adc.RunError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

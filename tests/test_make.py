@@ -80,17 +80,22 @@ def test_crossings_out_of_step_with_the_signoff_stop_before_any_run(tree):
     assert not (tree / "build").exists()
 
 
-def test_crossings_build_the_core_layout_first(tree):
-    # The Makefile's own rule draws the core; a Magic that fails stops the crossings before any run.
+def test_crossings_build_the_drawn_layouts_first(tree):
+    # The Makefile's own rules draw the blocks (the core, the DAC, topsw, vcm); a Magic that fails stops
+    # the crossings before any run.
     shutil.copytree(ROOT / "layout", tree / "layout")
     result = make(tree, "crossings", "RUNS=decision-ss_hot", "COSIM=", "MAGIC=false")
     assert result.returncode != 0
-    assert "Magic could not draw cta_cmp" in result.stderr
+    assert "Magic could not draw" in result.stderr
     assert not (tree / "build" / "crossings").exists()
 
 
 def test_crossings_with_a_layout_and_no_rule_to_build_it_stop(tree):
     set_core_layout(tree, ["signoff/schavo.toml", "crossings/crossings.toml"], "build/other/cta_cmp.gds")
+    # the other drawn blocks stand built, so that the core's layout is the one that stops the run
+    (tree / "build" / "layout").mkdir(parents=True)
+    for cell in ("cdac", "topsw", "vcm"):
+        (tree / "build" / "layout" / f"{cell}.gds").write_text("stand-in")
     result = make(tree, "crossings", "RUNS=decision-ss_hot", "COSIM=")
     assert result.returncode != 0
     assert "build/other/cta_cmp.gds" in result.stderr
@@ -121,9 +126,12 @@ def test_failing_magic_leaves_no_gds_and_no_png(layout_tree, target):
 def test_model_check_fails_when_the_run_is_missing(tree):
     # a run that missed a row still goes to the check, so a run that never ran must fail there
     shutil.copytree(ROOT / "layout", tree / "layout")
+    shutil.copytree(ROOT / "circuits", tree / "circuits")
     (tree / "build" / "layout").mkdir(parents=True)
-    for cell in ("cta_cmp", "cdac"):
+    for cell in ("cta_cmp", "cdac", "topsw", "vcm"):
         (tree / "build" / "layout" / f"{cell}.gds").write_text("stand-in")
+    (tree / "build" / "extracted").mkdir(parents=True)
+    (tree / "build" / "extracted" / "cdac_merged.spice").write_text("stand-in")
     result = make(tree, "model-check")
     assert result.returncode != 0
     assert "no run of linearity" in result.stderr
@@ -132,7 +140,7 @@ def test_model_check_fails_when_the_run_is_missing(tree):
 def test_typ_runs_one_point(tree):
     # FR-2: the main job converts at tt and VCMI 0.6 V only, not the VCMI rows' points as well; a dry run
     # in a fresh tree also names the layouts and the logic that it simulates
-    for folder in ("rtl", "layout"):
+    for folder in ("rtl", "layout", "circuits"):
         shutil.copytree(ROOT / folder, tree / folder)
     result = subprocess.run(["make", "-n", "typ", "SIGNOFF=signoff", "PYTHON=python3"], cwd=tree,
                             capture_output=True, text=True, timeout=60)
