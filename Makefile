@@ -53,7 +53,7 @@ RTL := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 COSIM := build/cosim/sar_cosim.vvp
 GATES := build/synth/sar_logic.spice
 
-.PHONY: all logic typ conv mc testmode test pytest rtltest signoff crossings crossings-table layout pex layout-png \
+.PHONY: all logic typ conv mc testmode test pytest rtltest signoff crossings crossings-table layout pex layout-png lef-pins \
   model model-check dnl sndr plots flow power-split clean check-corner check-records check-mc check-testmode check-crossings
 .DELETE_ON_ERROR:
 
@@ -230,44 +230,61 @@ pex: $(LAYOUTS) $(MACRO_MERGED)
 	$(SIGNOFF) sim signoff/cdac.toml dacw --corner tt --out build/make/pex-cdac
 	$(SIGNOFF) sim signoff/macro.toml macro_conv --corner tt --out build/make/pex-macro
 
+# the datasheet's pin table from the macro's LEF
+lef-pins: $(MACRO_GDS)
+	$(PYTHON) scripts/lef_pins.py build/layout/schavo.lef --into doc/datasheet.md
+
 layout-png: $(LAYOUTS) $(MACRO_GDS)
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $(CORE_GDS) doc/cta_cmp_layout.png
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $(CDAC_GDS) doc/cdac_layout.png
-	$(KLAYOUT_PYTHON) scripts/layout_png.py $(MACRO_GDS) doc/schavo_layout.png
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $(MACRO_GDS) doc/schavo_layout.png --width 1000
 
 # --- the crossings: outside CI, one signoff sim a bench and corner, each into build/crossings/BENCH-CORNER
 # JOBS runs at once (each one thread; a converter run keeps an Icarus thread busy too). BENCHES, CROSSINGS
 # (corner names of crossings/crossings.toml) or RUNS (BENCH-CORNER names) restrict the runs; the table
 # then names the runs left out and marks itself partial. crossings/crossings.toml must name the same cells,
 # schematics and layouts as signoff/schavo.toml, or nothing runs (scripts/crossings_table.py checks).
+# The drawn macro's row (macro_code_error, at tt in CI) runs here at ss and ff, from its own configuration:
+# runs macro_conv-ss and macro_conv-ff (BENCHES=macro_conv, RUNS=macro_conv-ss), one run a corner that
+# converts both of the row's codes, about 8 minutes a conversion.
 CROSS_CONFIG := crossings/crossings.toml
+MACRO_CONFIG := signoff/macro.toml
+MACRO_BENCH := macro_conv
 JOBS ?= 6
 BENCHES ?=
 CROSSINGS ?=
 RUNS ?=
-CROSS_RUNS = $(shell $(PYTHON) scripts/crossings_table.py --runs --benches "$(BENCHES)" --corners "$(CROSSINGS)" --names "$(RUNS)")
+CROSS_RUNS = $(shell $(PYTHON) scripts/crossings_table.py --runs --benches "$(BENCHES)" --corners "$(CROSSINGS)" --names "$(RUNS)" \
+  --macro-config $(MACRO_CONFIG))
+# the macro's runs, among the longest, are started first so that the short ones fill in beside them
+CROSS_MAKE_ORDER = $(filter $(MACRO_BENCH)-%,$(CROSS_RUNS)) $(filter-out $(MACRO_BENCH)-%,$(CROSS_RUNS))
 
 check-crossings:
 	@[[ "$(JOBS)" =~ ^[1-9][0-9]*$$ ]] || { echo "error: JOBS=$(JOBS) is not a count of runs" >&2; exit 2; }
-	@$(PYTHON) scripts/crossings_table.py --runs --benches "$(BENCHES)" --corners "$(CROSSINGS)" --names "$(RUNS)" >/dev/null
+	@$(PYTHON) scripts/crossings_table.py --runs --benches "$(BENCHES)" --corners "$(CROSSINGS)" --names "$(RUNS)" \
+	  --macro-config $(MACRO_CONFIG) >/dev/null
 
 # When the cells name a layout (the drawn core: CORE_GDS and its rule), it is built before any run; a
-# layout with no rule to build it stops here. With no layout key there is nothing to build.
+# layout with no rule to build it stops here. With no layout key there is nothing to build. A planned
+# macro run builds the macro's merged extraction first (its top cell, LEF and the logic's routed block
+# with it); a restriction that plans none builds none of them.
 crossings: check-crossings $(COSIM)
 	@layouts="$$($(PYTHON) scripts/crossings_table.py --layouts)"; \
 	  if [ -n "$$layouts" ]; then $(MAKE) --no-print-directory $$layouts $(CDAC_MERGED); fi
+	@$(if $(filter $(MACRO_BENCH)-%,$(CROSS_RUNS)),$(MAKE) --no-print-directory $(MACRO_MERGED),true)
 	@mkdir -p build/crossings
-	@$(MAKE) --no-print-directory -k -j$(JOBS) $(addprefix crossing-run-,$(CROSS_RUNS)) || true
+	@$(MAKE) --no-print-directory -k -j$(JOBS) $(addprefix crossing-run-,$(CROSS_MAKE_ORDER)) || true
 	$(MAKE) --no-print-directory crossings-table
 
 crossings-table:
-	$(PYTHON) scripts/crossings_table.py
+	$(PYTHON) scripts/crossings_table.py --macro-config $(MACRO_CONFIG)
 
 # A run that fails or misses a row still leaves its folder; the table reads its exit code and CPU time.
+# The macro's runs take their bench from its configuration.
 crossing-run-%:
 	@out=build/crossings/$*; bench=$${out#build/crossings/}; corner=$${bench#*-}; bench=$${bench%%-*}; \
 	  echo "== $$bench at $$corner"; rm -rf $$out $$out.log; rc=0; \
-	  cpu=$$( { ( $(SIGNOFF) sim $(CROSS_CONFIG) $$bench --corner $$corner -j 1 --out $$out > $$out.log 2>&1 || echo "exit $$?" > $$out.rc; times ) | tail -1; } ); \
+	  cpu=$$( { ( $(SIGNOFF) sim $(if $(filter $(MACRO_BENCH)-%,$*),$(MACRO_CONFIG),$(CROSS_CONFIG)) $$bench --corner $$corner -j 1 --out $$out > $$out.log 2>&1 || echo "exit $$?" > $$out.rc; times ) | tail -1; } ); \
 	  [ -f $$out.rc ] && rc=$$(cut -d' ' -f2 $$out.rc); rm -f $$out.rc; mkdir -p $$out; mv $$out.log $$out/sim.log; echo $$rc > $$out/exit; \
 	  $(PYTHON) -c 'import re, sys; t = re.findall(r"(\d+)m([\d.]+)s", sys.argv[1]); print(round(sum(60 * int(m) + float(s) for m, s in t), 1))' "$$cpu" > $$out/cpu_s; \
 	  echo "== $$bench at $$corner: exit $$rc, $$(cat $$out/cpu_s) CPU s"

@@ -6,7 +6,8 @@ specification (R2-1, R2-2), and reviewed once more with the landed converter bef
 and the model (RV-1 to RV-7). The drawn core's crossings added CX-1 to CX-6, and the model, the
 logic's bench and flow and the datasheet's runs added MD-1 to MD-12. The plan for the drawn DAC,
 the drawn macro and its modes was reviewed with the signed-off converter (MR-1 to MR-7), and drawing
-the DAC added DA-1 to DA-4. Each finding was shown on a concrete failing case and then mended in the
+the DAC added DA-1 to DA-4. The drawn DAC was reviewed (FR-1 to FR-5), the power-down and low-rate
+plan too (PM-1 to PM-5), and drawing the macro added MA-1 to MA-6. Each finding was shown on a concrete failing case and then mended in the
 plan or the design, or listed. None eases a limit.
 
 The table below holds every finding with its severity, its fix and the bench, row of
@@ -39,8 +40,8 @@ part is not built yet says so and stands in ``signoff/pending``.
        ``code_error``). ``dacw`` prints ``dr1_ratio``, 0.25 only with the right sign (row
        ``dac_sign``). ``tests/test_adc.py`` checks the ideal-code formula's sign both ways. The
        model's sign: ``tests/test_model.py::test_model_sign_dr1`` (an offset of +2 LSB lowers
-       the codes by 2, -2 LSB raises them) and ``agree`` (the model against the transistors at
-       every corner, row ``model_agreement``).
+       the codes by 2, -2 LSB raises them) and ``conv`` (the model against the transistors at
+       every corner, row ``model_agreement``; ``agree`` until FR-1).
    * - DR-2
      - A tail reset to VSS moves C_tail (VCM - Vthn), which varies 3 to 6 times over the corners
        and VCMI. At ss the standard PMOS latch never fires. At ff the drains reach the tail and
@@ -231,9 +232,9 @@ part is not built yet says so and stands in ``signoff/pending``.
      - low
      - The command writes its own deck (``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``, then the
        converter with its paths expanded) and links the Icarus image into its run folder.
-     - ``agree`` at each corner (row ``model_agreement``): ``scripts/spicedeck.py`` reads the
-       decks' includes in place with ``$ROOT`` expanded and leaves out every subcircuit that
-       ``$SIGNOFF_NETLIST`` defines, and ``agree`` prints ``extracted_core`` (1 when the netlist
+     - ``conv`` (``agree`` until FR-1) at each corner (row ``model_agreement``):
+       ``scripts/spicedeck.py`` reads the decks' includes in place with ``$ROOT`` expanded and leaves
+       out every subcircuit that ``$SIGNOFF_NETLIST`` defines, and ``conv`` prints ``extracted_core`` (1 when the netlist
        carries the core extracted by Magic). Tests: ``tests/test_model.py``
        (``test_deck_keeps_the_netlist_core_and_expands_root``, ``test_which_core_the_netlist_carries``,
        ``test_deck_fails_on_a_missing_subcircuit``).
@@ -411,7 +412,8 @@ part is not built yet says so and stands in ``signoff/pending``.
      - low
      - None needed: it is well inside the offset budget, and it moves every code alike. The model
        takes it in ``agree``.
-     - ``agree`` at tt, ss and ff (printed as ``vos_mv``); the decision-time sweep starts at 0.5 mV.
+     - ``conv`` (``agree`` until FR-1) at tt, ss and ff (printed as ``vos_mv``); the
+       decision-time sweep starts at 0.5 mV.
    * - MD-11
      - The cdac charge bench carried its first AC analysis's currents from one analysis to the
        next as ngspice variables, which keep six significant digits: every N-side bit weight took
@@ -452,11 +454,15 @@ part is not built yet says so and stands in ``signoff/pending``.
        ``vcm.spice`` hold theirs, and neither ``bpdrv.spice`` nor ``topsw.spice`` included
        ``tgate``.
      - medium
-     - The drawn DAC's schematics lost their wire loads (the extraction gives them), and
-       ``bpdrv.spice`` and ``topsw.spice`` include ``tgate.spice``. The macro's part (the wire
-       loads of the blocks that stay schematic moved to a file that only the converter's benches
-       include) is not built yet.
-     - LVS of ``cdac`` in ``signoff/cdac.toml``. The macro's part stands in ``signoff/pending``.
+     - The drawn blocks' schematics lost their wire loads (their extractions give them):
+       ``cdac.spice`` and ``bpdrv.spice`` with the DAC, ``topsw.spice`` and ``vcm.spice`` now
+       that both are drawn. The logic nets' estimates of ``schavo.spice`` moved to
+       ``circuits/wireloads.spice``, which both logic views place and only the converter's benches
+       include; the three others (VCM, the comparator's outputs) were left out, the drawn macro's
+       extraction holding the real wires. ``bpdrv.spice`` and ``topsw.spice`` include
+       ``tgate.spice``; the macro's LVS schematic (``circuits/schavo_macro.spice``) includes
+       ``schavo.spice`` and the routed block's cells.
+     - LVS of ``cdac`` (``signoff/cdac.toml``) and of the whole macro (``signoff/macro.toml``).
    * - MR-3
      - At 20 kS/s (CLK 320 kHz) at ff, 1.98 V, 105 C the top plates float 34.4 us instead of
        3.44 us and droop 1 to 2.5 LSB through the top-plate switches' leakage.
@@ -469,17 +475,22 @@ part is not built yet says so and stands in ``signoff/pending``.
        corners and two more drawn blocks' checks take CI to about 34 min on 8 cores, and a run is
        allowed 15 min in one place and 10 in another.
      - medium
-     - The macro's row runs at tt in CI, ss and ff with ``make crossings``; at most 10 min a run;
-       CI re-budgeted with each new configuration. The drawn DAC's share is measured (DA-4).
-     - The CI log's wall time and each bench's run time, in the README's results. The macro's
-       row is not built yet (``signoff/pending``).
+     - The macro's row (``macro_code_error``) runs at tt in CI, one run a code (a run of both
+       codes took over 15 min, MA-5), ss and ff with ``make crossings``; the macro's own
+       prerequisites (the flow, its top cell, its merged extraction) are built inside its run, beside
+       the other configurations; CI re-budgeted with each new configuration (DA-4, FR-1).
+     - The CI log's wall time and each bench's run time, in the README's results; the macro's ss and
+       ff runs in ``doc/crossings.md``.
    * - MR-5
      - The macro's LEF leaves metal 5 free over the top plates, so a chip's metal-5 bus across an
        array couples 3 to 6 fF a wire into XP (0.25 to 0.4 LSB each).
      - medium
-     - The LEF blocks every routing layer over both arrays and along XP and XN. Not built yet.
-       The drawn DAC uses no metal 5.
-     - ``signoff/pending`` (MR-5).
+     - The LEF (Magic's abstract with every drawn layer hidden) blocks li1 to metal 5 over both
+       arrays and along XP and XN by obstructions drawn for it (MA-4).
+     - Row ``lef_blockage`` in ``signoff/macro.toml``: ``scripts/lef_blockage.py`` takes the
+       regions from the layout (the DAC's top plates, the metal along XP and XN) and measures what
+       each layer's obstruction leaves open, 0 um^2; ``tests/test_lef_blockage.py`` (half an array
+       open on metal 5 gives that half's area).
    * - MR-6
      - At ss, 1.62 V, 105 C the tail reset releases 128.7 ns after CLK rises, so the tail parks for
        27 ns; at VCMI 0.5 V the pair's least Vds is 81 mV and the gain at the trip 8.1 (CX-2). No
@@ -550,3 +561,129 @@ part is not built yet says so and stands in ``signoff/pending``.
      - The CI log's wall time and each bench's run time (``scripts/run_times.py``): clean-clone CI
        of b3dd92f, 38 min 0 s wall against the 30-minute aim, ``testmode`` 12.1 to 15.6 min a run,
        ``conv`` 11.0 to 12.5, ``agree`` 11.2 to 12.6, about 261 run-minutes (196 before).
+   * - FR-1
+     - CI far over its aim (clean-clone CI of dda529f: 42 min 32 s, 291 CPU-minutes, 202 of them
+       whole-converter decks), and the cost is the DAC's element count; ``agree`` repeated
+       ``conv``'s transistor conversion at every corner.
+     - medium
+     - One transistor conversion a corner for both rows: ``conv`` is the command bench that converts
+       the 8 DC inputs on transistors and then runs the model on them (the lock's
+       ``model_agreement`` reads ``conv.code_diff_lsb``; ``agree`` went). The DAC is simulated from
+       its merged extraction (PM-4).
+     - Rows ``code_error``, ``code_error_typ`` and ``model_agreement`` from one ``conv`` run a
+       corner; the CI wall time and each bench's time in the README.
+   * - FR-2
+     - ``make typ`` on a fresh clone ran ``conv`` at VCMI 0.5, 0.6 and 0.7 V (the VCMI rows' points
+       ride along): three whole-converter runs for one conversion of 8 inputs.
+     - low
+     - ``make typ`` runs the tt point at VCMI 0.6 V (``--at vcmi=0.6``) and says how to run the
+       others (``make conv CORNER=tt VCMI=0.5``).
+     - ``tests/test_make.py::test_typ_runs_one_point`` (a dry run names one point and builds the
+       layouts and the logic first).
+   * - FR-3
+     - ``dacw`` loads XP and XN with ideal 100 fF capacitors for the core's input, where the core's
+       netlist is at hand.
+     - low
+     - Load XP and XN with the core. Not mended yet.
+     - ``signoff/pending`` (FR-3).
+   * - FR-4
+     - The long records (``make dnl``, ``make sndr``) and the datasheet's linearity plots were made
+       with the schematic DAC's weights.
+     - low
+     - Rerun them on the extracted DAC. Not rerun yet.
+     - ``signoff/pending`` (FR-4).
+   * - FR-5
+     - The layout scripts route by algorithm (``layout/cdac_drv.tcl`` places pins by a constraint
+       graph and assigns tracks; ``cta_cmp.tcl`` carries a smaller channel router), so their wiring
+       cannot be read from the script.
+     - low
+     - Nothing new is drawn with them: ``layout/topsw.tcl``, ``vcm.tcl`` and ``schavo.tcl`` draw
+       every wire at coordinates the script states (``schavo.tcl`` from the blocks' extents and
+       labels). The driver row is not redrawn yet.
+     - A reading of the three new scripts.
+   * - PM-1
+     - After power-down the VCM divider (370 kOhm) recharges its 3.3 pF and both top plates in about
+       9 us, so the first 3 (tt) to 6 (ss) conversions miss the top-plate window.
+     - medium
+     - A switched wake path or the conversions to discard. Power-down is not built yet.
+     - ``signoff/pending`` (power-down).
+   * - PM-2
+     - A T-switch with its middle at VCM barely cuts the droop at 20 kS/s (XTP and XTN end on VCM
+       already).
+     - medium
+     - Cut the leaking devices themselves (XTD dropped, longer and narrower devices, or a T whose
+       middle follows the plate). Not built yet; the drawn ``topsw`` is today's schematic.
+     - ``signoff/pending`` (low-rate, MR-3).
+   * - PM-3
+     - The droop and low-rate rows were set at ff, 1.98 V, where the off device sits 0.43 V from
+       conduction; at 1.62 V it is 0.16 to 0.25 V.
+     - medium
+     - Both rows at ff, 1.62 V, 105 C. Not built yet.
+     - ``signoff/pending`` (low-rate).
+   * - PM-4
+     - A merged DAC netlist written with ``M=`` alone gives each bit one draw of a unit's relative
+       size (bit 9's weight sigma 22 times too large), and Magic does not merge the MIM.
+     - high
+     - ``scripts/pex_merge.py`` (built by make from Magic's flat extraction) writes a bit's units as
+       one instance with m = mult = the count, and MOS fingers at their own width with m = mult
+       (summed widths drew 9 to 42% more current, the models being binned in w); couplings under
+       0.1 fF left out (21.9 fF of 4,020). signoff takes it through ``extracted``, which must match
+       the schematic.
+     - ``tests/test_pex_merge.py``. Once, outside CI, at tt on both netlists (runs in
+       ``build/merge/``, not committed): ``dacw``'s bits 0.073% lower merged (within 0.002% with
+       every coupling kept); nominal peak DNL 0.039 on both and INL 0.035 / 0.035 LSB; bit 9's
+       weight sigma over 20 seeds 0.0095 / 0.0093% (P / N) merged against 0.0120 / 0.0075% flat;
+       ``conv`` at VCMI 0.6 V the same 8 codes, 526 s against 798 s.
+   * - PM-5
+     - CI does not get back under 30 minutes once the macro and the modes are counted.
+     - medium
+     - Budget every row first. The macro's part is measured (MR-4, DA-4); the modes are not built.
+     - The CI wall time with all four configurations, in the README.
+   * - MA-1
+     - The drawn macro's top-plate switches first sat in the gap between the driver rows up to
+       y = -3.7 um, where the left array's bit lines come down to their tracks: LVS found VDD on
+       bit 9's bottom plate.
+     - high
+     - topsw's top at y = -7.0 um, its supply feeds below the bit lines' tracks.
+     - LVS of the macro (``signoff/macro.toml``).
+   * - MA-2
+     - The routed block's pins were drawn on the pin purpose only, so 25 of its 39 labels lay off
+       made metal and LVS left ports open; six cells of the flow's own library differ from the
+       kit's (Magic: licon.8a).
+     - high
+     - ``flow/pin_metal.tcl`` draws each pin in metal; the six cells are not used
+       (``flow/config.mk``).
+     - DRC and LVS of the macro; the flow's rows (``flow_violations``, slacks).
+   * - MA-3
+     - XP and XN must cross the channel that carries the DAC code, TRK, TOP, EN, CLK and the
+       comparator's outputs to both driver rows and the core.
+     - medium
+     - They cross it on metal5 over a metal4 VSS plate, so no channel track runs beside them, and
+       run on with VSS shields either side down to the core's input tracks; XP lands on INN and XN
+       on INP straight below the arrays (DR-1), XP carried on to INP's level so that both are of one
+       length.
+     - The extracted macro's conversions (``macro_code_error``).
+   * - MA-4
+     - Magic's abstract blocks only the area of the layers the cell draws, and the kit's technology
+       locks the obstruction layers: the first LEF left metal 5 open over the arrays (MR-5).
+     - medium
+     - The obstruction layers are unlocked and drawn in a cell of their own after the GDS is written.
+     - Row ``lef_blockage`` (MR-5).
+   * - MA-5
+     - The extracted macro's conversion of codes 3 and 1020 in one run took over 15 min on one
+       thread (its logic is about 2,700 transistors; 75% of the run is device evaluation).
+     - low
+     - One conversion a run, the code a point of the row (``at = {code = [3, 1020]}``).
+     - The macro's run times in the README.
+   * - MA-6
+     - The logic loaded the first trial at the falling edge that drops TRK. In the routed block DP9
+       reached the right-hand driver row about 1 ns after TRK (co-simulation changes both at once), so
+       every N-side bottom plate headed for VREFP for that ns: at ss, code 1020, XN reached 1.881 V,
+       0.26 V past the DR-9 window, on the extracted macro.
+     - high
+     - The first trial, TEST and TCODE are taken at the falling edge of cycle 2, a cycle before TRK
+       falls, while the drivers hold the bottom plates on the input (``rtl/sar_ctrl.sv``); the
+       datasheet's schedule says so.
+     - Row ``macro_top_window`` (and ``macro_code_error``) of ``signoff/macro.toml`` at tt, ss and ff
+       with the crossings; the logic's benches (``tests/rtl/``), whose references load the first
+       trial at cycle 2.

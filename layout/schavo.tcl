@@ -227,12 +227,12 @@ set xvv [pinx vcm VCM $vox $voy]
 hw metal3 $ty(VCM) [expr {$xvv - 0.2}] [expr {$xtv + 0.2}]
 via23 $xvv $ty(VCM)
 vw metal2 $xvv [expr {$voy + $vy1 - 0.3}] $ty(VCM) 0.15
-# the core's pins, reached from above on metal4: EN, OUT and OUTB where they are labelled (OUTB 0.9 to
-# the right, clear of OUT's line), CLK on its track
+# the core's pins, reached from above on metal4 where they are labelled (OUTB 0.9 to the right, clear
+# of OUT's line): CLK at its label, the end of its track that the core's own bench drives
 set cpin(EN)   [list [pinx cta_cmp EN $cox $coy] [piny cta_cmp EN $cox $coy]]
 set cpin(OUT)  [list [pinx cta_cmp OUT $cox $coy] [piny cta_cmp OUT $cox $coy]]
 set cpin(OUTB) [list [expr {[pinx cta_cmp OUTB $cox $coy] + 0.9}] [piny cta_cmp OUTB $cox $coy]]
-set cpin(CLKI) [list [expr {$cox + 100.0}] [piny cta_cmp CLK $cox $coy]]
+set cpin(CLKI) [list [pinx cta_cmp CLK $cox $coy] [piny cta_cmp CLK $cox $coy]]
 foreach net {EN CLKI OUT OUTB} {
   lassign $cpin($net) x y
   via34 $x $y
@@ -375,6 +375,22 @@ set xvd [expr {$vox + 20.0}]
 rect metal3 [expr {$xvd - 0.2}] [expr {$ycvdd - 0.17}] [expr {$cox + $cx0 + 17.0}] [expr {$ycvdd + 0.17}]
 vw metal3 $xvd $yvv $ycvdd 0.2
 stack $xvd $yvv 1 3
+# The core's supplies at its left end too (where its own benches feed it; the CTA pair is there): its VSS
+# rail through vcm's bottom strap and its VDD track carried on, both down the left edge to the kit row's
+# rails, which the logic block's metal5 straps feed. vcm takes its supplies from the same lines.
+set xlv [expr {$dx0 + 2.47}]                 ;# VSS down the left edge, then VDD 1 um right of it
+set xld [expr {$xlv + 1.0}]
+rect metal1 $xlv $voy [expr {$vox + 1.0}] [expr {$voy + 0.6}]
+via12 $xlv [expr {$voy + 0.3}]
+vw metal2 $xlv $ykr [expr {$voy + 0.3}] 0.15
+via12 $xlv $ykr
+rect metal1 [expr {$kend - 0.1}] [expr {$ykr - 0.24}] [expr {$xlv + 0.2}] [expr {$ykr + 0.24}]
+rect metal3 [expr {$xld - 0.2}] [expr {$ycvdd - 0.17}] [expr {$xvd + 0.2}] [expr {$ycvdd + 0.17}]
+via23 $xld $ycvdd
+vw metal2 $xld [expr {$ykr + 2.72}] $ycvdd 0.15
+via12 $xld [expr {$ykr + 2.72}]
+rect metal1 [expr {$kend - 0.1}] [expr {$ykr + 2.48}] [expr {$xld + 0.2}] [expr {$ykr + 2.96}]
+
 # logic block: its metal5 straps out to the right, VSS straight on, VDD down to metal4 under the VSS strap
 rect metal5 [expr {$lox + $lx1 - 2.0}] [expr {$yvssl - 0.8}] $vssx1 [expr {$yvssl + 0.8}]
 rect metal5 [expr {$lox + $lx1 - 2.0}] [expr {$yvddl - 0.8}] [expr {$vssx0 - 2.0}] [expr {$yvddl + 0.8}]
@@ -404,7 +420,15 @@ foreach net [lrange $order 6 end] {set at($net) [list metal2 $bx($net) [expr {$Y
 set i 0
 foreach net $order {
   lassign $at($net) layer x y
-  label_at $net $layer $x $y
+  if {$net eq "VDD" || $net eq "VSS"} {
+    # the supplies' labels span their straps, so that the abstract's pin is the whole strap
+    set x0 [expr {$net eq "VDD" ? $vddx0 : $vssx0}]
+    set x1 [expr {$net eq "VDD" ? $vddx1 : $vssx1}]
+    box [ongrid $x0]um [ongrid $YB]um [ongrid $x1]um [ongrid $YT]um
+    label $net c $layer
+  } else {
+    label_at $net $layer $x $y
+  }
   port make [incr i]
 }
 

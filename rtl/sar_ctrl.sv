@@ -14,14 +14,15 @@ module sar_ctrl (
     output logic       done,   // one-cycle pulse when DOUT updates
     output logic       cmpo    // first decision of the conversion
 );
+  localparam logic [3:0] CYC_LOAD   = 4'd2;   // TEST and TCODE captured, the first trial loaded, in its middle
   localparam logic [3:0] CYC_SAMPLE = 4'd3;   // TOP falls at its start, TRK in its middle
   localparam logic [3:0] CYC_FIRST  = 4'd4;   // first bit cycle (MSB)
   localparam logic [3:0] CYC_LAST   = 4'd13;  // last bit cycle (LSB)
   localparam logic [3:0] CYC_TRACK  = 4'd14;  // track starts, also the reset state
 
   logic [3:0] cnt;        // current cycle
-  logic       test_q;     // TEST captured at the falling edge of cycle 3
-  logic [9:0] tcode_q;    // TCODE captured at the falling edge of cycle 3
+  logic       test_q;     // TEST captured at the falling edge of cycle 2
+  logic [9:0] tcode_q;    // TCODE captured at the falling edge of cycle 2
   logic       dec1;       // first decision, stored at the rising edge of cycle 5
   logic       trk_p, trk_n;
   logic [9:0] dp_p, dp_n;
@@ -31,7 +32,7 @@ module sar_ctrl (
   assign trk = trk_p ^ trk_n;
   assign dp  = dp_p ^ dp_n;
 
-  // conversion under way: capture in cycle 3 to the rising edge of 14
+  // conversion under way: cycle 3 (TEST captured in the middle of cycle 2) to the rising edge of 14
   wire in_conv = (cnt >= CYC_SAMPLE) && (cnt <= CYC_LAST);
   wire abort   = in_conv && (test != test_q);
   wire last    = (cnt == CYC_LAST);
@@ -90,8 +91,13 @@ module sar_ctrl (
     end
   end
 
-  // FALLING-EDGE STATE: end of the sampling cycle
-  wire       load    = (cnt == CYC_SAMPLE);
+  // FALLING-EDGE STATE: the first trial is loaded in the middle of cycle 2, a whole cycle before TRK
+  // falls in the middle of cycle 3, so that the DAC's code has settled when its drivers leave the input
+  // (while TRK is high the drivers hold the bottom plates on the input whatever DP; in the drawn macro
+  // DP reached the far driver row up to 1 ns after TRK, and the wrong reference drove a top plate
+  // 0.26 V past its window, MA-6)
+  wire       load    = (cnt == CYC_LOAD);
+  wire       release_trk = (cnt == CYC_SAMPLE);
   wire [9:0] dp_load = test ? tcode : 10'h200;
 
   always_ff @(negedge clk or negedge rst_n) begin
@@ -100,11 +106,13 @@ module sar_ctrl (
       dp_n    <= '0;
       test_q  <= 1'b0;
       tcode_q <= '0;
-    end else if (load) begin
-      trk_n   <= 1'b0 ^ trk_p;
-      dp_n    <= dp_load ^ dp_p;
-      test_q  <= test;
-      tcode_q <= tcode;
+    end else begin
+      if (load) begin
+        dp_n    <= dp_load ^ dp_p;
+        test_q  <= test;
+        tcode_q <= tcode;
+      end
+      if (release_trk) trk_n <= 1'b0 ^ trk_p;
     end
   end
 endmodule

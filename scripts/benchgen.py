@@ -118,6 +118,15 @@ VDP inp_s cmi {pwl_p}
 VDN inn_s cmi {pwl_n}
 """
 
+INPUTS_CODE = """
+* Input: the centre of code {{code}} (a parameter, set by the row's point), Vind = (code - 511.5) LSB,
+* about the common mode {{vcmi}}, through 1 kOhm.
+.param code=3
+VCMI cmi 0 {{vcmi}}
+VDP inp_s cmi {{(code - 511.5) * 2.4 / 1024 / 2}}
+VDN inn_s cmi {{-(code - 511.5) * 2.4 / 1024 / 2}}
+"""
+
 INPUTS_SIDES = """
 * Input: each side's source on its own (at VDD, at VSS, or at the common mode {{vcmi}} plus or minus an
 * offset), through 1 kOhm.
@@ -238,7 +247,10 @@ def sides_pwl(sides):
 def deck(bench, vinds=None, codes=None, source="", logic="cosim", sides=None):
     """The deck text: one conversion a value of vinds (or a pair of sides); codes (tester mode) one a
     conversion."""
-    if sides:
+    if logic == "macro":
+        inputs = INPUTS_CODE.format()
+        count = 1
+    elif sides:
         pwl_p, pwl_n = sides_pwl(sides)
         inputs = INPUTS_SIDES.format(pwl_p=pwl_p, pwl_n=pwl_n)
         count = len(sides)
@@ -258,7 +270,7 @@ def deck(bench, vinds=None, codes=None, source="", logic="cosim", sides=None):
         "testmode": "forced codes at +/-2 LSB from their thresholds; prints wrong_decisions (scripts/conv_post.py)",
         "overrange": "inputs at the rails, each followed by an in-range input; prints each code and code_err_lsb (scripts/conv_post.py)",
         "power": "supply current at 200 kS/s over one conversion from a settled start; prints idd_ua",
-        "macro_conv": "the code centres of 3 and 1020 after a short reset; prints each code and code_err_lsb (scripts/conv_post.py)",
+        "macro_conv": "one conversion of a code's centre after a short reset; prints the code and code_err_lsb (scripts/conv_post.py)",
     }.get(bench, "one forced code (make testmode)")
     text = HEAD.format(
         bench=bench, what=what, source=source,
@@ -338,9 +350,8 @@ def power_deck():
 
 
 def macro_deck():
-    rows = adc.read_cases(ROOT / "tests" / "cases" / "macro_inputs.csv", ["code", "vind_v"])
-    return deck("macro_conv", [float(row["vind_v"]) for row in rows], source="tests/cases/macro_inputs.csv",
-                logic="macro")
+    # one conversion a run: the whole macro extracted, its logic as transistors, takes about 100 s a us
+    return deck("macro_conv", source="the row's code parameter", logic="macro")
 
 
 def committed():

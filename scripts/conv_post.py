@@ -3,7 +3,7 @@
     python3 scripts/conv_post.py conv       # code_err_lsb and each code, against tests/cases/dc_inputs.csv
     python3 scripts/conv_post.py overrange  # the same against tests/cases/overrange.csv, and rail_err_lsb
     python3 scripts/conv_post.py testmode   # wrong_decisions, against tests/cases/testmode_cases.csv
-    python3 scripts/conv_post.py macro_conv # code_err_lsb and each code of the drawn macro, against tests/cases/macro_inputs.csv
+    python3 scripts/conv_post.py macro_conv # the drawn macro's one conversion of code SIGNOFF_CODE, against tests/cases/macro_inputs.csv
 
 Each conversion is scored against the ideal code of the differential input that the run applied at its
 sampling instant (clamped to 0..1023, so a rail input expects 0 or 1023); the case file's own code
@@ -60,6 +60,20 @@ def overrange(found, cases_path, vdd):
     return lines
 
 
+def macro_conv(found, cases_path, vdd):
+    """One conversion of the centre of code SIGNOFF_CODE (the row's point), which the case file must list."""
+    text = os.environ.get("SIGNOFF_CODE", "")
+    try:
+        code = int(float(text))
+    except ValueError:
+        raise adc.RunError(f"SIGNOFF_CODE is {text!r}: the macro's row sets the code to convert") from None
+    rows = adc.read_cases(cases_path, ["code", "vind_v"])
+    listed = {int(number(row["code"], "code")): number(row["vind_v"], "input") for row in rows}
+    if code not in listed:
+        raise adc.RunError(f"code {code} is not a case of {cases_path}")
+    return scored(found, [code], [listed[code]])[0]
+
+
 def testmode(found, cases_path, vdd):
     rows = adc.read_cases(cases_path, ["code", "offset_lsb"])
     cases = [(int(row["code"], 0), float(row["offset_lsb"])) for row in rows]
@@ -90,7 +104,7 @@ def main(argv=None):
         cases = args.cases or str(ROOT / "tests" / "cases" / default)
         times, values = adc.read_wrdata(data, NAMES)
         found = adc.conversions(times, values, vdd)
-        lines = {"conv": conv, "overrange": overrange, "testmode": testmode, "macro_conv": conv}[args.bench](found, cases, vdd)
+        lines = {"conv": conv, "overrange": overrange, "testmode": testmode, "macro_conv": macro_conv}[args.bench](found, cases, vdd)
     except adc.RunError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,8 +1,8 @@
 """The crossings' runs and their table (doc/crossings.md).
 
-    python3 scripts/crossings_table.py --runs [--benches "decision dacw"] [--corners "ss_hot"]
+    python3 scripts/crossings_table.py --runs [--benches "decision dacw"] [--corners "ss_hot"] [--names "macro_conv-ss"]
     python3 scripts/crossings_table.py --layouts
-    python3 scripts/crossings_table.py [--build build/crossings] [--out doc/crossings.md]
+    python3 scripts/crossings_table.py [--build build/crossings] [--out doc/crossings.md] [--macro-config ""]
 
 The plan is read from crossings/crossings.toml: a bench runs at the union of its rows' corners. Each
 run is one `signoff sim` into build/crossings/BENCH-CORNER/, beside which `make crossings` keeps its
@@ -10,6 +10,11 @@ console output (sim.log), its exit code (exit) and its CPU seconds (cpu_s). The 
 row's values from the run's spec/values.csv and its verdict from the `row NAME, ...` line that
 signoff printed; a run that is missing or left no value shows so, and the whole table is then
 marked partial, with the runs that did not run named. Exit status 1 when any cell is not met.
+
+The drawn macro's conversion row (macro_code_error of signoff/macro.toml, bench macro_conv, run at tt
+in CI) is planned beside them at ss and ff, one run a corner that converts each of the row's codes:
+build/crossings/macro_conv-CORNER, from `signoff sim signoff/macro.toml macro_conv --corner CORNER`.
+Its cells give each code's value and verdict, and count towards a whole table like every other run.
 
 The crossings simulate the same netlists as the sign-off: crossings/crossings.toml must name the
 same cells as signoff/schavo.toml with the same schematic, layout and extraction keys, or nothing
@@ -30,6 +35,12 @@ SIGNOFF_CONFIG = "signoff/schavo.toml"
 BUILD = "build/crossings"
 OUT = "doc/crossings.md"
 COMMAND = "make crossings"
+# The drawn macro's row, which CI runs at tt only (about 8 minutes a conversion on one thread): its
+# configuration, bench and row, and the corners that the crossings run it at (the specification's plan)
+MACRO_CONFIG = "signoff/macro.toml"
+MACRO_BENCH = "macro_conv"
+MACRO_ROW = "macro_code_error"
+MACRO_CORNERS = ("ss", "ff")
 
 # Figures printed beside the rows, read from the run logs
 ALSO = {"decision": [("cm_drop_mv", "CTA output common-mode drop at the latch's trip", "mV"),
@@ -154,6 +165,36 @@ def load_plan(config=None):
     return rows, runs
 
 
+def load_macro(config=MACRO_CONFIG):
+    """The macro's plan: {"config": its path as given (relative to the project's root), "bench":
+    MACRO_BENCH, "row": the [[spec]] row, "corners": MACRO_CORNERS}; a row, bench or corner that the
+    configuration lacks is an error."""
+    path = ROOT / config
+    data = read_config(path)
+    row = next((row for row in data.get("spec", []) if row.get("name") == MACRO_ROW), None)
+    if row is None:
+        raise TableError(f"{path} has no row {MACRO_ROW}")
+    if row.get("figure", "").split(".")[0] != MACRO_BENCH:
+        raise TableError(f"{path}: row {MACRO_ROW} is not a figure of bench {MACRO_BENCH}")
+    if MACRO_BENCH not in [bench.get("name") for bench in data.get("bench", [])]:
+        raise TableError(f"{path} has no bench {MACRO_BENCH}")
+    known = [corner.get("name") for corner in data.get("corner", [])]
+    missing = [corner for corner in MACRO_CORNERS if corner not in known]
+    if missing:
+        raise TableError(f"{path} has no corner {', '.join(missing)}")
+    return {"config": str(config), "bench": MACRO_BENCH, "row": row, "corners": list(MACRO_CORNERS)}
+
+
+def with_macro(runs, macro):
+    """The crossings' runs and the macro's in one plan, {bench: [corner, ...]}; the macro's bench name
+    must be none of the crossings' benches, so that a run's folder names one run."""
+    if not macro:
+        return dict(runs)
+    if macro["bench"] in runs:
+        raise TableError(f"bench {macro['bench']} is both a crossings bench and the macro's")
+    return {**runs, macro["bench"]: list(macro["corners"])}
+
+
 def run_names(runs, benches=None, corners=None, names=None):
     """BENCH-CORNER for every planned run, or for those asked; an asked run outside the plan is an error."""
     planned = [f"{bench}-{corner}" for bench, list_ in runs.items() for corner in list_]
@@ -276,20 +317,68 @@ def where_note(row):
     return ", " + "; ".join(f"{name} {' / '.join(str(v) for v in values)}" for name, values in at.items())
 
 
-def table(rows, runs, build, now=None):
-    """The text of doc/crossings.md, and whether every cell is met."""
+def at_point(where, corner, point):
+    """Whether a `where` of values.csv ("ss code=3": the corner, then NAME=VALUE a parameter) is this
+    corner at this point of a row's at (3 and 3.0 are the same value)."""
+    corner_, *words = where.split()
+    given = dict(word.split("=", 1) for word in words if "=" in word)
+
+    def same(a, b):
+        try:
+            return float(a) == float(b)
+        except ValueError:
+            return a == b
+    return (corner_ == corner and given.keys() == {str(name) for name in point}
+            and all(same(given[str(name)], str(value)) for name, value in point.items()))
+
+
+def macro_points(row):
+    """Every point of the row's at, in signoff's order ({} alone when it has none)."""
+    points = [{}]
+    for name, values in (row.get("at") or {}).items():
+        points = [{**point, name: value} for point in points for value in (values if isinstance(values, list) else [values])]
+    return points
+
+
+def macro_cell(row, run, corner, point):
+    """(text, ok) of the macro's row at one corner and one point: the value and its verdict. signoff's
+    verdict is the row's over all the points of the run (met when every value holds); when it missed,
+    a point whose value breaks the bound is marked missed, and one within it says so."""
+    if run["problem"]:
+        return f"FAIL: {run['problem']}", False
+    found = [value for where, value, _, _ in run["values"].get(row["name"], []) if at_point(where, corner, point)]
+    if len(found) != 1:
+        return "FAIL: no value", False
+    value = found[0]
+    verdict = run["verdicts"].get(row["name"])
+    if verdict is None:
+        return f"{number(value)} (no verdict)", False
+    low, high = row.get("min"), row.get("max")
+    holds = (low is None or value >= low) and (high is None or value <= high)
+    if verdict == "met":
+        return f"{number(value)}, met", True
+    if holds:
+        return f"{number(value)}, within (the row missed)", False
+    return f"**{number(value)}, missed**", False
+
+
+def table(rows, runs, build, now=None, macro=None):
+    """The text of doc/crossings.md, and whether every cell is met. macro (load_macro) adds the drawn
+    macro's row at its corners, its runs counted with the others."""
     build = Path(build)
     read = {}
-    for bench, corners in runs.items():
+    for bench, corners in with_macro(runs, macro).items():
         for corner in corners:
             read[(bench, corner)] = read_run(build / f"{bench}-{corner}")
     present = [key for key, run in read.items() if not run["problem"]]
-    netlists = {netlist for run in read.values() for found in run["values"].values() for *_, netlist in found}
-    extracted = sorted({cell for run in read.values() for cell in run.get("extracted", ())})
+    # the heading's netlist is the crossings' own (the macro's section names its own)
+    crossing_runs = [run for (bench, _), run in read.items() if bench in runs]
+    netlists = {netlist for run in crossing_runs for found in run["values"].values() for *_, netlist in found}
+    extracted = sorted({cell for run in crossing_runs for cell in run.get("extracted", ())})
     if not netlists:
         netlist = "none (no run left values)"
     elif netlists == {"schematic"} and extracted:
-        with_cells = sum(1 for run in read.values() if run.get("extracted"))
+        with_cells = sum(1 for run in crossing_runs if run.get("extracted"))
         netlist = (f"{', '.join(extracted)} extracted from its layout in the {with_cells} runs that simulate it "
                    "(as each run's cells.spice says), every other block schematic (hand-written transistors)")
     elif netlists == {"schematic"}:
@@ -311,7 +400,9 @@ def table(rows, runs, build, now=None):
         "# Crossings",
         "",
         f"Generated by `{COMMAND}` on {stamp}, netlist: {netlist}.",
-        f"Configuration `{CONFIG}`; {len(present)} of {len(read)} planned runs left their values (runs ended {span})."
+        (f"Configurations `{CONFIG}` and `{macro['config']}` (its row `{macro['row']['name']}` at "
+         f"{', '.join(macro['corners'])})" if macro else f"Configuration `{CONFIG}`")
+        + f"; {len(present)} of {len(read)} planned runs left their values (runs ended {span})."
         + (" PARTIAL: this table does not judge the whole configuration." if partial else ""),
         "",
     ]
@@ -360,6 +451,9 @@ def table(rows, runs, build, now=None):
                     cells.append("FAIL: not printed" if missing else " / ".join(number(value) for value in values))
                 lines.append(f"| `{bench}.{figure}` ({about}) | printed, {unit} | " + " | ".join(cells) + " |")
         lines.append("")
+    if macro:
+        lines += macro_section(macro, read)
+        all_ok &= all(ok for ok in macro_oks(macro, read))
     lines += ["CPU time of each run (signoff and its simulators, minutes):", ""]
     lines.append("| Run | CPU min | Exit |")
     lines.append("|---|---|---|")
@@ -368,6 +462,33 @@ def table(rows, runs, build, now=None):
         code = "not run" if run["problem"] == "no run" else "-" if run["exit"] is None else str(run["exit"])
         lines.append(f"| {bench} at {corner} | {cpu} | {code} |")
     return "\n".join(lines) + "\n", all_ok
+
+
+def macro_oks(macro, read):
+    row, bench = macro["row"], macro["bench"]
+    return [macro_cell(row, read[(bench, corner)], corner, point)[1]
+            for point in macro_points(row) for corner in macro["corners"]]
+
+
+def macro_section(macro, read):
+    """The lines of the macro's section: a line a point of its row, a column a corner."""
+    row, bench, corners = macro["row"], macro["bench"], macro["corners"]
+    runs = [read[(bench, corner)] for corner in corners]
+    netlists = sorted({netlist for run in runs for found in run["values"].values() for *_, netlist in found})
+    extracted = sorted({cell for run in runs for cell in run.get("extracted", ())})
+    netlist = ", ".join(netlists) or "none (no run left values)"
+    if extracted:
+        netlist += f" ({', '.join(extracted)} extracted, as each run's cells.spice says)"
+    lines = [f"The drawn macro (`{macro['config']}`, bench `{bench}`, one conversion a point), netlist: {netlist}. "
+             "Each cell is the value and its verdict; the row's verdict covers every point of its run, "
+             "and when it missed, a point that breaks the bound is marked missed.", "",
+             "| Row | Bound | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    for point in macro_points(row):
+        label = f"`{row['name']}`" + "".join(f", {name} {value}" for name, value in point.items())
+        cells = [macro_cell(row, read[(bench, corner)], corner, point)[0] for corner in corners]
+        lines.append(f"| {label} | {bound(row)}{unit} | " + " | ".join(cells) + " |")
+    return lines + [""]
 
 
 def main(argv=None):
@@ -382,6 +503,9 @@ def main(argv=None):
     parser.add_argument("--layouts", action="store_true", help="print the layouts that the cells name, write nothing")
     parser.add_argument("--signoff-config", default=str(ROOT / SIGNOFF_CONFIG),
                         help="the sign-off's configuration, whose cells the crossings must share")
+    parser.add_argument("--macro-config", default=MACRO_CONFIG,
+                        help=f"the drawn macro's configuration, whose row {MACRO_ROW} runs at "
+                             f"{' and '.join(MACRO_CORNERS)} beside the crossings (\"\" plans none)")
     args = parser.parse_args(argv)
     try:
         differences = out_of_step(args.config, args.signoff_config)
@@ -391,11 +515,12 @@ def main(argv=None):
             print("\n".join(layouts(args.config)))
             return 0
         rows, runs = load_plan(args.config)
+        macro = load_macro(args.macro_config) if args.macro_config else None
         if args.runs:
-            chosen = run_names(runs, args.benches.split(), args.corners.split(), args.names.split())
+            chosen = run_names(with_macro(runs, macro), args.benches.split(), args.corners.split(), args.names.split())
             print("\n".join(chosen))
             return 0
-        text, ok = table(rows, runs, args.build)
+        text, ok = table(rows, runs, args.build, macro=macro)
     except (TableError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -119,6 +119,18 @@ def table(rows, run):
     return "\n".join(lines)
 
 
+def into(path, begin, end, text, error=None):
+    """Write text between the one pair of marker lines begin and end of the file at path; a file
+    without exactly one pair in that order raises error (TableError unless given)."""
+    error = error or TableError
+    doc = Path(path).read_text()
+    if doc.count(begin) != 1 or doc.count(end) != 1 or doc.index(begin) > doc.index(end):
+        raise error(f"{path} lacks one pair of the table's marker lines")
+    head, rest = doc.split(begin)
+    _, tail = rest.split(end)
+    Path(path).write_text(head + begin + "\n" + text + "\n" + end + tail)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("values")
@@ -128,12 +140,7 @@ def main(argv=None):
     try:
         text = table(read_values(args.values), args.run)
         if args.into:
-            doc = Path(args.into).read_text()
-            if doc.count(BEGIN) != 1 or doc.count(END) != 1 or doc.index(BEGIN) > doc.index(END):
-                raise TableError(f"{args.into} lacks one pair of the table's marker lines")
-            head, rest = doc.split(BEGIN)
-            _, tail = rest.split(END)
-            Path(args.into).write_text(head + BEGIN + "\n" + text + "\n" + END + tail)
+            into(args.into, BEGIN, END, text)
         else:
             print(text)
     except (TableError, OSError) as error:

@@ -1,6 +1,8 @@
 """Tests of the crossings' plan and table (scripts/crossings_table.py), on run folders that the tests
 write themselves."""
 
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -56,10 +58,11 @@ unit = "LSB"
 """
 
 
-def write_run(build, name, values, verdicts, exit_code=0, cpu_s=12.0, log_figures=None, log_points=None):
+def write_run(build, name, values, verdicts, exit_code=0, cpu_s=12.0, log_figures=None, log_points=None,
+              netlist="schematic"):
     folder = build / name
     (folder / "spec").mkdir(parents=True)
-    text = "row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},u,schematic\n" for row, where, value in values)
+    text = "row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},u,{netlist}\n" for row, where, value in values)
     (folder / "spec" / "values.csv").write_text(text)
     (folder / "sim.log").write_text("".join(f"row {row}, {verdict} on the schematic: 1 u (at most 2) at x\n"
                                             for row, verdict in verdicts.items()))
@@ -314,3 +317,243 @@ def test_an_extracted_core_is_named_in_the_heading(plan, tmp_path):
     text, _ = crossings_table.table(rows, runs, build)
     assert "netlist: cta_cmp extracted from its layout in the 1 runs" in text
     assert "netlist: schematic (every block" not in text
+
+
+# --- the drawn macro's row at ss and ff, planned beside the crossings from its own configuration ------
+MACRO = """
+kind = "analog"
+kit = "sky130"
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 1.62
+temp = -40
+[[corner]]
+name = "ff"
+process = "ff"
+vdd = 1.98
+temp = 105
+[[cell]]
+name = "schavo"
+layout = "build/layout/schavo.gds"
+[[bench]]
+name = "macro_conv"
+deck = "benches/macro_conv.spice"
+[[spec]]
+name = "macro_code_error"
+figure = "macro_conv.code_err_lsb"
+corners = ["tt"]
+reason = "long"
+at = {code = [3, 1020]}
+max = 1.5
+unit = "LSB"
+"""
+
+
+@pytest.fixture()
+def macro(tmp_path):
+    config = tmp_path / "macro.toml"
+    config.write_text(MACRO)
+    return crossings_table.load_macro(config)
+
+
+def write_crossings(build):
+    """Every run of the test plan, each met."""
+    printed = {"cm_drop_mv": 840, "tdec_ns": 50, "trst_ns": 80, "tlatch_ns": 45}
+    for corner, time in (("hot", 50), ("cold", 40)):
+        write_run(build, f"decision-{corner}", [("decision_time", corner, time), ("cta_gain_at_trip", corner, 12)],
+                  {"decision_time": "met", "cta_gain_at_trip": "met"}, log_figures=printed)
+    write_run(build, "conv-ss", [("code_error", "ss vcmi=0.5", 0), ("code_error", "ss vcmi=0.7", 1)], {"code_error": "met"},
+              log_points={"ss_vcmi_0.5": {"top_min_v": -0.1, "top_max_v": 1.7}, "ss_vcmi_0.7": {"top_min_v": 0.1, "top_max_v": 1.6}})
+
+
+def write_macro(build, corner, code3, code1020, verdict, cpu_s=1000.0):
+    # signoff writes the row's points as "CORNER code=N" and the whole extracted macro as the layout netlist
+    return write_run(build, f"macro_conv-{corner}", [("macro_code_error", f"{corner} code=3", code3),
+                                                   ("macro_code_error", f"{corner} code=1020", code1020)],
+                     {"macro_code_error": verdict}, exit_code=0 if verdict == "met" else 1, cpu_s=cpu_s, netlist="layout")
+
+
+def test_the_macro_runs_at_ss_and_ff_beside_the_crossings(plan, macro):
+    _, runs = plan
+    assert macro["bench"] == "macro_conv" and macro["corners"] == ["ss", "ff"]
+    assert macro["row"]["name"] == "macro_code_error" and macro["row"]["at"] == {"code": [3, 1020]}
+    both = crossings_table.with_macro(runs, macro)
+    assert crossings_table.run_names(both) == ["decision-hot", "decision-cold", "conv-ss", "macro_conv-ss", "macro_conv-ff"]
+    assert crossings_table.run_names(both, names=["macro_conv-ss"]) == ["macro_conv-ss"]
+    assert crossings_table.run_names(both, benches=["macro_conv"]) == ["macro_conv-ss", "macro_conv-ff"]
+    assert crossings_table.run_names(both, corners=["ss"]) == ["conv-ss", "macro_conv-ss"]
+    assert crossings_table.run_names(both, benches=["decision"]) == ["decision-hot", "decision-cold"]
+    with pytest.raises(crossings_table.TableError):
+        crossings_table.run_names(both, names=["macro_conv-tt"])
+    # a crossings bench of the macro's name would share its run folders
+    with pytest.raises(crossings_table.TableError, match="both a crossings bench and the macro's"):
+        crossings_table.with_macro({**runs, "macro_conv": ["ss"]}, macro)
+
+
+@pytest.mark.parametrize("edit,message", [
+    (lambda text: text.replace('name = "macro_code_error"', 'name = "other"'), "no row macro_code_error"),
+    (lambda text: text.replace('name = "ff"', 'name = "fast"'), "no corner ff"),
+    (lambda text: text.replace('name = "macro_conv"', 'name = "conv"'), "no bench macro_conv"),
+])
+def test_a_macro_configuration_without_its_row_bench_or_corner_fails(tmp_path, edit, message):
+    config = tmp_path / "macro.toml"
+    config.write_text(edit(MACRO))
+    with pytest.raises(crossings_table.TableError, match=message):
+        crossings_table.load_macro(config)
+
+
+def test_known_macro_values_give_the_known_cells(plan, macro, tmp_path):
+    rows, runs = plan
+    build = tmp_path / "build"
+    write_crossings(build)
+    write_macro(build, "ss", 0.0, 1.0, "met", cpu_s=1200)
+    write_macro(build, "ff", 0.0, 2.0, "missed")
+    text, ok = crossings_table.table(rows, runs, build, macro=macro)
+    assert not ok
+    assert cells(text, "`macro_code_error`, code 3") == ["0, met", "0, within (the row missed)"]
+    assert cells(text, "`macro_code_error`, code 1020") == ["1, met", "**2, missed**"]
+    assert "| `macro_code_error`, code 3 | <= 1.5 LSB |" in text
+    assert "| macro_conv at ss | 20.0 | 0 |" in text and "| macro_conv at ff | 16.7 | 1 |" in text
+    assert "5 of 5 planned runs" in text and "PARTIAL" not in text
+    assert "Configurations `crossings/crossings.toml` and `" + str(tmp_path / "macro.toml") + \
+        "` (its row `macro_code_error` at ss, ff); 5 of 5" in text
+    # the heading's netlist stays the crossings' own; the macro's section names its own
+    assert "netlist: schematic (every block" in text
+    assert "bench `macro_conv`, one conversion a point), netlist: layout." in text
+
+
+def test_the_macro_met_at_both_corners_is_ok(plan, macro, tmp_path):
+    rows, runs = plan
+    build = tmp_path / "build"
+    write_crossings(build)
+    write_macro(build, "ss", 0.0, 1.0, "met")
+    write_macro(build, "ff", 1.0, 0.0, "met")
+    text, ok = crossings_table.table(rows, runs, build, macro=macro)
+    assert ok and "| FAIL" not in text and "missed**" not in text and "within (" not in text
+    assert cells(text, "`macro_code_error`, code 1020") == ["1, met", "0, met"]
+    # the same values with no verdict printed are not met
+    (build / "macro_conv-ff" / "sim.log").write_text("")
+    text, ok = crossings_table.table(rows, runs, build, macro=macro)
+    assert not ok and cells(text, "`macro_code_error`, code 3")[1] == "1 (no verdict)"
+
+
+def test_a_missing_macro_run_makes_the_table_partial(plan, macro, tmp_path):
+    rows, runs = plan
+    build = tmp_path / "build"
+    write_crossings(build)
+    write_macro(build, "ss", 0.0, 1.0, "met")
+    text, ok = crossings_table.table(rows, runs, build, macro=macro)
+    assert not ok
+    assert "PARTIAL" in text and "4 of 5 planned runs" in text
+    assert "Not run (1 of 5; their cells say FAIL: no run): macro_conv at ff." in text
+    assert cells(text, "`macro_code_error`, code 3") == ["0, met", "FAIL: no run"]
+    assert "| macro_conv at ff | - | not run |" in text
+    # with no macro run at all, both are named, after the crossings' own
+    shutil.rmtree(build / "macro_conv-ss")
+    shutil.rmtree(build / "conv-ss")
+    text, _ = crossings_table.table(rows, runs, build, macro=macro)
+    assert "Not run (3 of 5; their cells say FAIL: no run): conv at ss; macro_conv at ss, ff." in text
+
+
+def test_a_failed_macro_run_is_a_failure(plan, macro, tmp_path):
+    rows, runs = plan
+    build = tmp_path / "build"
+    write_crossings(build)
+    write_macro(build, "ff", 0.0, 1.0, "met")
+    failed = build / "macro_conv-ss"
+    failed.mkdir(parents=True)
+    (failed / "sim.log").write_text("SIGNOFF ERROR: ngspice stopped\n")
+    (failed / "exit").write_text("1\n")
+    (failed / "cpu_s").write_text("300.0\n")
+    text, ok = crossings_table.table(rows, runs, build, macro=macro)
+    assert not ok and "PARTIAL" in text and "4 of 5 planned runs" in text
+    assert "Run but left no values (1): macro_conv at ss." in text and "Not run" not in text
+    assert cells(text, "`macro_code_error`, code 1020") == ["FAIL: run failed (exit 1)", "1, met"]
+    assert "| macro_conv at ss | 5.0 | 1 |" in text
+    # a run that left one code's value only fails that code's cell
+    write_macro(build / "again", "ss", 0.0, 1.0, "missed")
+    (build / "again" / "macro_conv-ss" / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nmacro_code_error,ss code=3,0.0,LSB,layout\n")
+    for name in ("decision-hot", "decision-cold", "conv-ss", "macro_conv-ff"):
+        shutil.copytree(build / name, build / "again" / name)
+    text, ok = crossings_table.table(rows, runs, build / "again", macro=macro)
+    assert not ok and cells(text, "`macro_code_error`, code 1020") == ["FAIL: no value", "1, met"]
+    assert cells(text, "`macro_code_error`, code 3") == ["0, within (the row missed)", "0, met"]
+
+
+def test_main_plans_and_tables_the_macro(tmp_path, capsys):
+    config = tmp_path / "crossings.toml"
+    config.write_text(CONFIG)
+    macro = tmp_path / "macro.toml"
+    macro.write_text(MACRO)
+    out = tmp_path / "doc" / "crossings.md"
+    args = ["--config", str(config), "--signoff-config", str(config), "--macro-config", str(macro)]
+    assert crossings_table.main(["--runs", "--names", "macro_conv-ss", *args]) == 0
+    assert capsys.readouterr().out == "macro_conv-ss\n"
+    assert crossings_table.main(["--runs", "--names", "macro_conv-tt", *args]) == 2
+    assert crossings_table.main(["--runs", "--benches", "macro_conv", "--macro-config", "", *args[:4]]) == 2
+    capsys.readouterr()
+    build = tmp_path / "build"
+    write_crossings(build)
+    write_macro(build, "ss", 0.0, 1.0, "met")
+    assert crossings_table.main(["--build", str(build), "--out", str(out), *args]) == 1
+    assert "FAIL: no run" in out.read_text() and "macro_conv at ff" in out.read_text()
+    write_macro(build, "ff", 0.0, 1.0, "met")
+    assert crossings_table.main(["--build", str(build), "--out", str(out), *args]) == 0
+    macro.write_text(MACRO.replace('name = "ss"', 'name = "slow"'))
+    assert crossings_table.main(["--build", str(build), "--out", str(out), *args]) == 2
+    assert "no corner ss" in capsys.readouterr().err
+
+
+def test_the_committed_macro_configuration_plans_its_row_at_ss_and_ff():
+    macro = crossings_table.load_macro()
+    assert macro["config"] == "signoff/macro.toml" and macro["corners"] == ["ss", "ff"]
+    assert macro["row"]["figure"] == "macro_conv.code_err_lsb" and macro["row"]["at"]["code"] == [3, 1020]
+    _, runs = crossings_table.load_plan()
+    both = crossings_table.with_macro(runs, macro)
+    assert crossings_table.run_names(both, names=["macro_conv-ss"]) == ["macro_conv-ss"]
+    assert crossings_table.run_names(both)[-2:] == ["macro_conv-ss", "macro_conv-ff"]
+
+
+# The Makefile, dry (make -n runs only the lines that call make): a planned macro run builds the macro's
+# merged extraction first and simulates signoff/macro.toml; a restriction without one builds none of it.
+@pytest.fixture()
+def make_tree(tmp_path):
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    for folder in ("scripts", "crossings", "signoff", "layout", "circuits", "rtl", "flow", "synth"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    return tmp_path
+
+
+def dry_crossings(tree, *args):
+    result = subprocess.run(["make", "-n", "crossings", *args, "COSIM=", "SIGNOFF=signoff-dry", "PYTHON=python3"],
+                            cwd=tree, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    return result.stdout
+
+
+def test_a_macro_run_builds_the_macro_first_and_simulates_its_configuration(make_tree):
+    out = dry_crossings(make_tree, "RUNS=macro_conv-ss", "JOBS=1")
+    merge = out.index("scripts/pex_merge.py --cell schavo build/extracted/schavo.spice build/extracted/schavo_merged.spice")
+    assert out.index("signoff-dry extract build/make/macro_extract.toml schavo") < merge
+    assert "flow/run_flow.sh build/flow" in out and "../../layout/schavo.tcl" in out
+    run = out.index("crossing-run-macro_conv-ss")
+    assert merge < run
+    assert "signoff-dry sim signoff/macro.toml $bench --corner $corner -j 1 --out $out" in out[run:]
+    assert "crossings/crossings.toml" not in out[run:]
+    # the whole plan starts the macro's runs first
+    assert "-k -j2 crossing-run-macro_conv-ss crossing-run-macro_conv-ff crossing-run-decision-ss_hot " \
+        in dry_crossings(make_tree, "JOBS=2", "BENCHES=macro_conv decision")
+
+
+@pytest.mark.parametrize("args", [["RUNS=decision-ss_hot"], ["BENCHES=conv"], ["CROSSINGS=ss_hot"]])
+def test_a_restriction_without_a_macro_run_builds_none_of_the_macro(make_tree, args):
+    out = dry_crossings(make_tree, *args)
+    assert "schavo" not in out and "run_flow" not in out and "macro.toml" not in out.replace("--macro-config signoff/macro.toml", "")
+    assert "signoff-dry sim crossings/crossings.toml $bench" in out

@@ -45,7 +45,7 @@ module tb_sar_ctrl;
 
   // ---- reference of the schedule ----------------------------------------------------------------
   int         cyc = 14;        // cycle number as the logic should count it
-  bit         ref_test;        // TEST as captured at the falling edge of cycle 3
+  bit         ref_test;        // TEST as captured at the falling edge of cycle 2
   logic [9:0] ref_tcode;       // TCODE as captured
   logic [9:0] exp_dout, exp_code;
   logic       exp_cmpo;
@@ -59,7 +59,7 @@ module tb_sar_ctrl;
     exp_done = 0;
   end
 
-  always @(negedge clk) if (rst_n && cyc == 3) begin
+  always @(negedge clk) if (rst_n && cyc == 2) begin
     ref_test  = test;
     ref_tcode = tcode;
     exp_code  = ref_test ? ref_tcode : ideal_code(x);
@@ -72,9 +72,11 @@ module tb_sar_ctrl;
     else cyc = (cyc + 1) % 16;
   end
 
-  // Expected DP in cycle c of the current conversion (after that cycle's rising edge).
+  // Expected DP in cycle c of the current conversion (after that cycle's rising edge): the first trial
+  // from the falling edge of cycle 2 (cycle 3 whole), then the bits decided and the bit under trial.
   function automatic logic [9:0] exp_dp(int c);
     int j;
+    if (c == 3) return ref_test ? ref_tcode : 10'h200;
     if (c < 4 || c > 13) return 10'd0;
     if (ref_test) return ref_tcode;
     j = c - 4;  // bits already decided
@@ -105,7 +107,7 @@ module tb_sar_ctrl;
   always @(negedge clk) if (armed && rst_n) begin
     #5;
     check(trk == !(cyc >= 3 && cyc <= 13), $sformatf("TRK=%b after the falling edge of cycle %0d", trk, cyc));
-    check(dp == ((cyc == 3) ? (ref_test ? ref_tcode : 10'h200) : exp_dp(cyc)),
+    check(dp == ((cyc == 2 || cyc == 3) ? (ref_test ? ref_tcode : 10'h200) : exp_dp(cyc)),
           $sformatf("DP=%h after the falling edge of cycle %0d", dp, cyc));
     check(dout == last_dout && cmpo == last_cmpo, "DOUT/CMPO changed at a falling edge");
   end

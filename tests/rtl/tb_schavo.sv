@@ -87,7 +87,7 @@ module tb_schavo;
   // captured value in cycles 3..13 (that conversion then ends with no DONE).
   int         cyc = 14;
   real        x_sampled;     // the input at the sampling instant (TOP falls at the start of cycle 3)
-  bit         ref_test;      // TEST captured at the falling edge of cycle 3
+  bit         ref_test;      // TEST captured at the falling edge of cycle 2
   logic [9:0] ref_tcode;     // TCODE captured there
   logic [9:0] exp_code;
   logic       exp_cmpo;
@@ -105,19 +105,22 @@ module tb_schavo;
     if (cyc == 3) begin
       x_sampled = x;
       case_conv = case_now;
+      exp_code  = ref_test ? ref_tcode : ideal_code(x_sampled);
+      exp_cmpo  = above(x_sampled, ref_tcode);
     end
   end
 
-  always @(negedge clk) if (rst_n && cyc == 3) begin
+  // TEST and TCODE are captured at the falling edge of cycle 2, with the first trial
+  always @(negedge clk) if (rst_n && cyc == 2) begin
     ref_test  = test;
     ref_tcode = tcode;
-    exp_code  = ref_test ? ref_tcode : ideal_code(x_sampled);
-    exp_cmpo  = above(x_sampled, ref_tcode);
   end
 
   // DP in bit cycle c: the bits decided so far, then the bit under trial (tester mode: TCODE).
+  // (cycle 3: the first trial, loaded at the falling edge of cycle 2)
   function automatic logic [9:0] exp_dp(int c);
     int j;
+    if (c == 3) return ref_test ? ref_tcode : 10'h200;
     if (c < 4 || c > 13) return 10'd0;
     if (ref_test) return ref_tcode;
     j = c - 4;
@@ -183,7 +186,7 @@ module tb_schavo;
     check_known($sformatf("falling edge of cycle %0d", cyc));
     if (rst_n) begin
       check(trk === !(cyc >= 3 && cyc <= 13), case_now, $sformatf("TRK %b after the falling edge of cycle %0d", trk, cyc));
-      check(dp === ((cyc == 3) ? (ref_test ? ref_tcode : 10'h200) : exp_dp(cyc)), case_conv,
+      check(dp === ((cyc == 2 || cyc == 3) ? (ref_test ? ref_tcode : 10'h200) : exp_dp(cyc)), case_conv,
             $sformatf("DP %h after the falling edge of cycle %0d (TEST %b)", dp, cyc, ref_test));
       check(dout === last_dout && cmpo === last_cmpo && done === last_done, case_conv,
             "DOUT, CMPO or DONE changed at a falling edge");

@@ -31,14 +31,37 @@ the DAC to TCODE and returns the raw decision on CMPO.
 | `tgate` | `circuits/tgate.spice` | low-Vt CMOS transmission gate |
 | `bpdrv` | `circuits/bpdrv.spice` | one bit's bottom-plate driver: input TG, VREFP (low-Vt pfet) and VREFN switches, break-before-make |
 | `cdac` | `circuits/cdac.spice` | both binary arrays of `cap_mim_m3_1` units (bit k one instance, m = mult = 2^k) with their drivers and dummies; drawn by `layout/cdac.tcl` and `layout/cdac_drv.tcl` |
-| `topsw` | `circuits/topsw.spice` | top plates to VCM and to each other while TOP |
-| `vcm` | `circuits/vcm.spice` | `res_high_po` divider to VDD/2 with a MOS decoupling capacitor |
+| `topsw` | `circuits/topsw.spice` | top plates to VCM and to each other while TOP; drawn by `layout/topsw.tcl` |
+| `vcm` | `circuits/vcm.spice` | `res_high_po` divider to VDD/2 with a MOS decoupling capacitor; drawn by `layout/vcm.tcl` |
 | `cta` | `circuits/cta.spice` | the charge-transfer preamplifier |
 | `latch` | `circuits/latch.spice` | PMOS-input StrongARM latch |
 | `cta_cmp` | `circuits/cta_cmp.spice` | the core: CTA, latch, clock phases, SR stage |
-| `schavo` | `circuits/schavo.spice` | the macro: all of the above, the clock buffer and the SAR logic |
+| `schavo` | `circuits/schavo.spice` | the macro: all of the above, the clock buffer and the SAR logic; drawn by `layout/schavo.tcl`, with its LEF; `circuits/schavo_macro.spice` is its LVS schematic (the logic as the routed block's cells) |
 | `sar_ctrl` | `rtl/sar_ctrl.sv` | the SAR logic (normal and tester modes); `rtl/sar_cosim.sv` wraps it for ngspice's d_cosim |
 | model | `model/schavo_model.sv` | the real-number model: charge on the top plates, a comparator with offset and seeded noise, and `rtl/sar_ctrl.sv` itself; `model/model_run.sv` converts a list of inputs |
+
+The deliverables an integrator takes are the macro's GDS and its LEF abstract, built by `make layout`
+(`build/layout/schavo.gds`, `build/layout/schavo.lef`; built, never committed). The whole macro is
+drawn: one top cell, 284.5 x 268.1 um (76,282 um^2, `schavo.area_um2` in `signoff/macro.toml`,
+against the plan's 0.08 mm^2), rendered by `make layout-png`:
+
+![schavo layout](doc/schavo_layout.png)
+
+The DAC's two arrays fill the top, mirrored, their driver rows under them. XP and XN come down the
+centre line between the rows, either side of a VSS shield, over `topsw` (which sits in the gap between
+the rows, reached by via3), cross the channel below on metal 5 over a metal-4 VSS plate, and run on
+with VSS shields into the comparator core, XP onto its INN track and XN onto its INP track straight
+below the arrays (DR-1), both of one length. The channel under the DAC carries the DAC code and TRK to
+both driver rows, TOP and VCM to `topsw`, EN, CLK and the decision to and from the core, and INN, VREFP
+and VREFN to the right-hand row. The core sits under the channel with its inputs on the centre line,
+`vcm` beside it, a riser of metal-4 lines between them down to a lane over the SAR logic's routed block
+(the stock OpenROAD flow, 184 x 49 um) at the bottom edge; the clock buffer and the two decision
+buffers are kit cells in a column at its left. INP, INN, VREFP and VREFN enter on the left edge, the
+digital pins on the bottom edge, and VDD (metal 4) and VSS (metal 5) are straps by the right edge, the
+macro's full height. Each block is placed by its own extent and wired to its own labels
+(`scripts/gds_pins.py` reads them from its GDS), so a redrawn block rebuilds the macro with `make
+layout`. The LEF blocks li1 and metal 1 to 5 over the whole macro, metal 5 over the arrays and along XP
+and XN included (MR-5, row `lef_blockage`). The datasheet has the pin table from the LEF.
 
 The datasheet (`doc/datasheet.md`) gives the pins, the conversion timing, the key parameters over the
 corners with the run behind each, the decision noise, the supply current split, the reference's

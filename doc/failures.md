@@ -247,6 +247,67 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
 - **Hold slack thin after routing.** Symptom: 0.09 ns of hold slack left at the fast corner with a
   hold margin of 0.1 ns (`make flow`). Fix: `HOLD_SLACK_MARGIN` 0.3 ns: 0.30 ns after routing.
 
+- **Labels off the pins' metal.** Symptom: LVS of the routed block alone left ports open, and 25 of
+  its 39 labels lay off drawn metal (`signoff run` on the block, tt). Cause: the flow's GDS writer
+  puts a DEF pin on the pin purpose only (met2.pin, met3.pin), which is not made, and the router's wire
+  stops inside the pin. Fix: `flow/pin_metal.tcl` (the flow's pre-final hook) draws each signal pin's
+  shape as a special wire of its own net on its own metal.
+- **Cells that differ from the kit's.** Symptom: Magic's full rules gave 54 licon.8a errors in the
+  routed block, all in clkdlybuf4s15_1 and buf_16. Cause: the flow's own copy of the library differs
+  from the kit's in six cells (poly, contacts or implant), and the flow writes its copy into the GDS.
+  Fix: those six cells are `DONT_USE_CELLS` in `flow/config.mk`.
+
+## Top-plate switches, VCM and the macro (`layout/topsw.tcl`, `vcm.tcl`, `schavo.tcl`, `scripts/pex_merge.py`)
+
+- **The VCM divider's tap corner.** Symptom: three DRC runs in a row failed at the divider's substrate
+  taps (li.3, then li.5 and licon.7, then difftap.3). Cause: the right-hand tap ran into the bottom
+  strap's tap, and the contact row had too little li and diffusion around its ends. Fix: the side tap
+  starts 0.7 um up; li 0.08 um and diffusion 0.125 um beyond the contact row (topsw's taps likewise).
+- **Fingers merged as one wide device.** Symptom: three nfet_01v8 fingers of 0.84 / 0.15 um drew 9%
+  more current at VGS = 1.8 V and 42% more at 0.6 V as one 2.52 um device, and 2% / 20% less as
+  w = 2.52 nf = 3 (ngspice, tt, against the three fingers). Cause: the kit's models are binned in w and
+  scale their threshold shift with w. Fix: the merge keeps each finger's w and writes m = mult = the
+  count, which gives the fingers' current to the last digit and the mean of their draws.
+- **A pin table that Tcl read as a command.** Symptom: the macro's script stopped with `invalid command
+  name "0"` while reading the logic block's labels. Cause: a bus label `dout[0]` written bare into a
+  Tcl file is a command substitution. Fix: `scripts/gds_pins.py` braces every net name.
+- **Lone via pads on the left row's stubs.** Symptom: the first macro's DRC failed met3.6 (least area) at the
+  left row's DAC-code stubs. Cause: each channel track ran from the riser to the right row's pins only,
+  so the left row's stubs ended on lone via pads. Fix: a track spans its riser and both rows' pins.
+- **The clock input shorted to VSS.** Symptom: LVS: "the ports VSS and CLK are shorted". Cause: the
+  kit row's VSS via stack stood 0.26 um from the clock input's metal2 line, and their pads touched.
+  Fix: the stacks moved to the row's end tap.
+- **topsw on the DAC's bit lines.** Symptom: LVS of the macro: VDD held bit 9's bottom plate (P side)
+  with its driver's devices. Cause: topsw sat in the gap between the driver rows up to y = -3.7 um,
+  where the left array's bit lines come down the gap to their tracks (metal1 from y = -6.2 um up,
+  bit 9's metal2 track to x = 109.9 um); topsw's VDD strap and its metal2 feed crossed them. Fix:
+  topsw's top at y = -7.0 um, its feeds below the bit lines' tracks.
+- **The abstract left metal 5 open over the arrays.** Symptom: the first LEF's metal-5 obstruction
+  reached only y = -20.9 um, under the lowest metal 5 that the macro draws, not over the arrays (MR-5).
+  Cause: Magic's `-hide` abstract blocks the area of the layers the cell draws, and the obstruction
+  layers are locked in the kit's technology, so painting them did nothing. Fix: the obstruction layers
+  are unlocked and painted in a cell of their own (in the top cell they would cut the metal under them),
+  placed after the GDS is written; `lef_blockage` checks the result.
+- **A configuration that named the file it was to make.** Symptom: `signoff extract signoff/macro.toml
+  schavo` stopped: "there is no file build/extracted/schavo_merged.spice". Cause: the macro's
+  `extracted` key names the merged netlist that the extraction is for. Fix: make extracts through a
+  copy of the configuration without that key.
+- **The first trial after the drivers left the input.** Symptom: at ss, code 1020, the extracted macro's
+  XN reached 1.881 V, 0.26 V past VDD + 0.2 V, 3 ns after TRK fell (`make crossings
+  RUNS=macro_conv-ss`; the waveforms of a copy of the run). Cause: the logic loaded the first trial
+  (0x200) at the same falling edge as TRK's, and in the routed block DP9 reached the right-hand driver
+  row about 1 ns after TRK: for that ns every N-side bottom plate headed for VREFP (the code 0), then
+  the MSB's came back. Co-simulation's bridges change both at once, so the converter's benches never
+  showed it. Fix: the first trial (and TEST and TCODE) are taken at the falling edge of cycle 2, a
+  cycle before TRK falls, while the drivers hold the bottom plates on the input (`rtl/sar_ctrl.sv`,
+  both logic benches' references); row `macro_top_window` in `signoff/macro.toml`.
+- **Two conversions over the run budget.** Symptom: the extracted macro's conversion of codes 3 and
+  1020 in one run took 16 min (busy machine) and over 15 min on a quiet one, against 10 min a run
+  (`signoff sim signoff/macro.toml macro_conv --corner tt`). Cause: its logic is about 2,700
+  transistors of the routed block; 75% of a run is ngspice's matrix load (device evaluation), about
+  100 s a simulated us; a tolerance change (abstol, vntol, chgtol) was slower and grounding the
+  logic's couplings saved nothing. Fix: one conversion a run, the code a point of the row.
+
 ## Whole converter (`circuits/schavo.spice`, `benches/conv.spice`, `testmode.spice`, `power.spice`)
 
 - **A 40 us deck over its time.** Symptom: `conv` at tt had not finished after 20 minutes. Cause:
