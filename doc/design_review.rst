@@ -679,11 +679,13 @@ part is not built yet says so and stands in ``signoff/pending``.
      - The logic loaded the first trial at the falling edge that drops TRK. In the routed block DP9
        reached the right-hand driver row about 1 ns after TRK (co-simulation changes both at once), so
        every N-side bottom plate headed for VREFP for that ns: at ss, code 1020, XN reached 1.881 V,
-       0.26 V past the DR-9 window, on the extracted macro.
+       0.26 V past the DR-9 window, on the extracted macro; at tt the macro converted code 3's centre
+       as 2 and 1020's as 1019 (the LSB's residue of -1.03 mV decided the wrong way).
      - high
      - The first trial, TEST and TCODE are taken at the falling edge of cycle 2, a cycle before TRK
        falls, while the drivers hold the bottom plates on the input (``rtl/sar_ctrl.sv``); the
        datasheet's schedule says so.
      - Row ``macro_top_window`` (and ``macro_code_error``) of ``signoff/macro.toml`` at tt, ss and ff
-       with the crossings; the logic's benches (``tests/rtl/``), whose references load the first
+       with the crossings: after the fix, at tt, codes 3 and 1020 exact and the window's margin 0.50 V
+       (``signoff sim signoff/macro.toml macro_conv --corner tt``, extracted macro); the logic's benches (``tests/rtl/``), whose references load the first
        trial at cycle 2.

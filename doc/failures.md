@@ -298,9 +298,12 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
   (0x200) at the same falling edge as TRK's, and in the routed block DP9 reached the right-hand driver
   row about 1 ns after TRK: for that ns every N-side bottom plate headed for VREFP (the code 0), then
   the MSB's came back. Co-simulation's bridges change both at once, so the converter's benches never
-  showed it. Fix: the first trial (and TEST and TCODE) are taken at the falling edge of cycle 2, a
+  showed it. At tt the same race cost the macro an LSB (code 3's centre converted as 2, 1020's as
+  1019). Fix: the first trial (and TEST and TCODE) are taken at the falling edge of cycle 2, a
   cycle before TRK falls, while the drivers hold the bottom plates on the input (`rtl/sar_ctrl.sv`,
-  both logic benches' references); row `macro_top_window` in `signoff/macro.toml`.
+  both logic benches' references); row `macro_top_window` in `signoff/macro.toml`. After it, at tt:
+  codes 3 and 1020 exact, the window's margin 0.50 V (`signoff sim signoff/macro.toml macro_conv
+  --corner tt`, extracted macro).
 - **Two conversions over the run budget.** Symptom: the extracted macro's conversion of codes 3 and
   1020 in one run took 16 min (busy machine) and over 15 min on a quiet one, against 10 min a run
   (`signoff sim signoff/macro.toml macro_conv --corner tt`). Cause: its logic is about 2,700
