@@ -689,3 +689,11 @@ part is not built yet says so and stands in ``signoff/pending``.
        with the crossings: after the fix, at tt, codes 3 and 1020 exact and the window's margin 0.50 V
        (``signoff sim signoff/macro.toml macro_conv --corner tt``, extracted macro); the logic's benches (``tests/rtl/``), whose references load the first
        trial at cycle 2.
+   * - F-6
+     - Planted fault ``lef_met5_open`` (guards MR-5): the abstract's list of blocked layers without
+       metal 5, so the LEF leaves metal 5 open over both arrays and along XP and XN.
+     - high
+     - None, because it is a deliberate test bug (``tests/faults/lef_met5_open.patch``, a patch to
+       ``layout/schavo.tcl``) that signoff applies to a copy, rebuilt by ``make layout``. By hand on
+       the built blocks: 9,581 um^2 left open on metal 5, nothing on the other layers.
+     - ``signoff run signoff/macro.toml`` faults check: row ``lef_blockage`` fails on it.
