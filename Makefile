@@ -207,9 +207,7 @@ $(LOGIC_LVS): $(FLOW_RESULTS)/6_final.v synth/final2spice.py synth/gates2spice.p
 
 # The macro's netlist for simulation: its flat extraction merged like the DAC's (extracted through a
 # copy of its configuration without the `extracted` key, which names this file)
-$(MACRO_MERGED): $(MACRO_GDS) $(LOGIC_LVS) scripts/pex_merge.py signoff/macro.toml circuits/schavo_macro.spice \
-  circuits/schavo.spice circuits/cdac.spice circuits/bpdrv.spice circuits/tgate.spice circuits/topsw.spice \
-  circuits/vcm.spice circuits/cta_cmp.spice circuits/cta.spice circuits/latch.spice
+$(MACRO_MERGED): $(MACRO_GDS) $(LOGIC_LVS) scripts/pex_merge.py signoff/macro.toml
 	@mkdir -p build/make
 	grep -v '^extracted = ' signoff/macro.toml > build/make/macro_extract.toml
 	$(SIGNOFF) extract build/make/macro_extract.toml schavo
@@ -218,8 +216,9 @@ $(MACRO_MERGED): $(MACRO_GDS) $(LOGIC_LVS) scripts/pex_merge.py signoff/macro.to
 # The DAC's netlist for simulation (plan 11.4, PM-4): Magic's flat extraction of cdac with its MIM
 # units and MOS fingers in parallel merged (m = mult = the count) and couplings under 0.1 fF left out.
 # A configuration takes it through its cdac [[cell]]'s `extracted`.
-$(CDAC_MERGED): $(CDAC_GDS) scripts/pex_merge.py signoff/cdac.toml circuits/cdac.spice circuits/bpdrv.spice \
-  circuits/tgate.spice
+# (not on the schematics: signoff matches the merged netlist against the schematic at every run, and a
+# planted schematic fault must not stop the build)
+$(CDAC_MERGED): $(CDAC_GDS) scripts/pex_merge.py signoff/cdac.toml
 	$(SIGNOFF) extract signoff/cdac.toml cdac
 	$(PYTHON) scripts/pex_merge.py --cell cdac build/extracted/cdac.spice $@
 

@@ -2,7 +2,9 @@
 * The core is driven as in benches/decision.spice; Vind = V(bp) - V(bn), OUT = 1 above the flip point.
 * Two interleaved bisections by alter in one .control loop, no reset. Each step is one tran of four
 * cycles: +20 mV, trial A, -20 mV, trial B, so A flips after a 1 and B after a 0.
-* 9 steps over +/-10 mV (0.04 mV). Prints vos_mv = (A + B) / 2 and hyst_mv = B - A.
+* 8 steps over +/-5 mV (0.04 mV): the extracted core's 120 samples of the sign-off lie within
+* -1.5 .. +1.7 mV (sigma about 0.8 mV), and a flip point outside the range fails the run (9 steps over
+* +/-10 mV took a ninth longer for the same step). Prints vos_mv = (A + B) / 2 and hyst_mv = B - A.
 * A wrong sentinel, a missing read or a search ending on its range's edge fails the run.
 * Gear: trapezoidal steps at reltol 1e-4 showed a false band of 0.3 to 1.25 mV. Gear still leaves
 * up to ~0.12 mV of numerical band at ff, so hyst_mv within that is not memory.
@@ -52,14 +54,14 @@ CLB outb 0 8f
 
 
 .control
-set loa = -10e-3
-set hia = 10e-3
-set lob = -10e-3
-set hib = 10e-3
+set loa = -5e-3
+set hia = 5e-3
+set lob = -5e-3
+set hib = 5e-3
 set bad = 0
 set nstep = 0
 save vdd out
-repeat 9
+repeat 8
   if $bad = 0
     let tra = ($loa + $hia)/2
     let trb = ($lob + $hib)/2
@@ -103,8 +105,8 @@ if $bad = 0
   let fa = ($loa + $hia)/2
   let fb = ($lob + $hib)/2
   * a search that stayed on an edge of its range has no flip point inside it
-  if abs(fa) > 9.9e-3 | abs(fb) > 9.9e-3
-    echo "FAIL: a flip point lies outside +/-10 mV (A = $&fa, B = $&fb)"
+  if abs(fa) > 4.95e-3 | abs(fb) > 4.95e-3
+    echo "FAIL: a flip point lies outside +/-5 mV (A = $&fa, B = $&fb)"
     set bad = 1
   end
 end

@@ -7,7 +7,7 @@ and the model (RV-1 to RV-7). The drawn core's crossings added CX-1 to CX-6, and
 logic's bench and flow and the datasheet's runs added MD-1 to MD-12. The plan for the drawn DAC,
 the drawn macro and its modes was reviewed with the signed-off converter (MR-1 to MR-7), and drawing
 the DAC added DA-1 to DA-4. The drawn DAC was reviewed (FR-1 to FR-5), the power-down and low-rate
-plan too (PM-1 to PM-5), and drawing the macro added MA-1 to MA-6. Each finding was shown on a concrete failing case and then mended in the
+plan too (PM-1 to PM-5), and drawing the macro added MA-1 to MA-7. Each finding was shown on a concrete failing case and then mended in the
 plan or the design, or listed. None eases a limit.
 
 The table below holds every finding with its severity, its fix and the bench, row of
@@ -697,3 +697,13 @@ part is not built yet says so and stands in ``signoff/pending``.
        ``layout/schavo.tcl``) that signoff applies to a copy, rebuilt by ``make layout``. By hand on
        the built blocks: 9,581 um^2 left open on metal 5, nothing on the other layers.
      - ``signoff run signoff/macro.toml`` faults check: row ``lef_blockage`` fails on it.
+   * - MA-7
+     - TOP leaves ``topsw`` down the centre gap on metal 2, 2.6 um left of XP's metal 4 over 14.5 um,
+       to the channel: a switching net beside one top plate only, against the plan's floorplan rule.
+       TOP moves at the sampling instant, when XP has just floated.
+     - low
+     - None: the coupling is about 0.03 fF (metal 2 two layers under and 2.6 um beside), 5 uV on
+       10.4 pF for TOP's 1.8 V step, and the step at TOP's fall into XTP and XTN's own gates is the
+       switches' injection, common to both plates. Listed for the next opening of the macro's script,
+       where TOP can go down under the VSS shield beside VCM.
+     - A reading of ``layout/schavo.tcl`` (an estimate, not a run).
