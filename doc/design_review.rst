@@ -560,7 +560,10 @@ part is not built yet says so and stands in ``signoff/pending``.
        Listed in ``signoff/pending`` (DA-4), for the macro's re-budget (MR-4).
      - The CI log's wall time and each bench's run time (``scripts/run_times.py``): clean-clone CI
        of b3dd92f, 38 min 0 s wall against the 30-minute aim, ``testmode`` 12.1 to 15.6 min a run,
-       ``conv`` 11.0 to 12.5, ``agree`` 11.2 to 12.6, about 261 run-minutes (196 before).
+       ``conv`` 11.0 to 12.5, ``agree`` 11.2 to 12.6, about 261 run-minutes (196 before). With
+       FR-1's levers, the faults rebuilding their own block and the offset search's eighth step,
+       clean-clone CI of 8b08b6f took 26 min 28 s with all four configurations (about 200
+       run-minutes; README).
    * - FR-1
      - CI far over its aim (clean-clone CI of dda529f: 42 min 32 s, 291 CPU-minutes, 202 of them
        whole-converter decks), and the cost is the DAC's element count; ``agree`` repeated

@@ -92,139 +92,143 @@ that the macro joins (`joined` in the configurations). Layout of `build/layout/c
 
 ## Results
 
-Run: `.ci/run` on a clean clone of commit b3dd92f (2026-12-23, fixed seeds, empty HOME), which runs
-`signoff run` on `signoff/core.toml`, `signoff/cdac.toml` and `signoff/schavo.toml` side by side.
-The comparator core `cta_cmp` and the DAC `cdac` are extracted from their layouts (`make layout`) in
-every bench that simulates them; the other blocks are hand-written transistors (schematic);
-`linearity` and `agree` run the real-number model with parameters from block benches through the
-sign-off's netlists. signoff's table calls a deck's netlist "schematic" whenever any block of it is,
-so its rows say "on the schematic"; each run's `cells.spice` names the cells extracted by Magic, and
-`agree` prints `extracted_core = 1`. Verdicts: **`SIGNOFF PASS core`** (DRC, LVS, extraction,
-`decision_time`, its layout fault), **`SIGNOFF PASS cdac`** (DRC, LVS, extraction, 5 of 5 rows, its
-layout fault) and **`SIGNOFF PASS schavo`** (35 of 35 rows, 3 of 3 faults). Corners tt (1.8 V,
-27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 105 C, res and cap low). The datasheet's
-key-parameter table (`doc/datasheet.md`) is generated from this run's values.
+Run: `.ci/run` on a clean clone of commit 8b08b6f (2026-12-24, fixed seeds, an empty HOME), which runs
+`signoff run` on `signoff/core.toml`, `signoff/cdac.toml`, `signoff/macro.toml` and
+`signoff/schavo.toml` side by side. Verdicts: **`SIGNOFF PASS core`** (DRC, LVS, extraction,
+`decision_time`, its layout fault), **`SIGNOFF PASS cdac`** (DRC, LVS, extraction, 6 of 6 spec items, its
+layout fault), **`SIGNOFF PASS macro`** (DRC, LVS of the whole macro, extraction, the LEF, 5 of 5 spec items,
+its LEF fault) and **`SIGNOFF PASS schavo`** (35 of 35 rows, both stretch rows met too, 3 of 3 faults); 287 project tests passed.
+CI took **26 min 28 s** wall (1,588 s) on 8 cores, within its 30-minute aim.
 
-| Row | Limit | tt | ss | ff | Source | Status |
-|---|---|---|---|---|---|---|
-| `offset_sigma`: offset sigma, 40 seeds | <= 2 mV | 0.81 mV | 0.79 mV | 0.85 mV | core extracted | met |
-| `offset_sigma_stretch` | <= 1 mV | 0.81 mV | 0.79 mV | 0.85 mV | core extracted | stretch, met |
-| `decision_time`: 1 mV input | <= 120 ns | 64.1 ns | 73.0 ns | 56.0 ns | core extracted | met |
-| `decision_time` in `signoff/core.toml` (the core alone) | <= 120 ns | 64.1 ns | 73.0 ns | 56.0 ns | core extracted | met; DRC 0, LVS match |
-| `code_error_typ`: 8 DC inputs | <= 1.5 LSB | 0 LSB | | | transistors (core and DAC extracted), logic co-simulated | met |
-| `code_error`: 8 DC inputs | <= 3 LSB | 0 LSB | 0 LSB | 0 LSB | transistors (core and DAC extracted), logic co-simulated | met |
-| `testmode`: wrong decisions at +/-2 LSB | 0 | 0 | 0 | 0 | transistors (core and DAC extracted), logic co-simulated | met |
-| `supply_current` at 200 kS/s | <= 50 uA | 18.8 uA (4.5 uA of it reference charge) | | | transistors (core and DAC extracted), logic as kit gates | met |
-| `dnl`: peak DNL, each of 20 seeds | <= 0.8 LSB | 0.027 .. 0.098 | 0.023 .. 0.090 | 0.031 .. 0.109 | model, weights from the extracted DAC | met |
-| `inl`: peak INL, each of 20 seeds | <= 1 LSB | 0.031 .. 0.077 | 0.024 .. 0.073 | 0.034 .. 0.085 | model, weights from the extracted DAC | met |
-| `sndr`: 97 kHz full-scale sine, each of 20 seeds | >= 58 dB | 61.62 .. 61.75 | 61.79 .. 61.86 | 61.37 .. 61.50 | model, noise on | met |
-| `sndr_stretch` | >= 60 dB | as `sndr` | | | model | stretch, met |
-| `model_agreement`: 8 DC inputs | <= 1 LSB | 0 LSB | 0 LSB | 0 LSB | model against transistors | met |
-| `logic_bench`: failed checks | 0 | 0 (14,460 checks, 86 conversions) | | | RTL around the model, Icarus | met |
-| `logic_reset`: unknown outputs | 0 | 0 | | | RTL, Icarus | met |
-| `flow_violations` | 0 | 0 | | | stock OpenROAD flow, sky130hd | met |
-| `flow_setup_slack`, 5% derate | >= 0 ns | 1.17 ns (worst of slow, slow_cold, fast) | | | OpenROAD | met |
-| `flow_hold_slack`, 5% derate | >= 0 ns | 0.30 ns (worst of slow, slow_cold, fast) | | | OpenROAD | met |
+In `signoff/schavo.toml` every bench that holds a drawn block simulates it from its layout: the core,
+`topsw` and `vcm` as Magic extracted them, the DAC from its merged extraction (`scripts/pex_merge.py`,
+PM-4); `conv` and `linearity` run the real-number model with parameters from block benches through the
+sign-off's netlists, and `conv` converts the 8 DC inputs on transistors and then runs the model on them
+(one transistor conversion a corner for `code_error` and `model_agreement`, FR-1). signoff's table calls
+a deck's netlist "schematic" whenever any block of it is (the kit cells, the logic's views), so its
+rows say "on the schematic"; each run's `cells.spice` names the cells extracted, and `conv` prints
+`extracted_core = 1`. In `signoff/macro.toml` the whole macro is extracted, its logic as the routed
+block's transistors. Corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 105 C,
+res and cap low); values are the least and greatest over the corners, samples and `at` points of each
+row, as signoff's tables give them. The datasheet's key-parameter table is generated from this run.
 
-DNL and INL come from noise-free transitions (DR-5) and SNDR from a coherent 4,096-point sine with
-the decision noise on; the offset is left out of `linearity` (it moves every code alike) and taken
-from the offset search in `agree` (the extracted core's systematic offset, with no mismatch draw:
-+0.29, +0.25 and +0.37 mV at tt, ss and ff). The model's bit weights come from the cdac charge bench
-on the extracted DAC, where every unit has its own mismatch draw. The flow's Liberty views are at
-1.60 V (slow, below the 1.62 V minimum) and 1.95 V (fast, below the 1.98 V maximum).
+The converter (`signoff/schavo.toml`, the specification's rows first, then the project's own):
 
-The drawn DAC alone (`signoff/cdac.toml`, same run, extracted):
-
-| Row | Bound | tt | ss | ff |
+| Row | Limit | Least .. greatest | Worst at | Status |
 |---|---|---|---|---|
-| `dac_settle`: MSB step to 1/4 LSB | <= 60 ns | 10.6 ns | 14.9 ns | 8.1 ns |
-| `top_plate_parasitic_p` / `_n`: the arrays' wiring and drivers | <= 500 fF | 370.6 / 370.5 fF | 370.6 / 370.5 fF | 370.9 / 370.4 fF |
-| `top_plate_parasitic_match` | <= 1% | 0.025% | 0.024% | 0.13% |
-| `dac_area`: both arrays with their drivers | <= 40,000 um^2 | 32,256 um^2 (238.9 x 134.9 um) | | |
+| Untrimmed offset sigma of CTA plus latch, 40 mismatch seeds | at most 2 mV | 0.61983 .. 0.67215 mV | ff, sigma of 40 samples | met on the schematic |
+| Untrimmed offset sigma of CTA plus latch, stretch | at most 1 mV | 0.61983 .. 0.67215 mV | ff, sigma of 40 samples | met on the schematic (stretch) |
+| Decision time of CTA plus latch for a 1 mV input | at most 120 ns | 55.998 .. 72.999 ns | ss | met on the schematic |
+| Largest code error on the 8 DC inputs, typical corner | at most 1.5 LSB | 0 LSB | tt | met on the schematic |
+| Largest code error on the 8 DC inputs, every corner | at most 3 LSB | 0 LSB | tt | met on the schematic |
+| Wrong tester-mode decisions at 2 LSB either side of forced codes' thresholds | at most 0 decisions | 0 decisions | tt | met on the schematic |
+| Supply current at 200 kS/s, reference charge and logic included | at most 50 uA | 18.602 uA | tt | met on the schematic |
+| Peak \|DNL\| on each of 20 capacitor-mismatch seeds (model) | at most 0.8 LSB | 0.0273 .. 0.1367 LSB | ff sample 11 | met on the schematic |
+| Peak \|INL\| on each of 20 capacitor-mismatch seeds (model) | at most 1 LSB | 0.0234 .. 0.0898 LSB | ff sample 20 | met on the schematic |
+| SNDR, near-Nyquist full-scale sine, each of 20 seeds (model) | at least 58 dB | 61.356 .. 61.86 dB | ff sample 11 | met on the schematic |
+| SNDR, near-Nyquist full-scale sine, stretch (model) | at least 60 dB | 61.356 .. 61.86 dB | ff sample 11 | met on the schematic (stretch) |
+| Largest model-to-transistor code difference on the 8 DC inputs | at most 1 LSB | 0 LSB | tt | met on the schematic |
+| Failed checks of the self-checking SAR logic bench around the model | at most 0 checks | 0 checks | tt | met |
+| Outputs unknown after reset, Icarus | at most 0 outputs | 0 outputs | tt | met |
+| Routing and DRC violations after the stock OpenROAD flow | at most 0 violations | 0 violations | tt | met |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 1.1382 ns | tt | met |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.3021 ns | tt | met |
+| Largest code error on the 8 DC inputs, input common mode 0.5 and 0.7 V | at most 1.5 LSB | 0 LSB | tt vcmi=0.5 | met on the schematic |
+| Wrong tester-mode decisions, input common mode 0.5 and 0.7 V | at most 0 decisions | 0 decisions | tt vcmi=0.5 | met on the schematic |
+| CTA differential gain at the latch's trip (DR-2 budget) | at least 10 V/V | 12.985 .. 16.114 V/V | ff vcmi=0.7 | met on the schematic |
+| Least Vds of the CTA's NMOS pair during the transfer (DR-2 budget: saturation kept) | at least 100 mV | 325.32 .. 573.76 mV | ss vcmi=0.5 | met on the schematic |
+| Decision time for 1 mV with the input common mode at its extremes | at most 120 ns | 55.996 .. 73.136 ns | ss vcmi=0.7 | met on the schematic |
+| CLK rising edge to the end of the CTA tail reset (after the DAC's 60 ns settling budget) | at least 65 ns | 92.657 .. 112.39 ns | ff | met on the schematic |
+| CTA gain at the latch's trip, fast and hot at 1.62 V (RV-1) | at least 10 V/V | 11.557 V/V | ff vdd=1.62 | met on the schematic |
+| CLK rising edge to the end of the CTA tail reset, fast and cold (RV-1) | at least 65 ns | 83.287 ns | ff temp=-40 | met on the schematic |
+| Decision time for 1 mV, slow at 105 C, under 100 ns at every crossing (RV-1) | at most 100 ns | 78.536 ns | ss temp=105 | met on the schematic |
+| Least Vds of the CTA's NMOS pair, slow at 105 C (RV-1) | at least 100 mV | 142.28 mV | ss temp=105 | met on the schematic |
+| LFIRE to OUT or OUTB at VDD/2 for a 1 mV input (RV-1) | at most 30 ns | 2.5291 .. 6.6331 ns | ss | met on the schematic |
+| Margin of the top plates inside -0.2 V .. VDD + 0.2 V over every conversion (DR-9) | at least 0 V | 0.1781 .. 0.5056 V | ss | met on the schematic |
+| Margin of the top plates inside -0.2 V .. VDD + 0.2 V, input common mode 0.5 and 0.7 V (DR-9) | at least 0 V | 0.2752 .. 0.4041 V | tt vcmi=0.5 | met on the schematic |
+| Input TG path on-resistance at its worst input, body effect included (DR-3) | at most 500 Ohm | 66.78 .. 402.05 Ohm | ss | met |
+| Sampled value against the source, near-Nyquist full-scale sine, after a fitted constant delay | at most 0.5 LSB | 0.025254 .. 0.20778 LSB | ss | met |
+| Top-plate step ratio that is 0.25 only with the sign of DR-1 | at least 0.24, at most 0.26  | 0.25004 .. 0.25005 | ff | met |
+| MSB step to 1/4 LSB at the comparator's input, with the bench's reference (budget 60 ns) | at most 60 ns | 8.048 .. 14.827 ns | ss | met |
+| Peak \|DNL\| of the extracted arrays with no mismatch draw (model): the wiring's share | at most 0.1 LSB | 0.0352 .. 0.0508 LSB | ff | met on the schematic |
+| Peak \|INL\| of the extracted arrays with no mismatch draw (model): the wiring's share | at most 0.1 LSB | 0.0313 .. 0.0469 LSB | ff | met on the schematic |
+| Input-referred decision noise, rms, differential: an estimate from .noise on the CTA at frozen points of its transfer | at most 350 uV | 128.96 .. 235.83 uV | ff | met |
 
-The project's own rows (design review and budgets) in `signoff/schavo.toml`, same run, core and DAC
-extracted:
+The drawn macro (`signoff/macro.toml`), the core alone (`signoff/core.toml`) and the DAC alone
+(`signoff/cdac.toml`):
 
-| Row | Bound | tt | ss | ff |
+| Row | Limit | Least .. greatest | Worst at | Status |
 |---|---|---|---|---|
-| `cta_gain_at_trip` (DR-2), VCMI 0.5 / 0.6 / 0.7 V | >= 10 | 14.71 / 14.73 / 14.70 | 16.11 / 16.10 / 15.99 | 13.00 / 13.01 / 12.99 |
-| `cta_vds_min` (DR-2), VCMI 0.5 / 0.6 / 0.7 V | >= 100 mV | 347 / 428 / 510 mV | 325 / 409 / 501 mV | 415 / 494 / 574 mV |
-| `decision_time_vcmi`, VCMI 0.5 / 0.7 V | <= 120 ns | 64.1 / 64.1 ns | 72.9 / 73.1 ns | 56.0 / 56.0 ns |
-| `tail_reset_release` (R2-1) | >= 65 ns | 103.3 ns | 112.4 ns | 92.7 ns |
-| `latch_regeneration` (RV-1): LFIRE to OUT or OUTB at VDD/2 | <= 30 ns | 3.7 ns | 6.6 ns | 2.5 ns |
-| `cta_gain_at_trip_ff_low_supply` (RV-1), ff at 1.62 V | >= 10 | | | 11.56 |
-| `tail_reset_release_ff_cold` (RV-1), ff at -40 C | >= 65 ns | | | 83.3 ns |
-| `decision_time_ss_hot` (RV-1), ss at 105 C | <= 100 ns | | 78.5 ns | |
-| `cta_vds_min_ss_hot` (RV-1), ss at 105 C | >= 100 mV | | 142 mV | |
-| `code_error_vcmi` (R2-1), VCMI 0.5 / 0.7 V | <= 1.5 LSB | 0 / 0 LSB | see the crossings | see the crossings |
-| `testmode_vcmi` (R2-1), VCMI 0.5 / 0.7 V | 0 | 0 / 0 | see the crossings | see the crossings |
-| `top_plate_window` (DR-9): margin inside -0.2 V .. VDD + 0.2 V | >= 0 V | 0.34 V | 0.18 V | 0.50 V |
-| `top_plate_window_vcmi` (DR-9), VCMI 0.5 / 0.7 V | >= 0 V | 0.28 / 0.40 V | see the crossings | see the crossings |
-| `input_tg_ron` (DR-3) | <= 500 Ohm | 122 Ohm | 402 Ohm | 67 Ohm |
-| `sampling_error` (DR-3) | <= 0.5 LSB | 0.05 LSB | 0.21 LSB | 0.03 LSB |
-| `dac_sign` (DR-1) | 0.24 .. 0.26 | 0.250 | 0.250 | 0.250 |
-| `dac_settle` (DR-8 bench): MSB step to 1/4 LSB | <= 60 ns | 10.6 ns | 14.9 ns | 8.1 ns |
-| `dac_dnl_nominal` (DA-1): the extracted arrays, no mismatch draw | <= 0.1 LSB | 0.039 LSB | 0.035 LSB | 0.051 LSB |
-| `dac_inl_nominal` (DA-1): the same | <= 0.1 LSB | 0.035 LSB | 0.032 LSB | 0.047 LSB |
-| `decision_noise` (an estimate from .noise on the CTA) | <= 350 uV | 175 uV | 129 uV | 236 uV |
+| Code error of the extracted macro, its logic as transistors, at the centres of codes 3 and 1020 after a short reset | at most 1.5 LSB | 0 LSB | tt code=3 | met |
+| Margin of the extracted macro's top plates inside -0.2 V .. VDD + 0.2 V, codes 3 and 1020 (DR-9) | at least 0 V | 0.49642 .. 0.51477 V | tt code=1020 | met |
+| The macro's area, the plan's budget of 0.08 mm^2 | at most 80000 um^2 | 76282 um^2 | the bounding box of schavo | met |
+| Area over both DAC arrays and along XP and XN that the LEF leaves open on li1 to met5 (MR-5) | at most 0 um^2 | 0 um^2 | tt | met |
 
-Also printed by the same run: a DAC side's capacitance (`dacw.ctot_pf`) 9.83 / 11.95 / 8.09 pF at
-tt / ss / ff (9.47 / 11.52 / 7.70 pF on the schematic before the DAC was drawn: each unit gains about
-0.38 fF of top-plate strap over its own bottom plate); the top plate's parasitic as the model takes
-it, with the top-plate switches and the core's input (`cpar_p`) 526 / 533 / 531 fF; the core's own
-supply current clocked at 3.2 MHz (`decision.idd_core_ua`) 9.6 / 7.7 / 13.0 uA; the CTA output
-common-mode drop at the latch's trip 1044 / 1010 / 1027 mV; the offset mean over 40 seeds 0.04 /
-0.01 / 0.08 mV; the decision's memory band (`offset.hyst_mv`) within -0.04 .. +0.04 mV, one step
-of the search. The offset split by device group is in `doc/offset_split.md`.
+| Row | Limit | Least .. greatest | Worst at | Status |
+|---|---|---|---|---|
+| Decision time of the extracted comparator core for a 1 mV input | at most 120 ns | 56.006 .. 73.025 ns | ss | met |
+
+| Row | Limit | Least .. greatest | Worst at | Status |
+|---|---|---|---|---|
+| MSB step to 1/4 LSB at the comparator's input, extracted arrays, with the bench's reference | at most 60 ns | 8.057 .. 14.854 ns | ss | met |
+| P top plate's parasitic capacitance, the arrays' wiring and drivers | at most 500 fF | 370.55 .. 370.94 fF | ff | met |
+| N top plate's parasitic capacitance, the arrays' wiring and drivers | at most 500 fF | 370.45 .. 370.46 fF | tt | met |
+| Difference of the two top plates' parasitics over their mean | at most 1 % | 0.024168 .. 0.13236 % | ff | met |
+| Both arrays with their drivers | at most 40000 um^2 | 32256 um^2 | the bounding box of cdac | met |
+
+The macro's area, 76,282 um^2 (284.5 x 268.1 um), is `schavo.area_um2`. The comparator's offset
+sigma moved from 0.79 .. 0.85 mV to 0.62 .. 0.67 mV with this run: `topsw` is now simulated from its
+layout in the offset bench, so each seed draws a different set of device mismatches (forty samples
+estimate a sigma within about 11%); the offset search also runs over +/-5 mV in 8 steps instead of
++/-10 mV in 9 (the same 0.04 mV step, the same values on the same seeds). The flow's Liberty views are
+at 1.60 V (slow, below the 1.62 V minimum) and 1.95 V (fast, below the 1.98 V maximum).
 
 Planted faults, each passing on the clean design and caught on a copy: `input_tg_phase_swap` (a
-patch to `circuits/bpdrv.spice`) by `track` at tt on the schematic (`input_tg_ron` 155.8 kOhm
-against 500); `cdac_bits_swapped` (two bits' capacitor counts exchanged in `circuits/cdac.spice`) by
-`make model-check SCHEMATIC=1`, one model run at tt on the schematic (peak DNL 64 LSB against 0.8);
-`tcode_read_live` (a patch to `rtl/sar_ctrl.sv`) by `logic_bench`; `latch_gate_wrong_output` (a
-patch to `layout/cta_cmp.tcl`, rebuilt by `make layout`) by LVS in `signoff/core.toml`; and
-`cdac_column_wrong_bit` (a column pair of bit 7 drawn as bit 8 in `layout/cdac.tcl`) by LVS in
-`signoff/cdac.toml`. The two circuit faults are caught on the schematic because every other bench
+patch to `circuits/bpdrv.spice`) by `track` at tt on the schematic; `cdac_bits_swapped` (two bits'
+capacitor counts exchanged in `circuits/cdac.spice`) by `make model-check SCHEMATIC=1`;
+`tcode_read_live` (a patch to `rtl/sar_ctrl.sv`) by `logic_bench`; `latch_gate_wrong_output` (a patch
+to `layout/cta_cmp.tcl`, rebuilt by make) by LVS in `signoff/core.toml`; `cdac_column_wrong_bit` (a
+column pair of bit 7 drawn as bit 8 in `layout/cdac.tcl`) by LVS in `signoff/cdac.toml`; and
+`lef_met5_open` (the abstract's blockage list without metal 5, `layout/schavo.tcl`) by `lef_blockage`
+in `signoff/macro.toml`. The two circuit faults are caught on the schematic because every other bench
 simulates the drawn DAC from its layout, which a patch to its schematic does not reach (MR-1).
 
-Longer model records outside CI (`make dnl`, `make sndr`, 20 seeds at each of tt, ss and ff, in
-`doc/records/`, run before the DAC was drawn, on the schematic DAC's weights): peak DNL 0.129 LSB at
-most by transitions and 0.188 LSB by code density with the noise on; SNDR of a 16,384-point sine
-61.4 dB at least; every seed met. The supply current split between the blocks (`make power-split`)
-is in the datasheet.
+The model's longer records in `doc/records/` (`make dnl`, `make sndr`) were made before the DAC was
+drawn, on the schematic DAC's weights, and are not rerun yet (FR-4, in `signoff/pending`). The supply
+current split between the blocks (`make power-split`) is in the datasheet.
 
-Run times (DR-6, RV-5, DA-4), from the same run, printed by `scripts/run_times.py` after the
-sign-off: wall seconds of each run on one thread (a co-simulated deck also keeps an Icarus thread
-busy; a command bench's run counts its own simulations and model runs), `signoff/core.toml` and
-`signoff/cdac.toml` on 1 core each beside `signoff/schavo.toml` on 8:
+Run times (DR-6, RV-5, DA-4, MR-4), from the same run, printed by `scripts/run_times.py` after the
+sign-off: wall seconds of each run on one thread (a co-simulated deck also keeps an Icarus thread busy;
+a command bench's run counts its own simulations and model runs); `signoff/schavo.toml` on 8 cores
+beside the other three on one each (11 runs at once on 8 cores, so each run is slower than alone):
 
-| Bench | Runs | Shortest | Longest | Sum |
-|---|---|---|---|---|
-| `decision` (core alone) | 3 | 14.8 s | 29.9 s | 75 s |
-| `dacw` (DAC alone) | 3 | 65.9 s | 107.4 s | 270 s |
-| `dacpar` (DAC alone) | 3 | 1.6 s | 57.3 s | 64 s |
-| `offset` | 120 samples | 23.4 s | 37.5 s | 57.2 min |
-| `decision` | 15 | 12.1 s | 21.7 s | 212 s |
-| `conv` | 5 | 11.0 min | 12.5 min | 58.5 min |
-| `testmode` | 5 | 12.1 min | 15.6 min | 68.4 min |
-| `power` (one conversion after a settled start) | 1 | 6.5 min | 6.5 min | 6.5 min |
-| `linearity` (model) | 63 samples | 13.6 s | 21.1 s | 16.1 min |
-| `agree` (model and a transistor conversion) | 3 | 11.2 min | 12.6 min | 36.3 min |
-| `noise` | 3 | 1.9 s | 2.5 s | 7 s |
-| `logic` | 1 | 0.2 s | 0.2 s | 0.2 s |
-| `flow` (stock OpenROAD flow, one thread) | 1 | 2.7 min | 2.7 min | 2.7 min |
-| `track` | 3 | 41.5 s | 60.1 s | 145 s |
-| `dacw` | 3 | 37.3 s | 41.0 s | 117 s |
+| Configuration | Bench | Runs | Shortest | Longest | Sum |
+|---|---|---|---|---|---|
+| core | `decision` | 3 | 16.7 s | 51.7 s | 88 s |
+| cdac | `dacw` | 3 | 49.9 s | 112.0 s | 271 s |
+| cdac | `dacpar` | 3 | 1.9 s | 44.1 s | 49 s |
+| macro | `macro_conv` (one extracted-macro conversion a run) | 2 | 8.3 min | 15.9 min | 24.3 min |
+| macro | `lefcheck` | 1 | 0.4 s | 0.4 s | 0.4 s |
+| schavo | `offset` | 120 samples | 22.0 s | 39.6 s | 54.3 min |
+| schavo | `testmode` | 5 | 7.8 min | 9.8 min | 44.5 min |
+| schavo | `conv` (transistors, then the model) | 5 | 7.5 min | 9.1 min | 41.8 min |
+| schavo | `linearity` (model) | 63 samples | 13.6 s | 21.8 s | 16.0 min |
+| schavo | `power` | 1 | 6.3 min | 6.3 min | 6.3 min |
+| schavo | `decision` | 15 | 12.5 s | 15.4 s | 208 s |
+| schavo | `flow` (stock OpenROAD flow, one thread) | 1 | 2.9 min | 2.9 min | 2.9 min |
+| schavo | `track` | 3 | 27.6 s | 28.4 s | 84 s |
+| schavo | `dacw` | 3 | 21.1 s | 23.7 s | 67 s |
+| schavo | `noise` | 3 | 2.0 s | 2.4 s | 7 s |
+| schavo | `logic` | 1 | 0.2 s | 0.2 s | 0.2 s |
 
-About 261 run-minutes in all. The core's configuration ended in 58 s and the DAC's in 203 s;
-`signoff run signoff/schavo.toml` took 2,215 s wall, 2,172 s of it for its rows and 43 s for its
-three faults. The whole of CI (`.ci/run`, wall): 38 min 0 s (2,280 s), **over the 30-minute aim**,
-and the whole-converter decks take 11 to 15.6 min a run against the plan's 10 minutes (listed in
-`signoff/pending` as DA-4). The drawn DAC makes each conversion deck about 1.7 times as long as with
-the schematic DAC (8 min 58 s against 5 min 18 s for `conv` at tt, side by side on an otherwise
-quiet machine): its 2,316 MIM units (268 of them the edge dummies on VSS), 1,984 wiring capacitors
-and 504 transistors against 22 capacitor banks and 394 transistors. Before the DAC was drawn the same
-CI took 27 min 2 s (commit 1b51d08).
+About 200 run-minutes of benches (261 in the run before, 38 min 0 s wall, commit b3dd92f). The
+configurations ended after 66 s (core), 205 s (cdac), 1,246 s (macro, its flow, top cell and merged
+extraction built inside it first) and 1,522 s (schavo). The levers: one transistor conversion a corner
+(`agree` went, 36 run-minutes), the DAC's merged netlist (a conversion deck about a third shorter), the
+layout faults rebuilding their own block only, and the offset search's eighth step. The macro's
+conversion of code 1020 took 15.9 min in this run against the plan's 10 min a run (8.3 min for code 3;
+both about 8 min side by side on a quiet machine, `signoff sim signoff/macro.toml macro_conv --corner
+tt`); listed in `signoff/pending` (MR-4).
 
 ## Overrange and the crossings
 
