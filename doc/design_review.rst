@@ -7,7 +7,7 @@ and the model (RV-1 to RV-7). The drawn core's crossings added CX-1 to CX-6, and
 logic's bench and flow and the datasheet's runs added MD-1 to MD-12. The plan for the drawn DAC,
 the drawn macro and its modes was reviewed with the signed-off converter (MR-1 to MR-7), and drawing
 the DAC added DA-1 to DA-4. The drawn DAC was reviewed (FR-1 to FR-5), the power-down and low-rate
-plan too (PM-1 to PM-5), and drawing the macro added MA-1 to MA-7. Each finding was shown on a concrete failing case and then mended in the
+plan too (PM-1 to PM-5), and drawing the macro added MA-1 to MA-8. Each finding was shown on a concrete failing case and then mended in the
 plan or the design, or listed. None eases a limit.
 
 The table below holds every finding with its severity, its fix and the bench, row of
@@ -710,3 +710,18 @@ part is not built yet says so and stands in ``signoff/pending``.
        switches' injection, common to both plates. Listed for the next opening of the macro's script,
        where TOP can go down under the VSS shield beside VCM.
      - A reading of ``layout/schavo.tcl`` (an estimate, not a run).
+   * - MA-8
+     - The extracted macro at ff (1.98 V, 105 C, its logic the routed block's transistors) miscounts:
+       TOP falls at 1,095 ns, a cycle early, and stays low 8 cycles instead of 11; code 3's run ends
+       with no DONE, code 1020's converts as 273. At ss both codes are exact, at tt both exact in CI.
+       The co-simulated converter (``conv``, ``testmode``) is right at ff, so the logic's function is
+       not at fault; the routed block at ff, its clock (the kit clock buffer's CLKI over the lane, the
+       riser and the channel) or its reset are.
+     - high
+     - Not mended yet. Tried: the core's supplies fed at its right end only, as before the left-end
+       feed through the kit row (``build/``, a copy of ``layout/schavo.tcl`` without that feed, merged
+       extraction, ``signoff sim ... macro_conv --corner ff``): the same 273 and the same cut
+       conversion, so that feed is not the cause. Next: probe CLKI at the logic's pin and the
+       counter's flops at ff.
+     - ``make crossings`` (the macro's row at ss and ff, ``doc/crossings.md``); ``signoff/pending``
+       (macro-corners).

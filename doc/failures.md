@@ -311,6 +311,12 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
   100 s a simulated us; a tolerance change (abstol, vntol, chgtol) was slower and grounding the
   logic's couplings saved nothing. Fix: one conversion a run, the code a point of the row.
 
+- **The extracted macro miscounts at ff (not mended).** Symptom: at ff, 1.98 V, 105 C, TOP fell a
+  cycle early (1,095 ns) and stayed low 8 cycles, not 11; code 3 gave no DONE and code 1020 gave 273
+  (`make crossings`, runs macro_conv-ff). At ss and tt the same macro converts both codes exactly.
+  Cause: not isolated; the core's left-end supply feed was ruled out by a run without it (same
+  result). Listed as MA-8 and in `signoff/pending`.
+
 ## Whole converter (`circuits/schavo.spice`, `benches/conv.spice`, `testmode.spice`, `power.spice`)
 
 - **A 40 us deck over its time.** Symptom: `conv` at tt had not finished after 20 minutes. Cause:
