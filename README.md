@@ -255,12 +255,7 @@ rails (review finding CX-6).
 `overrange` at ss and ff. `BENCHES=`, `CROSSINGS=` or `RUNS=` (BENCH-CORNER) restrict the runs, and
 the table then marks itself partial and names the runs that did not run. `crossings/crossings.toml`
 must name the same cells, schematics and layouts as `signoff/schavo.toml` (else nothing runs), and a
-layout that its cells name is built first. The committed table is the whole run on the drawn core
-and DAC (`make crossings JOBS=7` on the tree of commit b3dd92f, 2026-12-23, 58 of 58 runs, every row
-met; 3.0 CPU hours, 36 min wall); the worst figures: decision 78.5 ns and the CTA pair's least Vds
-142 mV at ss, 1.62 V, 105 C; gain at the trip 11.5 at ss, 105 C and ff, 1.62 V; latch regeneration
-21.7 ns at sf, 1.62 V, -40 C, res and cap low; the input path's Ron 402 Ohm at ss, 1.62 V, -40 C, res and cap
-low; the DAC's settling 23.5 ns at ss, 105 C; the top plates' margin 0.11 V at ss with VCMI 0.5 V. A case beyond the rows, ss at 105 C with VCMI 0.5 V, is listed in `signoff/pending` (CX-2).
+layout that its cells name is built first. The committed table is the whole run on the drawn blocks (`make crossings JOBS=7` on the tree of commit 1de9b43, 2026-12-24, 60 of 60 runs, 32 min wall), now with the drawn macro's row at ss and ff. Every row of the crossings' own configuration is met. The macro's row is met at ss (codes 3 and 1020 exact) and fails at ff: the extracted macro's logic miscounts there (TOP falls a cycle early and stays low 8 cycles; code 3 gives no DONE, code 1020 gives 273), listed as MA-8 in `signoff/pending`, not mended.
 
 ## Set-up
 
