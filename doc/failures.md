@@ -304,6 +304,13 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
   both logic benches' references); row `macro_top_window` in `signoff/macro.toml`. After it, at tt:
   codes 3 and 1020 exact, the window's margin 0.50 V (`signoff sim signoff/macro.toml macro_conv
   --corner tt`, extracted macro).
+- **A planted schematic fault that stopped a build.** Symptom: in the first clean-clone CI of the
+  drawn macro, the faults check of `signoff/schavo.toml` failed: `cdac_bits_swapped` "exited with 2"
+  instead of printing its DNL. Cause: the DAC's merged netlist depended on `circuits/cdac.spice`, so the
+  patched copy re-extracted the drawn DAC against the patched schematic, whose LVS refused it, and
+  `make model-check` stopped before its run. Fix: the merged netlists depend on the layout only (signoff
+  matches them against the schematic at every run); the next clean-clone CI (8b08b6f) caught all three
+  faults.
 - **Two conversions over the run budget.** Symptom: the extracted macro's conversion of codes 3 and
   1020 in one run took 16 min (busy machine) and over 15 min on a quiet one, against 10 min a run
   (`signoff sim signoff/macro.toml macro_conv --corner tt`). Cause: its logic is about 2,700
