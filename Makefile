@@ -38,8 +38,9 @@ CORE_GDS := build/layout/cta_cmp.gds
 CDAC_GDS := build/layout/cdac.gds
 TOPSW_GDS := build/layout/topsw.gds
 VCM_GDS := build/layout/vcm.gds
+CLKLIM_GDS := build/layout/clklim.gds
 # the drawn leaf blocks, which the converter's benches simulate from their layouts
-LAYOUTS := $(CORE_GDS) $(CDAC_GDS) $(TOPSW_GDS) $(VCM_GDS)
+LAYOUTS := $(CORE_GDS) $(CDAC_GDS) $(TOPSW_GDS) $(VCM_GDS) $(CLKLIM_GDS)
 # the macro: its top cell (and LEF) from the leaf blocks and the logic's routed block (the stock flow)
 MACRO_GDS := build/layout/schavo.gds
 FLOW_RESULTS := build/flow/results/sky130hd/sar_ctrl/base
@@ -59,7 +60,7 @@ GATES := build/synth/sar_logic.spice
 
 all: logic
 
-# --- the SAR logic: Icarus image for d_cosim, and the synthesised gates for the power bench --------
+# --- the SAR logic: Icarus image for d_cosim, and the synthesised gates for the power benches ------
 logic: $(COSIM) $(GATES)
 
 $(COSIM): $(RTL)
@@ -189,7 +190,7 @@ $(CDAC_GDS): layout/cdac_drv.tcl
 # The macro (layout/schavo.tcl) places each block by its own extent and wires to its labels, which
 # scripts/gds_pins.py reads from the block's GDS; the logic is the stock flow's routed block. Magic
 # writes the LEF (build/layout/schavo.lef) in the same session.
-MACRO_BLOCKS := cdac cta_cmp topsw vcm sar_ctrl
+MACRO_BLOCKS := cdac cta_cmp topsw vcm clklim sar_ctrl
 $(MACRO_GDS): $(foreach b,$(MACRO_BLOCKS),build/layout/$(b).gds build/layout/$(b).pins.tcl)
 build/layout/%.pins.tcl: build/layout/%.gds scripts/gds_pins.py
 	$(KLAYOUT_PYTHON) scripts/gds_pins.py $< $@

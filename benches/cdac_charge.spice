@@ -19,7 +19,7 @@ VXN xn 0 DC {vdd/2} AC 0
 VTRK trk 0 0
 VTOP top 0 0
 XTSW xp xn vcm top vdd 0 topsw
-XVCM vcm vdd 0 vcm
+XVCM vcm 0 0 vdd 0 vcm
 * the core in precharge (CLK high, EN low), as during a bit cycle's DAC settling
 VCLK clk 0 {vdd}
 VEN en 0 0

@@ -1,4 +1,5 @@
 * Schavo dacw bench: each DAC bit's capacitance a side, and the settling after the MSB's edge
+* The top plates carry the comparator core (cta_cmp) in its precharge state.
 * Part 1 (0 to 1.6 us, ideal reference): the held MSB's charge sets the scale, then bits 9..0 step
 * up 100 ns apart on floating top plates, each weighed by the P top plate's step over its bottom
 * plate's step; the dummy is weighed against bit 0.
@@ -7,6 +8,7 @@
 * Prints settle_ns, DP9's edge until the top plates stay within 1/4 LSB (input-referred), and
 * dr1_ratio = vd(512) / vd(256), 0.25 in the DR-1 frame.
 .include $ROOT/circuits/cdac.spice
+.include $ROOT/circuits/cta_cmp.spice
 
 VDD vdd 0 {vdd}
 VREF vref_s 0 {vref}
@@ -38,10 +40,15 @@ SXP vxp xp hld 0 swb
 SXN vxn xn hld 0 swb
 VTOP top 0 0
 XTSW xp xn vcm top vdd 0 topsw
-XVCM vcm vdd 0 vcm
-* the comparator core's input gates (CTA pair, estimate)
-CCP xp 0 100f
-CCN xn 0 100f
+* VCM converting: PD and WAKE low
+XVCM vcm 0 0 vdd 0 vcm
+* the comparator core on the top plates, XN to its first input as in the macro, so that its own input
+* capacitance loads them. CLK and EN held high, as while the DAC settles after each trial's rising
+* edge: outputs precharged, and the pair's floating tail above the gates' cutoff (in use CLK's rise
+* kicks it there, and its reset comes ~95 ns later; here it sits at its DC point, ~1.16 V at tt)
+VCKC clkc 0 {vdd}
+VENC enc 0 {vdd}
+XCMP xn xp clkc enc cmp cmpb vdd 0 cta_cmp
 
 * control (full swing, 1 ns edges). Part 1: TRK falls at 100 ns; DP9 rises at 200 ns (held) and falls
 * at 300 ns; DP9..DP0 rise at 400, 500 .. 1300 ns (floating); DP0 falls at 1350 ns; TRK rises at 1400 ns.

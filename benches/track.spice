@@ -38,7 +38,7 @@ VDP0 dp0 0 PWL(0 {vdd} 8.80u {vdd} 8.801u 0)
 
 XDAC xp xn inp inn vrefp vrefn trk dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 vdd 0 cdac
 XTSW xp xn vcm top vdd 0 topsw
-XVCM vcm vdd 0 vcm
+XVCM vcm 0 0 vdd 0 vcm
 * the comparator core's input gates (CTA pair, estimate)
 CCP xp 0 100f
 CCN xn 0 100f

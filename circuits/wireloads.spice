@@ -4,7 +4,7 @@
 * macro's extraction (signoff/macro.toml) gives the real wires. Both views of the SAR logic
 * (circuits/sar_logic_cosim.spice and the synthesised gates, synth/gates2spice.py) place this
 * subcircuit on their ports; the benches include this file (scripts/benchgen.py).
-.subckt schavo_wires CLKI TRK TOP EN DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 VSS
+.subckt schavo_wires CLKI TRK TOP EN DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 WAKE VSS
 * ~150 um from the clock buffer to the core and the logic
 CwCLKI CLKI VSS 25f
 * ~200 um to the DAC drivers and the top-plate switches
@@ -21,4 +21,6 @@ CwDP3 DP3 VSS 30f
 CwDP2 DP2 VSS 30f
 CwDP1 DP1 VSS 30f
 CwDP0 DP0 VSS 30f
+* ~100 um along the lane to the VCM divider
+CwWAKE WAKE VSS 15f
 .ends schavo_wires

@@ -7,7 +7,7 @@ and the model (RV-1 to RV-7). The drawn core's crossings added CX-1 to CX-6, and
 logic's bench and flow and the datasheet's runs added MD-1 to MD-12. The plan for the drawn DAC,
 the drawn macro and its modes was reviewed with the signed-off converter (MR-1 to MR-7), and drawing
 the DAC added DA-1 to DA-4. The drawn DAC was reviewed (FR-1 to FR-5), the power-down and low-rate
-plan too (PM-1 to PM-5), and drawing the macro added MA-1 to MA-8. Each finding was shown on a concrete failing case and then mended in the
+plan too (PM-1 to PM-5), drawing the macro added MA-1 to MA-8, and the power-down and low-rate modes MO-1 to MO-8. Each finding was shown on a concrete failing case and then mended in the
 plan or the design, or listed. None eases a limit.
 
 The table below holds every finding with its severity, its fix and the bench, row of
@@ -467,9 +467,13 @@ part is not built yet says so and stands in ``signoff/pending``.
      - At 20 kS/s (CLK 320 kHz) at ff, 1.98 V, 105 C the top plates float 34.4 us instead of
        3.44 us and droop 1 to 2.5 LSB through the top-plate switches' leakage.
      - medium
-     - A T-switch (or a mend with the same effect) keeping ``sampling_error``, and a low-rate row
-       that prints the droop. Not built yet.
-     - ``signoff/pending`` (MR-3).
+     - ``topsw`` as two low-Vt nfets (2 x 6 / 0.5 um a side, no pfet, no XP-XN switch): the
+       droop at ff, 1.62 V, 105 C fell from 11.3 LSB (the three TGs, whose low-Vt pfets leaked
+       1.8 nA/um) to 0.016 LSB; ``sampling_error`` 0.21 LSB at ss and the aperture delay 28 ns,
+       as before (``track``).
+     - Rows ``droop_low_rate`` (ff, 1.62 V) and ``droop_low_rate_corners`` (bench ``droop``, the
+       DAC, ``topsw`` and the core clocked at 320 kHz), ``lowrate_code_error`` (bench ``lowrate``:
+       codes 3 and 1020 at 320 kHz, ff, 1.62 V, 105 C: both exact).
    * - MR-4
      - The plan's CI budgets contradict each other: the macro's extracted conversion at three
        corners and two more drawn blocks' checks take CI to about 34 min on 8 cores, and a run is
@@ -504,9 +508,16 @@ part is not built yet says so and stands in ``signoff/pending``.
        (over 0.2), the current arithmetic gives 12.5 uA rather than 10, and at 20 kS/s the tail
        creeps up during a 1.56 us CLK-high phase.
      - low
-     - CLK gated ahead of the buffer, a 12.5 uA budget with 10 as the goal, and the low-rate row
-       printing the CTA's drop and gain. Not built yet.
-     - ``signoff/pending`` (MR-7).
+     - CLK gated ahead of the buffer by a kit ``and2b_1`` (``circuits/schavo.spice``). The creep
+       was real: with CLK at 320 kHz, 50% duty, the CTA's gain at the trip fell to 7.66 at ff and
+       5.32 at ff, 1.62 V (``decision --at tclk=3.125e-6``). Mended by ``clklim``, a high-phase
+       limiter behind the gate (X falls at the latest about 0.2 us after A rises: an RC one-shot
+       from A's edge, 203 to 313 ns drawn over the corners, passing a 156 ns phase untouched):
+       12.1 at ff, 14.2 at ss, 10.4 at ff, 1.62 V; every 3.2 MHz figure of ``decision`` unchanged
+       within 0.1%. The 12.5 uA budget belongs to the core's rework (plan 11.5), not built.
+     - Rows ``pd_current`` and ``cta_gain_at_trip_lowrate`` (ss, ff) and
+       ``cta_gain_at_trip_lowrate_low_supply`` (ff, 1.62 V); the current's part in
+       ``signoff/pending`` (MR-6, the core's phases and current).
    * - F-5
      - Planted fault ``cdac_column_wrong_bit`` (guards the drawn DAC, MR-1). In each array the pair
        of columns meant for bit 7 nearest the edges is drawn as bit 8, so bit 8 holds 320 units a
@@ -587,14 +598,18 @@ part is not built yet says so and stands in ``signoff/pending``.
      - ``dacw`` loads XP and XN with ideal 100 fF capacitors for the core's input, where the core's
        netlist is at hand.
      - low
-     - Load XP and XN with the core. Not mended yet.
-     - ``signoff/pending`` (FR-3).
+     - ``dacw`` loads them with ``cta_cmp`` itself, CLK and EN held high (the state while the DAC
+       settles): about 135 fF a side from the change in attenuation; ``settle_ns`` 10.65, 14.80
+       and 8.06 ns at tt, ss and ff, as before.
+     - Rows ``dac_settle`` and ``dac_sign`` (bench ``dacw``).
    * - FR-4
      - The long records (``make dnl``, ``make sndr``) and the datasheet's linearity plots were made
        with the schematic DAC's weights.
      - low
-     - Rerun them on the extracted DAC. Not rerun yet.
-     - ``signoff/pending`` (FR-4).
+     - Rerun on the extracted, merged DAC at tt, ss and ff (``records/records.toml`` takes the
+       ``cdac`` cell; each record names the DAC's view it read): peak DNL 0.125 / 0.113 / 0.137
+       LSB, SNDR at least 61.64 / 61.78 / 61.39 dB, 20 of 20 seeds met in each.
+     - ``doc/records/`` (the records name their command and commit); ``tests/test_records.py``.
    * - FR-5
      - The layout scripts route by algorithm (``layout/cdac_drv.tcl`` places pins by a constraint
        graph and assigns tracks; ``cta_cmp.tcl`` carries a smaller channel router), so their wiring
@@ -608,21 +623,23 @@ part is not built yet says so and stands in ``signoff/pending``.
      - After power-down the VCM divider (370 kOhm) recharges its 3.3 pF and both top plates in about
        9 us, so the first 3 (tt) to 6 (ss) conversions miss the top-plate window.
      - medium
-     - A switched wake path or the conversions to discard. Power-down is not built yet.
-     - ``signoff/pending`` (power-down).
+     - A wake path in ``vcm`` (two legs of two of the divider's pieces, about 17 kOhm each, switched
+       by WAKE for the first four cycles after PD falls; about 0.2 us with both top plates): the
+       first conversion after power-down is right at every corner.
+     - Rows ``pd_wake``, ``pd_cut_done`` and ``pd_top_window`` (bench ``pd``, one deck a corner,
+       which prints VCM at both sampling instants).
    * - PM-2
      - A T-switch with its middle at VCM barely cuts the droop at 20 kS/s (XTP and XTN end on VCM
        already).
      - medium
-     - Cut the leaking devices themselves (XTD dropped, longer and narrower devices, or a T whose
-       middle follows the plate). Not built yet; the drawn ``topsw`` is today's schematic.
-     - ``signoff/pending`` (low-rate, MR-3).
+     - The leaking devices cut: XTD dropped and the pfets with it (MR-3).
+     - Rows ``droop_low_rate`` and ``droop_low_rate_corners``.
    * - PM-3
      - The droop and low-rate rows were set at ff, 1.98 V, where the off device sits 0.43 V from
        conduction; at 1.62 V it is 0.16 to 0.25 V.
      - medium
-     - Both rows at ff, 1.62 V, 105 C. Not built yet.
-     - ``signoff/pending`` (low-rate).
+     - Both rows at ff, 1.62 V, 105 C (``at = {vdd = 1.62}``; ff is at 105 C).
+     - Rows ``droop_low_rate`` and ``lowrate_code_error``.
    * - PM-4
      - A merged DAC netlist written with ``M=`` alone gives each bit one draw of a unit's relative
        size (bit 9's weight sigma 22 times too large), and Magic does not merge the MIM.
@@ -640,7 +657,8 @@ part is not built yet says so and stands in ``signoff/pending``.
    * - PM-5
      - CI does not get back under 30 minutes once the macro and the modes are counted.
      - medium
-     - Budget every row first. The macro's part is measured (MR-4, DA-4); the modes are not built.
+     - Budget every row first: power-down's entry, current and wake are one deck a corner, the
+       low-rate conversion one run at its worst corner, the droop bench short (about 2 min a run).
      - The CI wall time with all four configurations, in the README.
    * - MA-1
      - The drawn macro's top-plate switches first sat in the gap between the driver rows up to
@@ -711,17 +729,77 @@ part is not built yet says so and stands in ``signoff/pending``.
        where TOP can go down under the VSS shield beside VCM.
      - A reading of ``layout/schavo.tcl`` (an estimate, not a run).
    * - MA-8
-     - The extracted macro at ff (1.98 V, 105 C, its logic the routed block's transistors) miscounts:
-       TOP falls at 1,095 ns, a cycle early, and stays low 8 cycles instead of 11; code 3's run ends
-       with no DONE, code 1020's converts as 273. At ss both codes are exact, at tt both exact in CI.
-       The co-simulated converter (``conv``, ``testmode``) is right at ff, so the logic's function is
-       not at fault; the routed block at ff, its clock (the kit clock buffer's CLKI over the lane, the
-       riser and the channel) or its reset are.
+     - The extracted macro at ff (1.98 V, 105 C, its logic the routed block's transistors) miscounted:
+       TOP fell at 1,095 ns, a cycle early, and stayed low 8 cycles instead of 11; code 3's run ended
+       with no DONE, code 1020's converted as 273. At ss both codes were exact, at tt both exact in
+       CI.
      - high
-     - Not mended yet. Tried: the core's supplies fed at its right end only, as before the left-end
-       feed through the kit row (``build/``, a copy of ``layout/schavo.tcl`` without that feed, merged
-       extraction, ``signoff sim ... macro_conv --corner ff``): the same 273 and the same cut
-       conversion, so that feed is not the cause. Next: probe CLKI at the logic's pin and the
-       counter's flops at ff.
-     - ``make crossings`` (the macro's row at ss and ff, ``doc/crossings.md``); ``signoff/pending``
-       (macro-corners).
+     - A fault of the simulation, not of the design. Probes of the counter's flops (``build/``, the
+       run's deck with the counter's nets brought out) showed ``cnt[0]`` falling at the edge and
+       taking its own next value again 0.5 ns later, a race through the flop that the flow's hold
+       slack (0.30 ns at its fast corner) rules out; the same deck counted right at reltol 1e-4, and
+       at 1e-3 with Gear's integration (7.7 min for 1.3 us, against 6.9 min trapezoidal), and the
+       kit flop alone in a toggle loop did not race at ff. So the decks that simulate the logic as
+       transistors (``macro_conv``, ``power``, ``pd``) run with Gear (``scripts/benchgen.py``).
+       After it the extracted macro (with power-down, the new ``topsw`` and ``vcm`` and ``clklim``)
+       converts both codes exactly at ff, its top-plate margin 0.60 V.
+     - Row ``macro_code_error`` at tt in CI; at ss and ff with the crossings (``doc/crossings.md``).
+   * - MO-1
+     - WAKE must come from a flop set by PD and cleared by RST_N, but yosys-slang refuses a flop with
+       two asynchronous controls.
+     - low
+     - Two flops with one asynchronous control each and a ``nor2b``: the first takes PD's rising
+       edge, so a RST_N released while PD is already high leaves WAKE low through that power-down.
+       The datasheet asks the chip to release RST_N before it first raises PD.
+     - ``tests/rtl/tb_sar_ctrl.sv`` and ``tb_schavo.sv`` (resets with PD at 0 and 1, RST_N pulsed
+       during power-down and during WAKE); the datasheet's pin table.
+   * - MO-2
+     - PD rising within about 100 ps before a rising edge of CLK leaves a runt pulse on the gated
+       clock, which could update DOUT with no DONE.
+     - low
+     - A timing rule in the datasheet's pin table (PD not within 1 ns before a rising edge); a
+       latch-based gate would cost current in power-down while CLK runs at the pin.
+     - The datasheet's pin table (a reading of the gate, not a run).
+   * - MO-3
+     - The flow timed TOP, EN, TRK and the rising half of DP to 161 ns instead of 5 ns: the rising
+       edge's ``set_output_delay -min 0`` had no ``-add_delay`` and replaced the falling edge's
+       maximum.
+     - medium
+     - ``-add_delay`` on it (``flow/constraint.sdc``); those outputs meet 4.5 ns with about 2 ns
+       to spare.
+     - Bench ``flow`` (rows ``flow_setup_slack``, ``flow_hold_slack``).
+   * - MO-4
+     - The power-down bench first read the reference pin's current from the 100 nF's voltage, as
+       the power bench does: at nanoamperes that is solver noise (-27 nA at tt).
+     - medium
+     - An ammeter in series with the reference pin (``benches/pd.spice``, generated).
+     - Row ``pd_current``.
+   * - MO-5
+     - The wake path first left VCM 20 mV low at tt and 50 mV low at ff at the first sampling
+       instant, and its off pfet (16 um) held VCM 49 mV above VDD/2 at ff in normal conversion.
+     - medium
+     - The upper leg switched by two pfets in series (a tenth of the leakage), the lower leg's
+       nfet at 1 um so that both legs read alike: within 4 mV at tt, ss and ff (a bench of the block
+       alone); the ``pd`` bench prints VCM at both sampling instants.
+     - Rows ``pd_wake`` and ``pd_top_window``; ``vcm_wake_err_mv`` in the ``pd`` bench's log.
+   * - MO-6
+     - With CLK parked high the CTA's tail creeps (0.17 V in 34 us), so a droop bench with a parked
+       core reads 1.3 LSB whatever the switches.
+     - low
+     - The droop bench clocks the core at 320 kHz and compares the plates at the same phase 11
+       cycles apart; in the macro the limiter (MR-7) keeps the tail's park short at any rate.
+     - Rows ``droop_low_rate`` and ``droop_low_rate_corners``.
+   * - MO-7
+     - Without the XP-XN switch and the pfets, the top plates' differential charge settles through
+       two nfets in series near threshold at ss, cold: 4.5 / 0.5 um gave ``sampling_error`` 0.47
+       LSB.
+     - medium
+     - Two fingers of 6 / 0.5 um a side: 0.21 LSB at ss, 28 ns aperture delay.
+     - Rows ``sampling_error`` and ``input_tg_ron`` (bench ``track``).
+   * - MO-8
+     - With no pfet on XP and XN the upper edge of DR-9's window (VDD + 0.2 V) no longer guards a
+       junction: a plate above VDD forward-biases nothing. The 20 kS/s run at ff, 1.62 V, VCMI
+       0.5 V takes XN to VDD + 0.33 V at code 1020 (``lowrate``), within the devices' 1.98 V.
+     - low
+     - None: the window's rows keep both edges; the low-rate run prints its margin without a row.
+     - ``lowrate``'s log (``top_window_v``).

@@ -32,22 +32,30 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $chip_inputs
 set_input_delay -clock clk -max 50 $chip_inputs
 set_input_delay -clock clk -min 1 $chip_inputs
 
+# PD is asynchronous and not timed: while it is high the logic is held in reset with CLK gated off
+# outside, and a release that races a CLK edge moves one flop only (rtl/sar_ctrl.sv). It also clocks
+# the flop that holds WAKE high, which no clock is declared for, since WAKE is a level for the analog.
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports pd]
+set_false_path -from [get_ports pd]
+
 # OUTPUTS TO THE DAC AND THE CORE
 # Each edge leaves 5 ns for the logic's update: the DAC settles in the next 60 ns and EN must
 # be steady long before the falling edge gates the comparator's clock. Timed against both edges
-# because TRK and DP change on both; these analog inputs have no hold need.
-set analog_outputs [get_ports {trk top en dp[*]}]
+# because TRK and DP change on both; these analog inputs have no hold need. Every line but the first
+# adds its delay: without -add_delay the rising edge's minimum dropped the falling edge's maximum, and
+# outputs launched at the rising edge were given 161 ns instead of 5 ns.
+set analog_outputs [get_ports {trk top en wake dp[*]}]
 set_output_delay -clock clk -max [expr {$period / 2 - 5}] $analog_outputs
 set_output_delay -clock clk -clock_fall -max [expr {$period / 2 - 5}] -add_delay $analog_outputs
-set_output_delay -clock clk -min 0 $analog_outputs
+set_output_delay -clock clk -min 0 -add_delay $analog_outputs
 set_output_delay -clock clk -clock_fall -min 0 -add_delay $analog_outputs
 
 # Loads: the gates of twenty bottom-plate drivers on TRK (about 150 fF), one MSB driver pair on a
-# DP bit (35 fF), the top-plate switches' inverter on TOP and the core's clock gates on EN, each
-# with about 200 um of wire (30 fF).
+# DP bit (35 fF), the top-plate switches' inverter on TOP, the core's clock gates on EN and the VCM
+# divider's two wake switches on WAKE, each with about 200 um of wire (30 fF).
 set_load 0.18 [get_ports trk]
 set_load 0.065 [get_ports {dp[*]}]
-set_load 0.04 [get_ports {top en}]
+set_load 0.04 [get_ports {top en wake}]
 
 # OUTPUTS TO THE CHIP
 # The chip's registers take DOUT, DONE and CMPO at the next rising edge: up to 100 ns for its wire

@@ -19,9 +19,11 @@
 #   core    under the channel, placed so that XP lands on its INN track and XN on its INP track
 #           straight below the arrays (DR-1: XN drives INP), with VSS shields down to the core;
 #   left    vcm beside the core, and a riser of metal4 lines from the channel down to the lane;
-#   lane    metal3 tracks between the core and the logic block, from the riser to the block's top pins;
-#   bottom  the logic block, the macro's digital pins on its bottom edge; the kit cells (clock buffer,
-#           decision buffers) in a column at its left, the CLK pin below them.
+#   lane    metal3 tracks between the core and the logic block, from the riser to the block's top pins,
+#           and PD and WAKE to vcm's bottom edge;
+#   bottom  the logic block, the macro's digital pins on its bottom edge; the kit cells (clock gate,
+#           clock buffer, decision buffers) in a row at its left, the CLK and PD pins below them, PD
+#           carried to the block's pin on metal3 along the bottom edge.
 # Pins: INP, INN, VREFP and VREFN on the left edge (metal4); the digital pins on the bottom
 # edge (metal2); VDD (metal4) and VSS (metal5) as straps down the right edge, full height.
 # Supplies: the right row's straps, the core's rails and the logic block's metal5 straps run to the right
@@ -30,9 +32,9 @@
 drc off
 gds readonly true
 gds noduplicates true
-foreach block {cdac cta_cmp topsw vcm sar_ctrl} {gds read $block.gds}
+foreach block {cdac cta_cmp topsw vcm clklim sar_ctrl} {gds read $block.gds}
 set pins [dict create]
-foreach block {cdac cta_cmp topsw vcm sar_ctrl} {source $block.pins.tcl}
+foreach block {cdac cta_cmp topsw vcm clklim sar_ctrl} {source $block.pins.tcl}
 load schavo -force
 
 # --- HELPERS -----------------------------------------------------------------------------------------
@@ -113,7 +115,7 @@ place cta_cmp $cox $coy
 
 # vcm beside the core, its top under the core's VDD track, its VCM pin clear of the left row's stubs
 lassign [bbox vcm] vx0 vy0 vx1 vy1
-set vox 12.0
+set vox 3.0
 set voy [expr {$coy + $cy1 - 0.9 - $vy1 - 0.45}]
 place vcm $vox $voy
 
@@ -124,7 +126,7 @@ set k 0
 foreach net $riser {set rx($net) [expr {$rx0 + 0.8 * $k}]; incr k}
 
 # the lane under the core and vcm, and the logic block under it
-set lanenets {TOP TRK DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 EN CLKI CMPL OUT OUTB}
+set lanenets {TOP TRK DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 EN CLKI CMPL OUT OUTB PD WAKE CLKG CLKL}
 set ylane0 [expr {min($coy + $cy0, $voy + $vy0) - 1.0}]
 set k 0
 foreach net $lanenets {set ly($net) [expr {$ylane0 - 0.8 * $k}]; incr k}
@@ -243,7 +245,7 @@ foreach net {EN CLKI OUT OUTB} {
 
 # --- THE RISER AND THE LANE: each net down on metal4 left of the core, along the lane on metal3, down
 # to the logic block's top pin on metal2 (the clock and the decision buffers' nets to the kit cells) --
-set lpin(TOP) top; set lpin(TRK) trk; set lpin(EN) en; set lpin(CLKI) clk; set lpin(CMPL) cmp
+set lpin(TOP) top; set lpin(TRK) trk; set lpin(EN) en; set lpin(CLKI) clk; set lpin(CMPL) cmp; set lpin(WAKE) wake
 foreach k {9 8 7 6 5 4 3 2 1 0} {set lpin(DP$k) "dp\[$k\]"}
 foreach net $riser {
   via34 $rx($net) $ty($net)
@@ -251,25 +253,35 @@ foreach net $riser {
   via34 $rx($net) $ly($net)
 }
 set lytop [expr {$loy + $ly1}]
-foreach net {TOP TRK DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 EN CLKI CMPL} {
+foreach net {TOP TRK DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 EN CLKI CMPL WAKE} {
   set x [pinx sar_ctrl $lpin($net) $lox $loy]
   via23 $x $ly($net)
   vw metal2 $x [expr {$lytop - 0.05}] $ly($net) 0.14
   set lx($net) $x
 }
 
-# --- THE KIT CELLS: clock buffer and the two decision buffers in a row left of the logic block -------
+# vcm's PD and WAKE: up from their lane tracks to its bottom edge
+foreach net {PD WAKE} {
+  set x [pinx vcm $net $vox $voy]
+  via23 $x $ly($net)
+  vw metal2 $x $ly($net) [expr {$voy + 0.4}] 0.14
+  set vx($net) $x
+}
+
+# --- THE KIT CELLS: the clock gate, the clock buffer and the two decision buffers in a row left of the
+# logic block -------------------------------------------------------------------------------------------
 # rails under the logic block's metal5 straps (VDD at its middle strap, VSS at the lower one)
 set yvddl [piny sar_ctrl VDD $lox $loy]
 set yvssl [piny sar_ctrl VSS $lox $loy]
 set ykr [expr {$yvddl - 2.72}]
 set x [expr {$XL + 0.5}]
-foreach {type name} {tapvpwrvgnd_1 XTAP1 clkbuf_4 XCKB buf_1 XBOA buf_1 XBOB tapvpwrvgnd_1 XTAP2} {
+# (a fill beside the first tap keeps PD's line clear of the supply stack on that tap)
+foreach {type name} {tapvpwrvgnd_1 XTAP1 fill_1 XFIL and2b_1 XCKG clkbuf_4 XCKB buf_1 XBOA buf_1 XBOB tapvpwrvgnd_1 XTAP2} {
   box [ongrid $x]um [ongrid $ykr]um [ongrid $x]um [ongrid $ykr]um
   getcell sky130_fd_sc_hd__$type
   identify $name
   set kx($name) $x
-  set x [expr {$x + [dict get {tapvpwrvgnd_1 0.46 clkbuf_4 2.76 buf_1 1.38} $type]}]
+  set x [expr {$x + [dict get {tapvpwrvgnd_1 0.46 fill_1 0.46 and2b_1 2.76 clkbuf_4 2.76 buf_1 1.38} $type]}]
 }
 set kend $x
 # access points {x y} in each cell (li pins through an mcon to a metal1 pad)
@@ -282,27 +294,72 @@ proc access {name ax ay} {
   via12 $x $y
   return [list $x $y]
 }
-lassign [access XCKB 0.6 1.04] xclk yclk
+lassign [access XCKG 0.295 1.19] xpdg ypdg
+lassign [access XCKG 1.83 1.80] xclk yclk
+lassign [access XCKG 2.5 2.0] xckg yckg
+lassign [access XCKB 0.6 1.04] xcka ycka
 lassign [access XCKB 2.035 1.7] xcki ycki
 lassign [access XBOA 0.23 1.19] xoa yoa
 lassign [access XBOA 1.16 1.8] xcl ycl
 lassign [access XBOB 0.23 1.19] xob yob
 lassign [access XBOB 1.16 1.8] xcb ycb
-# CLK from the bottom edge; CLKI, CMPL, OUT and OUTB up to their lane tracks
+# CLK from the bottom edge into the gate, the gate's output over to the buffer on metal2; PD from the
+# bottom edge into the gate and on up to its lane track; CLKI, CMPL, OUT and OUTB up to their tracks
 vw metal2 $xclk $YB $yclk 0.14
+vw metal2 $xckg $yckg $ly(CLKG) 0.14
+via23 $xckg $ly(CLKG)
+vw metal2 $xcka $ycka $ly(CLKL) 0.14
+via23 $xcka $ly(CLKL)
+vw metal2 $xpdg $YB $ly(PD) 0.14
+via23 $xpdg $ly(PD)
 foreach {net x y} [list CLKI $xcki $ycki CMPL $xcl $ycl OUT $xoa $yoa OUTB $xob $yob] {
   vw metal2 $x $y $ly($net) 0.14
   via23 $x $ly($net)
 }
+# The clock limiter right of the logic block, its top level with the block's: CLKG from the gate and
+# CLKL back to the buffer along the lane, down beside the limiter and under it to its pins on metal3
+lassign [bbox clklim] mx0 my0 mx1 my1
+set mox [expr {$lox + $lx1 + 3.0}]
+set moy [expr {$loy + $ly1 - $my1}]
+place clklim $mox $moy
+set xla [pinx clklim A $mox $moy]
+set xlx [pinx clklim X $mox $moy]
+set xlr1 [expr {$mox + $mx1 + 1.0}]
+set xlr2 [expr {$xlr1 + 0.8}]
+set ylb1 [expr {$moy - 1.0}]
+set ylb2 [expr {$moy - 1.8}]
+foreach {net xr yb xp} [list CLKG $xlr1 $ylb1 $xla  CLKL $xlr2 $ylb2 $xlx] {
+  via23 $xr $ly($net)
+  vw metal2 $xr $yb $ly($net) 0.14
+  via23 $xr $yb
+  hw metal3 $yb [expr {min($xr, $xp) - 0.2}] [expr {max($xr, $xp) + 0.2}]
+  via23 $xp $yb
+  vw metal2 $xp $yb [expr {$moy + 0.4}] 0.14
+}
+# its straps out to the edge straps: VSS on metal5, VDD on metal4
+set xms [expr {$xlr2 + 2.0}]
+set ymv [piny clklim VSS $mox $moy]
+set ymd [piny clklim VDD $mox $moy]
+foreach {y top} [list $ymv 5 $ymd 4] {
+  rect metal1 [expr {$mox + $mx1 - 0.5}] [expr {$y - 0.25}] [expr {$xms + 0.4}] [expr {$y + 0.25}]
+  stack $xms $y 1 $top
+}
+rect metal5 [expr {$xms - 0.8}] [expr {$ymv - 0.8}] $vssx1 [expr {$ymv + 0.8}]
+rect metal4 [expr {$xms - 0.59}] [expr {$ymd - 0.59}] $vddx1 [expr {$ymd + 0.59}]
+
 # the lane tracks: each from its leftmost to its rightmost point
 foreach net $lanenets {
   set xs {}
   if {[info exists rx($net)]} {lappend xs $rx($net)}
   if {[info exists lx($net)]} {lappend xs $lx($net)}
-  foreach {n x} [list CLKI $xcki CMPL $xcl OUT $xoa OUTB $xob] {if {$n eq $net} {lappend xs $x}}
+  if {[info exists vx($net)]} {lappend xs $vx($net)}
+  foreach {n x} [list CLKI $xcki CMPL $xcl OUT $xoa OUTB $xob PD $xpdg CLKG $xckg CLKL $xcka CLKG $xlr1 CLKL $xlr2] {
+    if {$n eq $net} {lappend xs $x}
+  }
   hw metal3 $ly($net) [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
 }
-# the row's rails to the logic block's straps, carried left over the row on metal5
+# the row's rails to the logic block's straps, carried left over the row on metal5 (see below for the
+# clock limiter right of the logic block)
 foreach {y yrail} [list $yvddl [expr {$ykr + 2.72}] $yvssl $ykr] {
   rect metal5 [expr {$XL + 0.5}] [expr {$y - 0.8}] [expr {$lox + 2.0}] [expr {$y + 0.8}]
 }
@@ -368,8 +425,16 @@ rect metal1 [expr {$cox + $cx1 - 0.5}] [expr {$ycvss - 0.24}] [expr {$xvssv + 0.
 stack $xvssv $ycvss 1 5
 rect metal3 [expr {$cox + $cx1 - 3.2}] [expr {$ycvdd - 0.17}] [expr {$vddx0 + 1.0}] [expr {$ycvdd + 0.17}]
 via34 [expr {$vddx0 + 0.6}] $ycvdd
-# vcm: VSS from the core's rail to its right-hand bus; VDD from the core's VDD track down to its strap
-rect metal1 [expr {$vox + $vx1 - 0.7}] [expr {$ycvss - 0.24}] [expr {$cox + $cx0 + 0.5}] [expr {$ycvss + 0.24}]
+# vcm: VSS from the core's rail to its capacitors' bus; VDD from the core's VDD track down to its strap
+# (on metal3 over vcm's switch columns, whose strips and tap are metal1 and metal2; its wake nets'
+# metal3 lie 3 um and more above and below)
+set xvb [pinx vcm VSS $vox $voy 1]
+set xvr [expr {$vox + $vx1 + 0.5}]
+stack $xvb $ycvss 1 3
+rect metal3 [expr {$xvb - 0.2}] [expr {$ycvss - 0.2}] [expr {$xvr + 0.2}] [expr {$ycvss + 0.2}]
+stack $xvr $ycvss 1 3
+rect metal1 [expr {$xvr - 0.2}] [expr {$ycvss - 0.24}] [expr {$cox + $cx0 + 0.5}] [expr {$ycvss + 0.24}]
+puts "vcm: VSS link at [format %.2f [expr {$ycvss - $voy}]] um in its own frame"
 set yvv [piny vcm VDD $vox $voy]
 set xvd [expr {$vox + 20.0}]
 rect metal3 [expr {$xvd - 0.2}] [expr {$ycvdd - 0.17}] [expr {$cox + $cx0 + 17.0}] [expr {$ycvdd + 0.17}]
@@ -378,7 +443,7 @@ stack $xvd $yvv 1 3
 # The core's supplies at its left end too (where its own benches feed it; the CTA pair is there): its VSS
 # rail through vcm's bottom strap and its VDD track carried on, both down the left edge to the kit row's
 # rails, which the logic block's metal5 straps feed. vcm takes its supplies from the same lines.
-set xlv [expr {$dx0 + 2.47}]                 ;# VSS down the left edge, then VDD 1 um right of it
+set xlv [expr {$kend + 0.6}]                 ;# VSS down beside the kit row, then VDD 1 um right of it
 set xld [expr {$xlv + 1.0}]
 rect metal1 $xlv $voy [expr {$vox + 1.0}] [expr {$voy + 0.6}]
 via12 $xlv [expr {$voy + 0.3}]
@@ -408,7 +473,15 @@ foreach {net p} $bottom {
   set bx($net) $x
 }
 set bx(CLK) $xclk
-set order {VDD VSS INP INN VREFP VREFN CLK RST_N TEST TCODE9 TCODE8 TCODE7 TCODE6 TCODE5 TCODE4 TCODE3
+# PD: its pin under the clock gate, and on metal3 along the bottom edge to the logic block's pin
+set bx(PD) $xpdg
+set xlpd [pinx sar_ctrl pd $lox $loy]
+set ypd [expr {$YB + 0.5}]
+via23 $xpdg $ypd
+hw metal3 $ypd [expr {$xpdg - 0.2}] [expr {$xlpd + 0.2}]
+via23 $xlpd $ypd
+vw metal2 $xlpd $ypd [expr {$loy + 0.4}] 0.14
+set order {VDD VSS INP INN VREFP VREFN CLK RST_N PD TEST TCODE9 TCODE8 TCODE7 TCODE6 TCODE5 TCODE4 TCODE3
   TCODE2 TCODE1 TCODE0 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE CMPO}
 set at(VDD)   [list metal4 $xvddv [expr {$YT - 1.0}]]
 set at(VSS)   [list metal5 $xvssv [expr {$YT - 1.0}]]

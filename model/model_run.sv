@@ -4,11 +4,11 @@
 // +params=FILE: the model's parameters (none: ideal). CLK 3.2 MHz, as on the chip.
 module model_run;
   localparam real TCLK = 312.5;   // ns
-  logic clk = 1'b0, rst_n = 1'b0, test = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b0, pd = 1'b0, test = 1'b0;
   logic [9:0] tcode = '0;
   real vinp = 0.6, vinn = 0.6;
   logic [9:0] dout, dp;
-  logic done, cmpo, trk, top, en, cmp;
+  logic done, cmpo, trk, top, en, wake, cmp;
 
   schavo_model u_adc (.*);
 

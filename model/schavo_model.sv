@@ -5,6 +5,7 @@
 module schavo_model (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       pd,     // power-down: the logic reset and its clock gated off; VCM is not modelled
     input  logic       test,
     input  logic [9:0] tcode,
     input  real        vinp,   // V
@@ -15,6 +16,7 @@ module schavo_model (
     output logic       trk,
     output logic       top,
     output logic       en,
+    output logic       wake,
     output logic [9:0] dp,
     output logic       cmp     // 1 = keep the bit
 );
@@ -31,8 +33,11 @@ module schavo_model (
   // the top plates' voltages for the trial code on DP, V
   real vxp, vxn;
 
+  // the macro's gate at the CLK pin
+  wire clki = clk && !pd;
+
   sar_ctrl u_logic (
-      .clk, .rst_n, .test, .cmp, .tcode, .trk, .top, .en, .dp, .dout, .done, .cmpo
+      .clk(clki), .rst_n, .pd, .test, .cmp, .tcode, .trk, .top, .en, .wake, .dp, .dout, .done, .cmpo
   );
 
   // ---- parameters -------------------------------------------------------------------------------
@@ -124,7 +129,7 @@ module schavo_model (
 
   // ---- the comparator: XN drives the core's INP, XP its INN; it decides as CLK falls in a bit cycle -
   real draw;
-  always @(negedge clk) begin
+  always @(negedge clki) begin
     if (en && !trk) begin
       vxp  = top_plate(1, dp);
       vxn  = top_plate(0, dp);

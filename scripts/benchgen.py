@@ -28,20 +28,20 @@ import adc  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 312.5e-9
-FIRST_EDGE = 156.25e-9
 CYCLES = 16
 STEP_AFTER_DONE = 20e-9
 EDGE = 1e-9
 POWER_CODE = 170
+LOW_RATE_PERIOD = 3.125e-6
 
 
-def rising_edge(k):
+def rising_edge(k, period=PERIOD):
     """Time of the k-th CLK rising edge (k = 1 is the first)."""
-    return FIRST_EDGE + (k - 1) * PERIOD
+    return period / 2 + (k - 1) * period
 
 
-def done_time(n):
-    return rising_edge(CYCLES * n)
+def done_time(n, period=PERIOD):
+    return rising_edge(CYCLES * n, period)
 
 
 def parse_code(text):
@@ -91,7 +91,7 @@ HEAD = """\
 * The whole converter as transistors, the SAR logic {logic}; outputs load 10 fF each.
 * reltol 1e-3: the figures resolve whole LSBs, and 1e-4 makes a run 1.6 times as long
 * KLU saves another quarter (it breaks only .noise)
-.options reltol=1e-3 klu
+.options reltol=1e-3 klu{method}
 .param vcmi=0.6
 {includes}
 
@@ -107,7 +107,7 @@ VRST rst_s 0 PWL(0 0 100n 0 101n {{vdd}})
 RRST rst_s rst_n 50
 VTEST test_s 0 {test}
 RTEST test_s test 50
-{inputs}RINP inp_s inp 1k
+{pd}{inputs}RINP inp_s inp 1k
 RINN inn_s inn 1k
 """
 
@@ -135,7 +135,7 @@ VINN inn_s 0 {pwl_n}
 """
 
 DUT = """
-XDUT vdd 0 inp inn vrefp vrefn clk rst_n test {tcode}
+XDUT vdd 0 inp inn vrefp vrefn clk rst_n pd test {tcode}
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done cmpo schavo
 CL9 dout9 0 10f
 CL8 dout8 0 10f
@@ -151,16 +151,11 @@ CLD done 0 10f
 CLC cmpo 0 10f
 """
 
-CONTROL_DATA = """
-.control
-save v(vdd) v(done) v(cmpo) v(inp_s) v(inn_s) v(xdut.top) v(xdut.xp) v(xdut.xn)
-+ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-tran 1n {tstop:.3f}u
-* DR-9: the top plates' extremes over the whole run (every input, track and conversion).
-meas tran xp_max max v(xdut.xp)
-meas tran xp_min min v(xdut.xp)
-meas tran xn_max max v(xdut.xn)
-meas tran xn_min min v(xdut.xn)
+# DR-9: the top plates' extremes and their margin inside -0.2 V .. VDD + 0.2 V ({frm}: a window's start)
+WINDOW = """meas tran xp_max max v(xdut.xp){frm}
+meas tran xp_min min v(xdut.xp){frm}
+meas tran xn_max max v(xdut.xn){frm}
+meas tran xn_min min v(xdut.xn){frm}
 meas tran vsup avg v(vdd)
 let top_max_v = max(xp_max, xn_max)
 let top_min_v = min(xp_min, xn_min)
@@ -168,7 +163,21 @@ let top_window_v = min(top_min_v + 0.2, vsup + 0.2 - top_max_v)
 echo "top_max_v = $&top_max_v"
 echo "top_min_v = $&top_min_v"
 echo "top_window_v = $&top_window_v"
-linearize v(done) v(cmpo) v(inp_s) v(inn_s) v(xdut.top) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+"""
+
+# the logic as transistors: trapezoidal steps at reltol 1e-3 let a flop take its own next state across
+# a clock edge (the counter raced at ff, MA-8), which Gear's damping does not, at the same cost
+GEAR = """ method=gear
+* Gear, not trapezoidal steps: at 1e-3 a trapezoidal step over a clock edge let a flop take its own
+* next state (the counter raced at ff, MA-8), a fault of the simulation and not of the flop"""
+
+CONTROL_DATA = """
+.control
+save v(vdd) v(done) v(cmpo) v(inp_s) v(inn_s) v(xdut.top) v(xdut.xp) v(xdut.xn)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+tran {tstep}n {tstop:.3f}u
+* DR-9: the top plates' extremes over the whole run (every input, track and conversion).
+{window}linearize v(done) v(cmpo) v(inp_s) v(inn_s) v(xdut.top) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 let top = v(xdut.top)
 let vinp = v(inp_s)
 let vinn = v(inn_s)
@@ -213,15 +222,64 @@ echo "iref_ua = $&iref_ua"
 .end
 """
 
+CONTROL_PD = """
+.control
+save i(VDD) i(VIREF) v(vdd) v(pd) v(done) v(cmpo) v(inp_s) v(inn_s) v(xdut.top) v(xdut.xp) v(xdut.xn)
++ v(xdut.vcm) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+tran 1n {tstop:.3f}u
+* Power-down current: VDD and the reference pin over the last microsecond of PD, once parked
+meas tran ipd_avg avg i(VDD) from={t_from:.4f}u to={t_to:.4f}u
+meas tran irefpd_avg avg i(VIREF) from={t_from:.4f}u to={t_to:.4f}u
+let ipd_ua = (-ipd_avg + irefpd_avg) * 1e6
+let irefpd_ua = irefpd_avg * 1e6
+echo "ipd_ua = $&ipd_ua"
+echo "irefpd_ua = $&irefpd_ua"
+* VCM at the two sampling instants: from the operating point, and after the wake
+meas tran vcm_first_v find v(xdut.vcm) at={sample1:.4f}u
+meas tran vcm_wake_v find v(xdut.vcm) at={sample2:.4f}u
+let vcm_wake_err_mv = (vcm_wake_v - vcm_first_v) * 1e3
+echo "vcm_first_v = $&vcm_first_v"
+echo "vcm_wake_v = $&vcm_wake_v"
+echo "vcm_wake_err_mv = $&vcm_wake_err_mv"
+* DR-9: the top plates' extremes from the wake to the end, and the window margin
+{window}linearize v(pd) v(done) v(cmpo) v(inp_s) v(inn_s) v(xdut.top) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+let top = v(xdut.top)
+let vinp = v(inp_s)
+let vinn = v(inn_s)
+let pd = v(pd)
+set wr_singlescale
+set wr_vecnames
+wrdata pd.dat done top cmpo vinp vinn dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 pd
+.endc
+.end
+"""
+
 CREF = 100e-9
 
+# The power-down deck (PM-1, PM-5): PD rises in cycle 4 of the first conversion (its MSB's decision),
+# stays high 1.13 us while CLK runs on, and falls in a CLK-low phase; the first conversion after it
+# samples at rising edge 14 and ends at edge 25. The current is read over its last 0.31 us, 0.8 us
+# after PD rose: the logic, the clock and the switches settle within tens of ns, and VCM's parking
+# draws nothing from VDD.
+PD_RISE = rising_edge(6) + STEP_AFTER_DONE
+PD_FALL = rising_edge(10) - 100e-9
+PD_SETTLE = 0.8e-6
+PD_CODE = 1020
 
-def input_starts(count):
-    return [0.0] + [done_time(n) + STEP_AFTER_DONE for n in range(1, count)]
+
+def pd_source(bench):
+    if bench != "pd":
+        return "VPD pd_s 0 0\nRPD pd_s pd 50\n"
+    points = [(0.0, "0"), (PD_RISE, "0"), (PD_RISE + EDGE, "{vdd}"), (PD_FALL, "{vdd}"), (PD_FALL + EDGE, "0")]
+    return f"VPD pd_s 0 {wrap([f'{t * 1e9:.3f}n {v}' for t, v in points])}\nRPD pd_s pd 50\n"
 
 
-def input_pwl(vinds):
-    starts = input_starts(len(vinds))
+def input_starts(count, period=PERIOD):
+    return [0.0] + [done_time(n, period) + STEP_AFTER_DONE for n in range(1, count)]
+
+
+def input_pwl(vinds, period=PERIOD):
+    starts = input_starts(len(vinds), period)
     return pwl(steps([v / 2 for v in vinds], starts)), pwl(steps([-v / 2 for v in vinds], starts))
 
 
@@ -244,9 +302,9 @@ def sides_pwl(sides):
     return out
 
 
-def deck(bench, vinds=None, codes=None, source="", logic="cosim", sides=None):
+def deck(bench, vinds=None, codes=None, source="", logic="cosim", sides=None, period=PERIOD, vcmis=None):
     """The deck text: one conversion a value of vinds (or a pair of sides); codes (tester mode) one a
-    conversion."""
+    conversion; vcmis, the input common mode of each conversion (default the parameter vcmi)."""
     if logic == "macro":
         inputs = INPUTS_CODE.format()
         count = 1
@@ -255,8 +313,12 @@ def deck(bench, vinds=None, codes=None, source="", logic="cosim", sides=None):
         inputs = INPUTS_SIDES.format(pwl_p=pwl_p, pwl_n=pwl_n)
         count = len(sides)
     else:
-        pwl_p, pwl_n = input_pwl(vinds)
+        pwl_p, pwl_n = input_pwl(vinds, period)
         inputs = INPUTS_CM.format(pwl_p=pwl_p, pwl_n=pwl_n)
+        if vcmis:
+            common = pwl(steps(vcmis, input_starts(len(vcmis), period)))
+            inputs = inputs.replace("* Input: common mode {vcmi}", "* Input: common mode of each conversion").replace(
+                "VCMI cmi 0 {vcmi}", f"VCMI cmi 0 {common}")
         count = len(vinds)
     if logic == "macro":
         # the drawn macro: signoff's netlist gives schavo, extracted whole (its logic the routed block's cells)
@@ -270,14 +332,16 @@ def deck(bench, vinds=None, codes=None, source="", logic="cosim", sides=None):
         "testmode": "forced codes at +/-2 LSB from their thresholds; prints wrong_decisions (scripts/conv_post.py)",
         "overrange": "inputs at the rails, each followed by an in-range input; prints each code and code_err_lsb (scripts/conv_post.py)",
         "power": "supply current at 200 kS/s over one conversion from a settled start; prints idd_ua",
+        "pd": "power-down entered mid-conversion, its current, the wake and the first conversion after it; prints ipd_ua (scripts/conv_post.py pd)",
+        "lowrate": "codes 3 and 1020 at 20 kS/s (CLK 320 kHz), VCMI 0.7 and 0.5 V; prints each code and code_err_lsb (scripts/conv_post.py)",
         "macro_conv": "one conversion of a code's centre after a short reset; prints the code and code_err_lsb (scripts/conv_post.py)",
     }.get(bench, "one forced code (make testmode)")
     text = HEAD.format(
         bench=bench, what=what, source=source,
         logic={"cosim": "co-simulated in Icarus (d_cosim)", "gates": "as synthesised kit cells at transistor level",
                "macro": "as the routed block's kit cells, the whole macro extracted from its layout"}[logic],
-        includes=includes, first_edge=FIRST_EDGE * 1e9, high=PERIOD / 2 * 1e9 - 1, period=PERIOD * 1e9,
-        test="{vdd}" if codes else "0", inputs=inputs)
+        includes=includes, method="" if logic == "cosim" else GEAR, first_edge=period / 2 * 1e9, high=period / 2 * 1e9 - 1, period=period * 1e9,
+        test="{vdd}" if codes else "0", inputs=inputs, pd=pd_source(bench))
     if codes:
         # The code of conversion n goes on TCODE in cycle 8 of conversion n - 1 (rising edge 16(n-2)+10,
         # plus 20 ns); conversion 1's code is there from the start.
@@ -293,11 +357,20 @@ def deck(bench, vinds=None, codes=None, source="", logic="cosim", sides=None):
         text += "\n* TCODE unused in normal mode: held low.\nVTC tc 0 0\n"
         tcode = " ".join(["tc"] * adc.BITS)
     text += DUT.format(tcode=tcode)
+    if bench == "pd":
+        # the reference pin's own current through an ammeter: the 100 nF's recharge, read from its
+        # voltage as the power bench does, is noise at the nanoampere level
+        text = text.replace("XDUT vdd 0 inp inn vrefp vrefn", "VIREF vrefp vrefp_pin 0\nXDUT vdd 0 inp inn vrefp_pin vrefn")
+        return text + CONTROL_PD.format(
+            tstop=(rising_edge(CYCLES + 9) + 100e-9) * 1e6, t_from=(PD_RISE + PD_SETTLE) * 1e6,
+            t_to=(PD_FALL - STEP_AFTER_DONE) * 1e6, sample1=rising_edge(5) * 1e6,
+            sample2=rising_edge(14) * 1e6, window=WINDOW.format(frm=f" from={(PD_FALL - STEP_AFTER_DONE) * 1e6:.4f}u"))
     if bench == "power":
         t_from, t_to = rising_edge(1), rising_edge(CYCLES + 1)
         text += CONTROL_POWER.format(tstop=(t_to + 50e-9) * 1e6, t_from=t_from * 1e6, t_to=t_to * 1e6, cref=CREF)
         return text
-    control = CONTROL_DATA.format(tstop=(done_time(count) + 100e-9) * 1e6, bench=bench)
+    control = CONTROL_DATA.format(tstop=(done_time(count, period) + 100e-9) * 1e6, bench=bench,
+                                  tstep=max(1, round(period / PERIOD)), window=WINDOW.format(frm=""))
     if bench == "overrange":
         lines = []
         for n in range(1, count + 1):
@@ -349,6 +422,17 @@ def power_deck():
     return deck("power", vinds, source=f"the code centre of {POWER_CODE}", logic="gates")
 
 
+def pd_deck():
+    return deck("pd", [adc.code_centre(PD_CODE)], source=f"the code centre of {PD_CODE}", logic="gates")
+
+
+def lowrate_deck():
+    # the print step follows the clock (10 ns at 320 kHz): nothing moves between the edges but the droop
+    rows = adc.read_cases(ROOT / "tests/cases/lowrate_inputs.csv", ["code", "vind_v", "vcmi_v"])
+    return deck("lowrate", [float(row["vind_v"]) for row in rows], source="tests/cases/lowrate_inputs.csv",
+                period=LOW_RATE_PERIOD, vcmis=[float(row["vcmi_v"]) for row in rows])
+
+
 def macro_deck():
     # one conversion a run: the whole macro extracted, its logic as transistors, takes about 100 s a us
     return deck("macro_conv", source="the row's code parameter", logic="macro")
@@ -357,6 +441,7 @@ def macro_deck():
 def committed():
     return {"benches/conv.spice": conv_deck(), "benches/testmode.spice": testmode_deck(),
             "benches/overrange.spice": overrange_deck(), "benches/power.spice": power_deck(),
+            "benches/pd.spice": pd_deck(), "benches/lowrate.spice": lowrate_deck(),
             "benches/macro_conv.spice": macro_deck()}
 
 

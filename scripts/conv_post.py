@@ -4,6 +4,8 @@
     python3 scripts/conv_post.py overrange  # the same against tests/cases/overrange.csv, and rail_err_lsb
     python3 scripts/conv_post.py testmode   # wrong_decisions, against tests/cases/testmode_cases.csv
     python3 scripts/conv_post.py macro_conv # the drawn macro's one conversion of code SIGNOFF_CODE, against tests/cases/macro_inputs.csv
+    python3 scripts/conv_post.py lowrate    # code_err_lsb and each code at 20 kS/s, against tests/cases/lowrate_inputs.csv
+    python3 scripts/conv_post.py pd         # the conversion after power-down, against tests/cases/pd_inputs.csv; cut_dones
 
 Each conversion is scored against the ideal code of the differential input that the run applied at its
 sampling instant (clamped to 0..1023, so a rail input expects 0 or 1023); the case file's own code
@@ -74,6 +76,20 @@ def macro_conv(found, cases_path, vdd):
     return scored(found, [code], [listed[code]])[0]
 
 
+def pd(found, cases_path, vdd, pd_fall):
+    """The power-down deck: a conversion cut by PD gives no DONE (cut_dones counts those before PD
+    fell), and the one conversion sampled after PD fell is scored against the case file's one case."""
+    rows = adc.read_cases(cases_path, ["code", "vind_v"])
+    if len(rows) != 1:
+        raise adc.RunError(f"{cases_path} must list exactly one case, the input of the power-down deck")
+    cut = [one for one in found if one["done"] < pd_fall]
+    after = [one for one in found if one["sampled"] > pd_fall]
+    if len(cut) + len(after) != len(found):
+        raise adc.RunError("a DONE after PD fell belongs to a conversion sampled before it")
+    lines, _ = scored(after, [int(number(rows[0]["code"], "code"))], [number(rows[0]["vind_v"], "input")])
+    return [f"cut_dones = {len(cut)}"] + lines
+
+
 def testmode(found, cases_path, vdd):
     rows = adc.read_cases(cases_path, ["code", "offset_lsb"])
     cases = [(int(row["code"], 0), float(row["offset_lsb"])) for row in rows]
@@ -86,7 +102,7 @@ def testmode(found, cases_path, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=["conv", "overrange", "testmode", "macro_conv"])
+    parser.add_argument("bench", choices=["conv", "overrange", "testmode", "macro_conv", "pd", "lowrate"])
     parser.add_argument("--data", help="the deck's wrdata file (default: $SIGNOFF_DIR/BENCH.dat)")
     parser.add_argument("--vdd", type=float, help="the supply (default: $SIGNOFF_VDD)")
     parser.add_argument("--cases", help="the case file (default: tests/cases/dc_inputs.csv, overrange.csv or testmode_cases.csv)")
@@ -100,11 +116,19 @@ def main(argv=None):
         if not 1.0 < vdd < 2.5:
             raise adc.RunError(f"supply {vdd} V is not a supply of this macro: give --vdd or SIGNOFF_VDD")
         default = {"conv": "dc_inputs.csv", "overrange": "overrange.csv", "testmode": "testmode_cases.csv",
-                   "macro_conv": "macro_inputs.csv"}[args.bench]
+                   "macro_conv": "macro_inputs.csv", "pd": "pd_inputs.csv", "lowrate": "lowrate_inputs.csv"}[args.bench]
         cases = args.cases or str(ROOT / "tests" / "cases" / default)
-        times, values = adc.read_wrdata(data, NAMES)
+        names = NAMES + (["pd"] if args.bench == "pd" else [])
+        times, values = adc.read_wrdata(data, names)
         found = adc.conversions(times, values, vdd)
-        lines = {"conv": conv, "overrange": overrange, "testmode": testmode, "macro_conv": macro_conv}[args.bench](found, cases, vdd)
+        if args.bench == "pd":
+            falls = adc.crossings(times, values["pd"], vdd / 2, rising=False)
+            if len(falls) != 1:
+                raise adc.RunError(f"PD falls {len(falls)} times in the run where the deck lowers it once")
+            lines = pd(found, cases, vdd, falls[0])
+        else:
+            lines = {"conv": conv, "lowrate": conv, "overrange": overrange, "testmode": testmode,
+                     "macro_conv": macro_conv}[args.bench](found, cases, vdd)
     except adc.RunError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -44,11 +44,12 @@ def bus(stem, rtl, width=10):
     return [(f"{stem}{i}", f"{rtl}[{i}]") for i in reversed(range(width))]
 
 
-# The macro's call (XLOG in circuits/schavo.spice: CLKI RST_N TEST CMPL TCODE9..0 TRK TOP EN DP9..0
-# DOUT9..0 DONE CMPO VDD VSS) by position; the wrapper's names are the co-simulation view's.
-PORTS = ([("CLK", "clk"), ("RST_N", "rst_n"), ("TEST", "test"), ("CMP", "cmp")] + bus("TCODE", "tcode")
-         + [("TRK", "trk"), ("TOP", "top"), ("EN", "en")] + bus("DP", "dp") + bus("DOUT", "dout")
-         + [("DONE", "done"), ("CMPO", "cmpo"), ("VDD", POWER), ("VSS", GROUND)])
+# The macro's call (XLOG in circuits/schavo.spice: CLKI RST_N PD TEST CMPL TCODE9..0 TRK TOP EN WAKE
+# DP9..0 DOUT9..0 DONE CMPO VDD VSS) by position; the wrapper's names are the co-simulation view's.
+PORTS = ([("CLK", "clk"), ("RST_N", "rst_n"), ("PD", "pd"), ("TEST", "test"), ("CMP", "cmp")]
+         + bus("TCODE", "tcode")
+         + [("TRK", "trk"), ("TOP", "top"), ("EN", "en"), ("WAKE", "wake")] + bus("DP", "dp")
+         + bus("DOUT", "dout") + [("DONE", "done"), ("CMPO", "cmpo"), ("VDD", POWER), ("VSS", GROUND)])
 
 
 class ReadError(Exception):

@@ -8,7 +8,7 @@ order, so the converter's top level takes either view. Each cell becomes
 `X.. <pins in the kit's SPICE pin order> sky130_fd_sc_hd__<cell>`, the order read from the kit's
 SPICE library under $PDK_ROOT; VGND and VNB go to VSS, VPWR and VPB to VDD, constants to VDD/VSS.
 Each output leaves through the same kit buffer as in the co-simulation view (buf_2 for TRK, TOP, EN
-and DP, buf_1 for DOUT, DONE and CMPO), so both views drive the analog with the same edges.
+and DP, buf_1 for WAKE, DOUT, DONE and CMPO), so both views drive the analog with the same edges.
 """
 import json
 import os
@@ -17,13 +17,16 @@ import sys
 
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUPPLY = {"VGND": "VSS", "VNB": "VSS", "VPWR": "VDD", "VPB": "VDD"}
+TIE = "sky130_fd_sc_hd__conb_1"  # one for each constant (hilomap -singleton): the other output is open
 
 # (RTL port, width, SPICE name stem): the subcircuit's port order, MSB first for the buses.
-INPUTS = [("clk", 1, "CLK"), ("rst_n", 1, "RST_N"), ("test", 1, "TEST"), ("cmp", 1, "CMP"),
-          ("tcode", 10, "TCODE")]
+INPUTS = [("clk", 1, "CLK"), ("rst_n", 1, "RST_N"), ("pd", 1, "PD"), ("test", 1, "TEST"),
+          ("cmp", 1, "CMP"), ("tcode", 10, "TCODE")]
 OUTPUTS = [("trk", 1, "TRK", "buf_2"), ("top", 1, "TOP", "buf_2"), ("en", 1, "EN", "buf_2"),
-           ("dp", 10, "DP", "buf_2"), ("dout", 10, "DOUT", "buf_1"), ("done", 1, "DONE", "buf_1"),
-           ("cmpo", 1, "CMPO", "buf_1")]
+           ("wake", 1, "WAKE", "buf_1"), ("dp", 10, "DP", "buf_2"), ("dout", 10, "DOUT", "buf_1"),
+           ("done", 1, "DONE", "buf_1"), ("cmpo", 1, "CMPO", "buf_1")]
+# the ports that carry the estimated wires between the converter's blocks (schavo_wires), in its order
+WIRED = ["CLK", "TRK", "TOP", "EN"] + [f"DP{i}" for i in reversed(range(10))] + ["WAKE"]
 
 
 def spice_names(stem, width):
@@ -83,6 +86,7 @@ def main(argv):
             buffers.append((name, inner, buf))
 
     lines = []
+    ties = 0
     for cname, cell in sorted(mod["cells"].items(), key=lambda kv: kv[0]):
         ctype = cell["type"]
         if ctype not in orders:
@@ -95,8 +99,11 @@ def main(argv):
                 bits = cell["connections"][pin]
                 assert len(bits) == 1, (cname, pin)
                 pins.append(name_of(bits[0]))
+            elif ctype == TIE:
+                pins.append(f"nc_tie{ties}_{pin}")
             else:
                 sys.exit(f"gates2spice: pin {pin} of {cname} ({ctype}) is not connected")
+        ties += ctype == TIE
         lines.append((ctype, pins))
 
     port_list = [n for _, w, s in INPUTS for n in reversed(spice_names(s, w))]
@@ -123,7 +130,8 @@ def main(argv):
         assert None not in pins, (ctype, orders[ctype])
         out.append(f"XOB{name} " + " ".join(pins) + " " + ctype)
     out.append("* The estimated wires between the converter's blocks (circuits/wireloads.spice, which the bench includes).")
-    wired = [port_list[0]] + port_list[14:27] + ["VSS"]
+    wired = WIRED + ["VSS"]
+    assert all(p in port_list for p in WIRED)
     out.append(wrap("XWL " + " ".join(wired) + " schavo_wires"))
     out.append(".ends sar_logic")
     with open(out_path, "w") as f:

@@ -373,3 +373,66 @@ def test_power_deck_measures_one_conversion():
     assert end - start == pytest.approx(5e-6)
     assert f"from={start * 1e6:.4f}u to={end * 1e6:.4f}u" in text
     assert "rise=1" in text and "idd_ua" in text and "iref_ua" in text
+
+
+# --- the power-down and 20 kS/s decks -------------------------------------------------------------
+
+def pd_waveform(codes, cut_done=False, pd_spans=((2e-6, 5.2e-6),)):
+    """Two conversions of code 1020's centre: the first cut by PD (its DONE removed unless cut_done),
+    the second sampled after PD fell, reading codes[1]; a column pd high over pd_spans."""
+    vind = adc.code_centre(1020)
+    lines = waveform([(codes[0], 1, vind), (codes[1], 1, vind)]).splitlines()
+    head = lines[0] + " pd"
+    names = conv_post.NAMES
+    rows = []
+    for line in lines[1:]:
+        values = line.split()
+        t = float(values[0])
+        if t < 5e-6 and not cut_done:
+            values[1 + names.index("done")] = f"{0.0:.9e}"
+        pd = VDD if any(a <= t < b for a, b in pd_spans) else 0.0
+        rows.append(" ".join(values + [f"{pd:.9e}"]))
+    return head + "\n" + "\n".join(rows) + "\n"
+
+
+def test_pd_post_scores_the_conversion_after_the_wake(tmp_path, capsys):
+    data = tmp_path / "pd.dat"
+    data.write_text(pd_waveform([1020, 1021]))
+    assert conv_post.main(["pd", "--data", str(data), "--vdd", "1.8"]) == 0
+    out = capsys.readouterr().out
+    assert "cut_dones = 0" in out and "code1 = 1021" in out and "code_err_lsb = 1" in out
+    data.write_text(pd_waveform([1020, 1018]))
+    assert conv_post.main(["pd", "--data", str(data), "--vdd", "1.8"]) == 0
+    out = capsys.readouterr().out
+    assert "err1 = -2" in out and "code_err_lsb = 2" in out
+
+
+def test_pd_post_counts_a_done_of_the_cut_conversion(tmp_path, capsys):
+    data = tmp_path / "pd.dat"
+    data.write_text(pd_waveform([1020, 1020], cut_done=True, pd_spans=((4.9e-6, 5.2e-6),)))
+    assert conv_post.main(["pd", "--data", str(data), "--vdd", "1.8"]) == 0
+    assert "cut_dones = 1" in capsys.readouterr().out
+
+
+def test_pd_post_refuses_a_run_it_cannot_read(tmp_path):
+    data = tmp_path / "pd.dat"
+    data.write_text(pd_waveform([1020, 1020], pd_spans=((2e-6, 3e-6), (3.5e-6, 5.2e-6))))
+    assert conv_post.main(["pd", "--data", str(data), "--vdd", "1.8"]) == 1  # PD falls twice
+    data.write_text(pd_waveform([1020, 1020], pd_spans=()))
+    assert conv_post.main(["pd", "--data", str(data), "--vdd", "1.8"]) == 1  # PD never falls
+    data.write_text(waveform([(1020, 1, adc.code_centre(1020))]))
+    assert conv_post.main(["pd", "--data", str(data), "--vdd", "1.8"]) == 1  # no pd column
+    data.write_text(pd_waveform([1020, 1020], pd_spans=((2e-6, 7e-6),)))
+    assert conv_post.main(["pd", "--data", str(data), "--vdd", "1.8"]) == 1  # sampled before PD fell
+
+
+def test_lowrate_post_scores_both_codes(tmp_path, capsys):
+    rows = adc.read_cases(ROOT / "tests/cases/lowrate_inputs.csv", ["code", "vind_v", "vcmi_v"])
+    assert [int(row["code"]) for row in rows] == [3, 1020]
+    data = tmp_path / "lowrate.dat"
+    data.write_text(waveform([(4, 0, adc.code_centre(3)), (1017, 1, adc.code_centre(1020))]))
+    assert conv_post.main(["lowrate", "--data", str(data), "--vdd", "1.62"]) == 0
+    out = capsys.readouterr().out
+    assert "err1 = 1" in out and "err2 = -3" in out and "code_err_lsb = 3" in out
+    data.write_text(waveform([(3, 0, adc.code_centre(3))]))
+    assert conv_post.main(["lowrate", "--data", str(data), "--vdd", "1.62"]) == 1  # a conversion short

@@ -50,10 +50,10 @@ def test_known_answer(tmp_path):
     body = subckt(out.read_text(), "sar_ctrl")
     ports = body[0].split()[2:]
     # the macro's call order (circuits/schavo.spice, XLOG), named as the GDS's labels
-    assert ports[:5] == ["clk", "rst_n", "test", "cmp", "tcode[9]"]
-    assert ports[14:18] == ["trk", "top", "en", "dp[9]"]
+    assert ports[:6] == ["clk", "rst_n", "pd", "test", "cmp", "tcode[9]"]
+    assert ports[15:20] == ["trk", "top", "en", "wake", "dp[9]"]
     assert ports[-4:] == ["done", "cmpo", "VDD", "VSS"]
-    assert len(ports) == 41
+    assert len(ports) == 43
     instances = [line for line in body if line.startswith("X")]
     # 11 cells in the file: 5 logic cells, a tie, an antenna diode and a decap are written; the tap
     # and the two fills hold no device and are left out
@@ -70,8 +70,9 @@ def test_known_answer(tmp_path):
     assert not any("tapvpwrvgnd" in line or "fill_" in line for line in instances)
     # the wrapper: one sar_ctrl under the co-simulation view's port names
     wrapper = subckt(out.read_text(), "sar_logic")
-    assert wrapper[0].split()[2:6] == ["CLK", "RST_N", "TEST", "CMP"]
-    assert wrapper[1].split()[-1] == "sar_ctrl" and len(wrapper[1].split()) == 43
+    assert wrapper[0].split()[2:7] == ["CLK", "RST_N", "PD", "TEST", "CMP"]
+    assert wrapper[0].split()[17:21] == ["TRK", "TOP", "EN", "WAKE"]
+    assert wrapper[1].split()[-1] == "sar_ctrl" and len(wrapper[1].split()) == 45
 
 
 # FAILURES: each stops with a message and a non-zero exit, and writes nothing

@@ -94,7 +94,7 @@ def test_crossings_with_a_layout_and_no_rule_to_build_it_stop(tree):
     set_core_layout(tree, ["signoff/schavo.toml", "crossings/crossings.toml"], "build/other/cta_cmp.gds")
     # the other drawn blocks stand built, so that the core's layout is the one that stops the run
     (tree / "build" / "layout").mkdir(parents=True)
-    for cell in ("cdac", "topsw", "vcm"):
+    for cell in ("cdac", "topsw", "vcm", "clklim"):
         (tree / "build" / "layout" / f"{cell}.gds").write_text("stand-in")
     result = make(tree, "crossings", "RUNS=decision-ss_hot", "COSIM=")
     assert result.returncode != 0
@@ -128,7 +128,7 @@ def test_model_check_fails_when_the_run_is_missing(tree):
     shutil.copytree(ROOT / "layout", tree / "layout")
     shutil.copytree(ROOT / "circuits", tree / "circuits")
     (tree / "build" / "layout").mkdir(parents=True)
-    for cell in ("cta_cmp", "cdac", "topsw", "vcm"):
+    for cell in ("cta_cmp", "cdac", "topsw", "vcm", "clklim"):
         (tree / "build" / "layout" / f"{cell}.gds").write_text("stand-in")
     (tree / "build" / "extracted").mkdir(parents=True)
     (tree / "build" / "extracted" / "cdac_merged.spice").write_text("stand-in")

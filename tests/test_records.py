@@ -70,3 +70,21 @@ def test_worst_run_in_both_orders_and_a_run_without_the_figure_fails(tmp_path, c
         assert capsys.readouterr().out.strip() == f"tt_sample_{order.index(0.3) + 1}"
     folder = run_folder(tmp_path / "bad", "dnl_record", {"tt_sample_1": "dnl_lsb = 0.1\n", "tt_sample_2": "error: x\n"})
     assert records.main(["worst", str(folder), "--bench", "dnl_record", "--figure", "dnl_lsb"]) == 2
+
+
+def test_the_record_names_the_dac_view_of_its_runs(tmp_path):
+    logs = {"tt_sample_1": "sndr_db = 60.5\nnoise_uv = 120\n", "tt_sample_2": "sndr_db = 60.6\nnoise_uv = 120\n"}
+    decks = {"extracted": "* cta_cmp, extracted by Magic\n* cdac, extracted by the project\n.subckt cdac XP XN\n",
+             "schematic": "* cta_cmp, extracted by Magic\n* ---- cdac.spice\n.subckt cdac XP XN\n"}
+    for view, deck in decks.items():
+        folder = run_folder(tmp_path / view, "sndr_record", logs)
+        for name in logs:
+            (folder / "spec" / "sndr_record" / name / records.CHARGE_DECK).write_text(deck)
+        assert records.dac_view(folder, "sndr_record") == view
+        out = tmp_path / f"{view}.md"
+        assert records.main(["write", str(folder), "--bench", "sndr_record", "--corner", "tt",
+                             "--command", "make sndr", "--out", str(out)]) == 0
+        assert records.VIEW_WORDS[view] in " ".join(out.read_text().split())
+    (folder / "spec" / "sndr_record" / "tt_sample_2" / records.CHARGE_DECK).write_text(decks["extracted"])
+    assert records.dac_view(folder, "sndr_record") == "mixed"
+    assert records.dac_view(run_folder(tmp_path / "none", "sndr_record", logs), "sndr_record") is None

@@ -3,10 +3,12 @@ module sar_ctrl (clk,
     cmpo,
     done,
     en,
+    pd,
     rst_n,
     test,
     top,
     trk,
+    wake,
     dout,
     dp,
     tcode);
@@ -15,10 +17,12 @@ module sar_ctrl (clk,
  output cmpo;
  output done;
  output en;
+ input pd;
  input rst_n;
  input test;
  output top;
  output trk;
+ output wake;
  output [9:0] dout;
  output [9:0] dp;
  input [9:0] tcode;

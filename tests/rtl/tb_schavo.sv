@@ -4,14 +4,16 @@ module tb_schavo;
   localparam real TCLK = 312.5;         // ns, 3.2 MHz
   localparam real LSB  = 2.4 / 1024.0;  // V
   localparam real VCMI = 0.6;           // V
+  localparam int  WAKE_CYCLES = 4;      // rising edges of WAKE after PD falls
 
-  logic       clk = 1'b0, rst_n = 1'b1, test = 1'b0;
+  logic       clk = 1'b0, rst_n = 1'b1, pd, test = 1'b0;
   logic [9:0] tcode = '0;
   real        vinp = VCMI, vinn = VCMI;
   logic [9:0] dout, dp;
-  logic       done, cmpo, trk, top, en, cmp;
+  logic       done, cmpo, trk, top, en, wake, cmp;
 
-  schavo_model dut (.clk, .rst_n, .test, .tcode, .vinp, .vinn, .dout, .done, .cmpo, .trk, .top, .en, .dp, .cmp);
+  schavo_model dut (.clk, .rst_n, .pd, .test, .tcode, .vinp, .vinn, .dout, .done, .cmpo, .trk, .top, .en, .wake,
+                    .dp, .cmp);
 
   // CLK is held low until the reset test before the first edge is done.
   bit clock_on = 0;
@@ -42,7 +44,7 @@ module tb_schavo;
   endtask
 
   // Reset test: each output found unknown once reset has been applied counts once.
-  localparam int NOUT = 7;
+  localparam int NOUT = 8;
   bit armed = 0;
   bit unknown_seen[NOUT];
   int unknown_outputs = 0;
@@ -50,8 +52,8 @@ module tb_schavo;
   task automatic check_known(input string when);
     logic [9:0] value[NOUT];
     string      name[NOUT];
-    value = '{dout, 10'(done), 10'(cmpo), 10'(trk), 10'(top), 10'(en), dp};
-    name  = '{"DOUT", "DONE", "CMPO", "TRK", "TOP", "EN", "DP"};
+    value = '{dout, 10'(done), 10'(cmpo), 10'(trk), 10'(top), 10'(en), 10'(wake), dp};
+    name  = '{"DOUT", "DONE", "CMPO", "TRK", "TOP", "EN", "WAKE", "DP"};
     for (int i = 0; i < NOUT; i++)
       if (!unknown_seen[i] && (^value[i]) === 1'bx) begin
         unknown_seen[i] = 1;
@@ -83,8 +85,9 @@ module tb_schavo;
   endfunction
 
   // ---- REFERENCE SCHEDULE --------------------------------------------------------------------------
-  // The cycle number as the logic must count it: 14 at reset, back to 14 when TEST changes against its
-  // captured value in cycles 3..13 (that conversion then ends with no DONE).
+  // The cycle number as the logic must count it: 14 at reset or power-down, back to 14 when TEST changes
+  // against its captured value in cycles 3..13 (that conversion then ends with no DONE). PD falls only
+  // with CLK low here, so the gated clock's rising edges are CLK's.
   int         cyc = 14;
   real        x_sampled;     // the input at the sampling instant (TOP falls at the start of cycle 3)
   bit         ref_test;      // TEST captured at the falling edge of cycle 2
@@ -93,13 +96,26 @@ module tb_schavo;
   logic       exp_cmpo;
   bit         exp_done = 0;
 
-  always @(negedge rst_n) begin
+  wire running = rst_n && !pd;
+
+  always @(negedge rst_n, posedge pd) begin
     cyc = 14;
     exp_done = 0;
   end
 
-  always @(posedge clk) if (rst_n) begin
+  // WAKE: from a rise of PD with RST_N high until WAKE_CYCLES rising edges after PD falls
+  bit pd_seen = 0;
+  int wake_edges = 0;
+  always @(negedge rst_n) pd_seen = 0;
+  always @(posedge pd) begin
+    if (rst_n) pd_seen = 1;
+    wake_edges = 0;
+  end
+  wire exp_wake = pd_seen && (pd || wake_edges < WAKE_CYCLES);
+
+  always @(posedge clk) if (running) begin
     exp_done = (cyc == 13) && (test == ref_test);
+    if (wake_edges < WAKE_CYCLES) wake_edges++;
     if (cyc >= 3 && cyc <= 13 && test != ref_test) cyc = 14;
     else cyc = (cyc + 1) % 16;
     if (cyc == 3) begin
@@ -111,7 +127,7 @@ module tb_schavo;
   end
 
   // TEST and TCODE are captured at the falling edge of cycle 2, with the first trial
-  always @(negedge clk) if (rst_n && cyc == 2) begin
+  always @(negedge clk) if (running && cyc == 2) begin
     ref_test  = test;
     ref_tcode = tcode;
   end
@@ -132,7 +148,7 @@ module tb_schavo;
   logic       last_cmpo, last_done = 1'b0;
   int         since_done = -1;  // rising edges since the last DONE; -1 after a reset or an abort
 
-  always @(negedge rst_n) since_done = -1;
+  always @(negedge rst_n, posedge pd) since_done = -1;
 
   // DOUT and CMPO move only at a rising edge that raises DONE, within the 5 ns the monitors allow.
   realtime last_rise = 0.0;
@@ -146,7 +162,13 @@ module tb_schavo;
   always @(posedge clk) if (armed) begin
     #5;
     check_known($sformatf("cycle %0d", cyc));
-    if (rst_n) begin
+    check(wake === exp_wake, case_now, $sformatf("WAKE %b, expected %b, in cycle %0d", wake, exp_wake, cyc));
+    if (!running) check_track(case_now, $sformatf("after a rising edge, RST_N %b, PD %b", rst_n, pd));
+    if (rst_n && pd) begin
+      check(dout === last_dout, case_now, $sformatf("DOUT %0d changed from %0d in power-down", dout, last_dout));
+      check(cmpo === last_cmpo, case_now, $sformatf("CMPO %b changed from %b in power-down", cmpo, last_cmpo));
+    end
+    if (running) begin
       check(top === !(cyc >= 3 && cyc <= 13), case_now, $sformatf("TOP %b in cycle %0d", top, cyc));
       check(en === (cyc >= 4 && cyc <= 13), case_now, $sformatf("EN %b in cycle %0d", en, cyc));
       check(trk === !(cyc >= 4 && cyc <= 13), case_now, $sformatf("TRK %b after the rising edge of cycle %0d", trk, cyc));
@@ -184,7 +206,10 @@ module tb_schavo;
   always @(negedge clk) if (armed) begin
     #5;
     check_known($sformatf("falling edge of cycle %0d", cyc));
-    if (rst_n) begin
+    check(wake === exp_wake, case_now, $sformatf("WAKE %b, expected %b, after the falling edge of cycle %0d", wake,
+                                                 exp_wake, cyc));
+    if (!running) check_track(case_now, $sformatf("after a falling edge, RST_N %b, PD %b", rst_n, pd));
+    if (running) begin
       check(trk === !(cyc >= 3 && cyc <= 13), case_now, $sformatf("TRK %b after the falling edge of cycle %0d", trk, cyc));
       check(dp === ((cyc == 2 || cyc == 3) ? (ref_test ? ref_tcode : 10'h200) : exp_dp(cyc)), case_conv,
             $sformatf("DP %h after the falling edge of cycle %0d (TEST %b)", dp, cyc, ref_test));
@@ -192,6 +217,12 @@ module tb_schavo;
             "DOUT, CMPO or DONE changed at a falling edge");
     end
   end
+
+  // Reset or power-down: the track state.
+  task automatic check_track(input string name, input string when);
+    check(trk === 1'b1 && top === 1'b1 && en === 1'b0 && dp === 10'd0 && done === 1'b0, name,
+          $sformatf("TRK %b, TOP %b, EN %b, DP %h, DONE %b %s: not the track state", trk, top, en, dp, done, when));
+  endtask
 
   // ---- STIMULUS ------------------------------------------------------------------------------------
   int         centres[]    = '{0, 1, 2, 3, 170, 255, 256, 341, 511, 512, 513, 682, 853, 1020, 1021, 1022, 1023};
@@ -203,7 +234,7 @@ module tb_schavo;
     do begin
       @(posedge clk);
       #1;
-    end while (!(cyc == c && rst_n));
+    end while (!(cyc == c && running));
     #49;
   endtask
 
@@ -236,23 +267,46 @@ module tb_schavo;
     rst_n = 1'b0;
     #1;
     check_known({name, ", RST_N just low"});
-    check(done === 1'b0 && en === 1'b0, name, $sformatf("DONE %b, EN %b with RST_N low", done, en));
+    check(done === 1'b0 && en === 1'b0 && wake === 1'b0, name,
+          $sformatf("DONE %b, EN %b, WAKE %b with RST_N low", done, en, wake));
     #(low_ns - 2.0);
     check_known({name, ", RST_N low"});
     rst_n = 1'b1;
     case_conv = name;
     #1;
     check_known({name, ", RST_N just released"});
+    check(wake === exp_wake, name, $sformatf("WAKE %b, expected %b, after RST_N released", wake, exp_wake));
     last_dout = dout;
     last_cmpo = cmpo;
     last_done = done;
   endtask
 
+  // PD raised now for a while (the caller lowers it): the track state and WAKE at once.
+  task automatic power_down(real ns, string name);
+    pd = 1'b1;
+    #1;
+    check_known({name, ", PD just high"});
+    check_track(name, "with PD just high");
+    check(wake === 1'b1, name, $sformatf("WAKE %b with PD just high", wake));
+    #(ns - 1.0);
+  endtask
+
   initial begin
-    // Power-up: outputs may be unknown until reset is applied, and CLK has not moved yet.
-    #20;
+    // Power-up with PD high, then with PD low: outputs may be unknown until reset is applied, and CLK
+    // has not moved yet. PD leaves its unknown state before the reset, so WAKE stays low (PD has not
+    // risen since the reset).
+    #10;
+    pd = 1'b1;
+    #10;
     armed = 1;
-    case_now = "reset before the first CLK edge";
+    case_now = "reset before the first CLK edge, PD high";
+    reset_pulse(200.0, case_now);
+    #100;
+    check_known("RST_N high, PD high, before the first CLK edge");
+    check_track(case_now, "with PD high");
+    pd = 1'b0;
+    #100;
+    case_now = "reset before the first CLK edge, PD low";
     reset_pulse(200.0, case_now);
     #100;
     check_known("RST_N high, before the first CLK edge");
@@ -338,6 +392,59 @@ module tb_schavo;
     wait_cycle(14);
     tester(10'h200, -0.25, "tester TCODE 200, x -0.25 LSB, after reset in tester mode");
     normal(-0.25, "normal -0.25 LSB after reset in tester mode");
+
+    // PD raised in bit cycle 8 (CLK low) for three cycles: no DONE, DOUT and CMPO kept; lowered with
+    // CLK low, then WAKE for four rising edges and the next conversion
+    case_now = "PD mid-conversion";
+    set_input(-150.25);
+    wait_cycle(8);
+    #130;
+    power_down(3.0 * TCLK, case_now);
+    case_now = "first conversion after PD, x 222.75 LSB";
+    set_input(222.75);
+    pd = 1'b0;
+    wait_cycle(14);
+    normal(-222.75, "second conversion after PD");
+
+    // PD raised with CLK high in cycle 6 of a tester conversion; the next conversion is a tester one
+    case_now = "PD in a tester conversion";
+    set_input(170.25);
+    test = 1'b1;
+    tcode = 10'h2AA;
+    wait_cycle(14);
+    wait_cycle(6);
+    power_down(2.0 * TCLK + 130.0, case_now);
+    case_now = "tester TCODE 2AA, x 170.25 LSB, after PD";
+    pd = 1'b0;
+    wait_cycle(6);
+    tcode = 10'h155;
+    wait_cycle(14);
+    normal(170.25, "normal after PD in tester mode");
+
+    // RST_N pulsed while PD is high: WAKE low then and after PD falls
+    case_now = "reset in power-down";
+    set_input(-400.5);
+    wait_cycle(10);
+    #130;
+    power_down(TCLK, case_now);
+    reset_pulse(TCLK, case_now);
+    #(TCLK);
+    pd = 1'b0;
+    wait_cycle(14);
+    normal(400.5, "normal after reset in power-down");
+
+    // RST_N pulsed in the third cycle of WAKE: WAKE low at once and after
+    case_now = "reset in WAKE";
+    set_input(11.25);
+    wait_cycle(0);
+    #130;
+    power_down(TCLK, case_now);
+    pd = 1'b0;
+    repeat (2) @(posedge clk);
+    #130;
+    reset_pulse(TCLK, case_now);
+    wait_cycle(14);
+    normal(-11.25, "normal after reset in WAKE");
 
     #(TCLK * 2);
     check_known("end of run");

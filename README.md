@@ -12,12 +12,21 @@ reference 1.2 V; clock 3.2 MHz, 16 cycles a conversion; supply 1.62 to 1.98 V; -
 Offset-binary code: code = clamp(512 + floor(Vind / LSB), 0, 1023). A tester mode (TEST = 1) forces
 the DAC to TCODE and returns the raw decision on CMPO.
 
+Two modes serve a monitor that converts in bursts and samples its slow channel slowly:
+- Power-down (PD = 1): the clock stops at the pin, the logic holds its track state with DONE low and
+  DOUT held, the VCM divider opens and parks the top plates at VSS, and the macro draws tens of
+  nanoamperes at tt. When PD falls a wake path recharges VCM in four cycles, and the first conversion
+  is right at every corner.
+- Any rate from 200 kS/s down to 20 kS/s (CLK 3.2 MHz to 320 kHz): a limiter keeps the internal
+  clock's high phase at most about 0.2 us, and the top-plate switches are nfets alone, so the plates
+  hold their charge through the 34.4 us of a 20 kS/s conversion at ff, 105 C.
+
 ## Block diagram
 
 ```
- INP -1k- TG[9:0]--+                           CLK --> clkbuf --+--> SAR logic (rtl/sar_ctrl.sv)
-          (track)  |  P array: 512..1 Cu        RST_N, TEST, TCODE -->|   DOUT, DONE, CMPO
-  VREFP/N -bpdrv[9:0]-||-+- XP ---+                                |   TRK, TOP, EN, DP[9:0]
+ INP -1k- TG[9:0]--+           CLK --> gate (PD) --> clklim --> clkbuf --+--> SAR logic (rtl/sar_ctrl.sv)
+          (track)  |  P array: 512..1 Cu   RST_N, PD, TEST, TCODE ---------->|   DOUT, DONE, CMPO
+  VREFP/N -bpdrv[9:0]-||-+- XP ---+                                        |   TRK, TOP, EN, WAKE, DP[9:0]
                          |        |   +-----+   +---------+   +----+
                    topsw-+- VCM   +-->| CTA |-->| StrongARM|->| SR |--> CMP (1: keep the bit)
                          |        |   +-----+   +---------+   +----+
@@ -31,13 +40,14 @@ the DAC to TCODE and returns the raw decision on CMPO.
 | `tgate` | `circuits/tgate.spice` | low-Vt CMOS transmission gate |
 | `bpdrv` | `circuits/bpdrv.spice` | one bit's bottom-plate driver: input TG, VREFP (low-Vt pfet) and VREFN switches, break-before-make |
 | `cdac` | `circuits/cdac.spice` | both binary arrays of `cap_mim_m3_1` units (bit k one instance, m = mult = 2^k) with their drivers and dummies; drawn by `layout/cdac.tcl` and `layout/cdac_drv.tcl` |
-| `topsw` | `circuits/topsw.spice` | top plates to VCM and to each other while TOP; drawn by `layout/topsw.tcl` |
-| `vcm` | `circuits/vcm.spice` | `res_high_po` divider to VDD/2 with a MOS decoupling capacitor; drawn by `layout/vcm.tcl` |
+| `topsw` | `circuits/topsw.spice` | top plates to VCM while TOP, low-leakage switches; drawn by `layout/topsw.tcl` |
+| `vcm` | `circuits/vcm.spice` | `res_high_po` divider to VDD/2 with a MOS decoupling capacitor, opened by PD, and the wake path switched by WAKE; drawn by `layout/vcm.tcl` |
+| `clklim` | `circuits/clklim.spice` | the internal clock's high phase limited to about 0.2 us (an RC one-shot and kit gates); drawn by `layout/clklim.tcl` |
 | `cta` | `circuits/cta.spice` | the charge-transfer preamplifier |
 | `latch` | `circuits/latch.spice` | PMOS-input StrongARM latch |
 | `cta_cmp` | `circuits/cta_cmp.spice` | the core: CTA, latch, clock phases, SR stage |
-| `schavo` | `circuits/schavo.spice` | the macro: all of the above, the clock buffer and the SAR logic; drawn by `layout/schavo.tcl`, with its LEF; `circuits/schavo_macro.spice` is its LVS schematic (the logic as the routed block's cells) |
-| `sar_ctrl` | `rtl/sar_ctrl.sv` | the SAR logic (normal and tester modes); `rtl/sar_cosim.sv` wraps it for ngspice's d_cosim |
+| `schavo` | `circuits/schavo.spice` | the macro: all of the above, the clock gate and buffer and the SAR logic; drawn by `layout/schavo.tcl`, with its LEF; `circuits/schavo_macro.spice` is its LVS schematic (the logic as the routed block's cells) |
+| `sar_ctrl` | `rtl/sar_ctrl.sv` | the SAR logic (normal and tester modes, power-down and WAKE); `rtl/sar_cosim.sv` wraps it for ngspice's d_cosim |
 | model | `model/schavo_model.sv` | the real-number model: charge on the top plates, a comparator with offset and seeded noise, and `rtl/sar_ctrl.sv` itself; `model/model_run.sv` converts a list of inputs |
 
 The deliverables an integrator takes are the macro's GDS and its LEF abstract, built by `make layout`
@@ -55,8 +65,9 @@ below the arrays (DR-1), both of one length. The channel under the DAC carries t
 both driver rows, TOP and VCM to `topsw`, EN, CLK and the decision to and from the core, and INN, VREFP
 and VREFN to the right-hand row. The core sits under the channel with its inputs on the centre line,
 `vcm` beside it, a riser of metal-4 lines between them down to a lane over the SAR logic's routed block
-(the stock OpenROAD flow, 184 x 49 um) at the bottom edge; the clock buffer and the two decision
-buffers are kit cells in a column at its left. INP, INN, VREFP and VREFN enter on the left edge, the
+(the stock OpenROAD flow, 184 x 49 um) at the bottom edge; the clock gate, the clock buffer and the
+two decision buffers are kit cells in a row at its left, and the clock limiter sits right of it, reached
+along the lane. INP, INN, VREFP and VREFN enter on the left edge, the
 digital pins on the bottom edge, and VDD (metal 4) and VSS (metal 5) are straps by the right edge, the
 macro's full height. Each block is placed by its own extent and wired to its own labels
 (`scripts/gds_pins.py` reads them from its GDS), so a redrawn block rebuilds the macro with `make

@@ -157,6 +157,35 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
   plate at ss (the same bench). Cause: VREFN turned on 0.76 ns after VREFP, so the MSB plate floated
   while bit 8 moved. Fix: the NOR pull-up above.
 
+- **Low-Vt pfet leakage at the lowest supply.** Symptom: XN drooped 15 mV (11.3 LSB) in the 34 us
+  afloat at 20 kS/s (`droop`, ff at 1.62 V, code 1020 at VCMI 0.5 V). Cause: the low-Vt pfet at
+  L = 0.5 um leaks about 1.8 nA/um 0.16 V from conduction, and XN had two (XTN's and XTD's). Fix:
+  `topsw` as two nfets only, no XP-XN switch: 0.016 LSB.
+- **The XP-XN switch dropped with the old nfet size.** Symptom: `sampling_error` 0.47 LSB at ss with
+  4.5 / 0.5 um nfets. Cause: the differential charge now settles through two switches in series, and
+  the nfet at VCM is near threshold at ss, cold. Fix: two fingers of 6 / 0.5 um a side.
+- **A parked core in the droop bench.** Symptom: 1.3 LSB of "droop" whatever the switches. Cause: with
+  CLK held high the CTA's tail creeps 0.17 V in 34 us and pulls the upper plate. Fix: the core is
+  clocked and the plates compared at the same phase 11 cycles apart.
+- **Solver tolerance in the droop bench.** Symptom: 0.08 LSB of drift at reltol 1e-4. Fix: the deck
+  runs at 1e-5.
+- **The wake left VCM low.** Symptom: VCM at the first sampling instant after power-down 20 mV under
+  the divider's value at tt (`pd`, first cut with 8 um pfets and a 3 um nfet). Cause: the upper leg's
+  two pfets read about 0.85 kOhm more than the lower leg's nfet. Fix: see the next one.
+- **A pfet's leakage lifted VCM.** Symptom: the divider held VCM at 1.039 V at ff, 1.98 V, 105 C, 49 mV
+  over VDD/2, once the upper leg's pfet was 16 um (a bench of the block alone). Cause: the off wake
+  pfet leaked about 0.15 uA from the divider's top into VCM. Fix: the upper leg switched by two 16 um
+  pfets in series and the lower leg's nfet at 1 um: VCM at VDD/2 within 5 mV at ff, and the wake
+  within 4 mV of it at tt, ss and ff.
+- **A well tap too far.** Symptom: Magic's LU.3 (p-diffusion over 15 um from an n-tap) at the 16 um
+  pfets' feet (`vcm` DRC). Fix: a tap strip down the well's right side.
+- **dacw with a clock cycle before the step.** Symptom: `settle_ns` 288 ns at tt with the core on the
+  top plates (FR-3, a first cut that gave the core one CLK-low phase). Cause: the tail reset about
+  95 ns after CLK rose left the pair's tail recharging through the input device that was on, and its
+  gate charge pulled the floating XN 2.6 mV after the MSB edge. Fix: CLK held high from the start,
+  the state while the DAC settles after a trial's rising edge (the tail then sits at 1.16 V, the pair
+  off).
+
 ## DAC layout (`layout/cdac.tcl`, `layout/cdac_drv.tcl`)
 
 - **The outer columns short of a neighbour.** Symptom: in a first extraction of one array (straps
@@ -257,6 +286,22 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
   from the kit's in six cells (poly, contacts or implant), and the flow writes its copy into the GDS.
   Fix: those six cells are `DONT_USE_CELLS` in `flow/config.mk`.
 
+- **A flop with two asynchronous controls.** Symptom: yosys-slang refused WAKE's flop, set by PD and
+  cleared by RST_N ("multiple asynchronous loads unsupported"). Fix: two flops with one asynchronous
+  control each and a `nor2b`; the first takes PD's rising edge, so WAKE follows PD's edges (a RST_N
+  released while PD is high leaves WAKE low, a rule in the datasheet).
+- **A latch for PD's memory.** Symptom: slang's latch with reset came out as a plain `dlxtp` with
+  gate logic on its enable, which races when RST_N is released. Fix: dropped for the PD-clocked flop.
+- **Unknown outputs at power-up in the bench.** Symptom: `tb_schavo` found every output unknown with
+  PD held at 1 from time 0. Cause: in Icarus the reset `arst_n` never saw a falling edge. Fix: the
+  bench drives PD out of its unknown state before the reset (a simulator artefact).
+- **The tie cell's spare output.** Symptom: `gates2spice` stopped on the tie cell's unused output.
+  Fix: it gets a net of its own.
+- **Outputs timed to 161 ns.** Symptom: TOP, EN, TRK and the rising half of DP were given 161 ns
+  instead of 5 ns in the flow's timing. Cause: the rising-edge `set_output_delay -min 0` had no
+  `-add_delay`, which dropped the falling-edge maximum. Fix: `-add_delay` (`flow/constraint.sdc`);
+  the outputs still meet 4.5 ns with about 2 ns to spare.
+
 ## Top-plate switches, VCM and the macro (`layout/topsw.tcl`, `vcm.tcl`, `schavo.tcl`, `scripts/pex_merge.py`)
 
 - **The VCM divider's tap corner.** Symptom: three DRC runs in a row failed at the divider's substrate
@@ -324,6 +369,28 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
   Cause: not isolated; the core's left-end supply feed was ruled out by a run without it (same
   result). Listed as MA-8 and in `signoff/pending`.
 
+## Clock limiter (`circuits/clklim.spice`, `layout/clklim.tcl`)
+
+- **The gain at 20 kS/s.** Symptom: with CLK at 320 kHz, 50% duty, the CTA's gain at the latch's trip
+  was 7.66 at ff and 5.32 at ff, 1.62 V (`decision --at tclk=3.125e-6`; limit 10). Cause: the tail
+  parks from its reset's release to CLK's fall, 1.45 us instead of 60 ns, and creeps up. Fix: the
+  limiter ends the internal CLK-high phase at most about 0.2 us after it began: 12.1 and 10.4.
+- **A charging timer.** Symptom: Tmax ranged 164 to 228 ns over the corners, ff at 1.62 V the
+  shortest, with an inverter in the clock's path (a block bench). Fix: the timer's node precharged
+  while A is low and discharged through the resistor once A rises, A straight into the output
+  gate: the ff corners within 5 ns of each other.
+- **Drawn Tmax 5% long.** Symptom: 210 ns at ff drawn against 200 ns in the schematic. Cause: wiring
+  capacitance on the timer's node. Fix: the MOS capacitor 4.8 um long, not 5: 203 ns.
+- **A rail missing between kit cells.** Symptom: LVS found XDP's source and the row's well floating.
+  Cause: the kit cells' rails end at each cell's edge, and the switch column between cells had none.
+  Fix: the rail drawn across the gap, the tap cell at the row's end.
+- **Spacing at the drawn devices.** Symptom: three DRC rules broken (implants within 0.38 um of the
+  kit cells', facing gate pads). Fix: the switch column and the pads moved apart.
+- **A serpentine's length.** Symptom: 10 um pieces extracted as 142.9 um, 9.64 um pieces as 137.85 um,
+  and LVS refused the length. Cause: the bends add 2.9 um. Fix: 9.8 um pieces (140.09 um).
+- **A print step too fine.** Symptom: "timestep too small" at the first 1 ns edge of the block bench
+  at a 0.02 ns print step. Fix: 0.05 ns.
+
 ## Whole converter (`circuits/schavo.spice`, `benches/conv.spice`, `testmode.spice`, `power.spice`)
 
 - **A 40 us deck over its time.** Symptom: `conv` at tt had not finished after 20 minutes. Cause:
@@ -344,6 +411,24 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
 - **`make testmode` read no data.** Symptom: found by reading the Makefile: the deck wrote `one.dat` and
   the post-script read `testmode.dat`. Cause: the deck's name set the data file's name. Fix: the
   generated deck is `build/make/testmode/testmode.spice`.
+
+- **A counter that raced in the extracted macro at ff.** Symptom: TOP fell two cycles early and the
+  conversion was cut (`macro_conv`, ff, MA-8). Cause: at reltol 1e-3 a trapezoidal step over a clock
+  edge let `cnt[0]` take its own next value again 0.5 ns after the edge, a fault of the simulation
+  (the same deck counted right at 1e-4 and with Gear, and the flow's hold slack is 0.30 ns). Fix:
+  the decks with the logic as transistors run with Gear (`scripts/benchgen.py`).
+- **Probes that stopped a run.** Symptom: ngspice stopped with "in term: v(xdut.xlog_..._cnt[0])" in
+  `wrdata` after a 7 minute run. Cause: the brackets of a bus bit read as an index. Fix: each probed
+  net brought out through 1 GOhm to a plain-named node.
+- **The power-down current from the reference's capacitor.** Symptom: -0.012 uA at tt (`pd`, first
+  cut). Cause: the reference pin's current was read as the power bench reads it, from the 100 nF's
+  voltage, which is solver noise at nanoamperes. Fix: an ammeter at the pin: 0.033 uA.
+- **A bus's wire estimate on the wrong port.** Symptom: none in a run; the gates view's wire loads
+  were placed on ports by position (`port_list[14:27]`), which PD's new port would have shifted by
+  one. Fix: the wired ports named (`synth/gates2spice.py`).
+- **A co-simulated power-down deck.** Symptom: the `pd` deck with the co-simulated logic and a held
+  copy of the gates for the logic's leakage ran slower than with the gates themselves (2.3 us in 3.5
+  min, `build/`). Fix: the gates, with Gear.
 
 ## Model and its benches (`model/`, `scripts/model.py`, `benches/cdac_charge.spice`, `benches/noise.spice`)
 
