@@ -154,7 +154,8 @@ JOBS_core ?= 1
 JOBS_cdac ?= 1
 JOBS_macro ?= 1
 JOBS_schavo ?= 8
-signoff: logic $(SIM_NETLISTS)
+# the power-down bench simulates the routed logic block, so the flow runs first
+signoff: logic $(SIM_NETLISTS) $(LOGIC_LVS)
 	@mkdir -p build/make/signoff; pids=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

@@ -7,7 +7,7 @@ and the model (RV-1 to RV-7). The drawn core's crossings added CX-1 to CX-6, and
 logic's bench and flow and the datasheet's runs added MD-1 to MD-12. The plan for the drawn DAC,
 the drawn macro and its modes was reviewed with the signed-off converter (MR-1 to MR-7), and drawing
 the DAC added DA-1 to DA-4. The drawn DAC was reviewed (FR-1 to FR-5), the power-down and low-rate
-plan too (PM-1 to PM-5), drawing the macro added MA-1 to MA-8, and the power-down and low-rate modes MO-1 to MO-8. Each finding was shown on a concrete failing case and then mended in the
+plan too (PM-1 to PM-5), drawing the macro added MA-1 to MA-8, and the power-down and low-rate modes MO-1 to MO-9. Each finding was shown on a concrete failing case and then mended in the
 plan or the design, or listed. None eases a limit.
 
 The table below holds every finding with its severity, its fix and the bench, row of
@@ -467,10 +467,10 @@ part is not built yet says so and stands in ``signoff/pending``.
      - At 20 kS/s (CLK 320 kHz) at ff, 1.98 V, 105 C the top plates float 34.4 us instead of
        3.44 us and droop 1 to 2.5 LSB through the top-plate switches' leakage.
      - medium
-     - ``topsw`` as two low-Vt nfets (2 x 6 / 0.5 um a side, no pfet, no XP-XN switch): the
-       droop at ff, 1.62 V, 105 C fell from 11.3 LSB (the three TGs, whose low-Vt pfets leaked
-       1.8 nA/um) to 0.016 LSB; ``sampling_error`` 0.21 LSB at ss and the aperture delay 28 ns,
-       as before (``track``).
+     - ``topsw`` as two low-Vt nfets (2 x 6 / 0.5 um a side, no XP-XN switch) with a high-Vt pfet
+       clamp beside each (MO-8): the droop at ff, 1.62 V, 105 C fell from 11.3 LSB (the three TGs,
+       whose low-Vt pfets leaked 1.8 nA/um) to 0.019 LSB; ``sampling_error`` 0.21 LSB at ss and the
+       aperture delay 28 ns, as before (``track``).
      - Rows ``droop_low_rate`` (ff, 1.62 V) and ``droop_low_rate_corners`` (bench ``droop``, the
        DAC, ``topsw`` and the core clocked at 320 kHz), ``lowrate_code_error`` (bench ``lowrate``:
        codes 3 and 1020 at 320 kHz, ff, 1.62 V, 105 C: both exact).
@@ -797,9 +797,24 @@ part is not built yet says so and stands in ``signoff/pending``.
      - Two fingers of 6 / 0.5 um a side: 0.21 LSB at ss, 28 ns aperture delay.
      - Rows ``sampling_error`` and ``input_tg_ron`` (bench ``track``).
    * - MO-8
-     - With no pfet on XP and XN the upper edge of DR-9's window (VDD + 0.2 V) no longer guards a
-       junction: a plate above VDD forward-biases nothing. The 20 kS/s run at ff, 1.62 V, VCMI
-       0.5 V takes XN to VDD + 0.33 V at code 1020 (``lowrate``), within the devices' 1.98 V.
-     - low
-     - None: the window's rows keep both edges; the low-rate run prints its margin without a row.
-     - ``lowrate``'s log (``top_window_v``).
+     - With the nfets alone as top-plate switches (MR-3), a plate kicked above VDD as track starts
+       (the DAC's code returns to 0 about a nanosecond before TRK takes the bottom plates back to the
+       input: +1.1 V on a plate) is pulled down only by an nfet 0.8 V over VCM on its gate: the whole
+       converter at ss left the DR-9 window, ``top_window_v`` -0.11 V at VCMI 0.6 V and -0.21 V at
+       0.5 V (XN at 2.03 V).
+     - high
+     - A high-Vt pfet on TOPB beside each nfet (2 x 8 / 0.15 um), which conducts only with the plate
+       far above VCM and leaks over a hundred times less than the low-Vt pfet: +0.16 V at ss, +0.11
+       V at VCMI 0.5 V; droop at ff, 1.62 V 0.019 LSB. The kick itself comes from DP clearing on
+       the same edge as TRK rises; clearing DP half a cycle later would remove it at its source
+       (listed, not built).
+     - Rows ``top_plate_window``, ``top_plate_window_vcmi`` and ``pd_top_window``; the droop rows.
+   * - MO-9
+     - The power-down bench with the synthesised gates (one clock net, no hold buffers) miscounted
+       at ff after the wake: the first conversion's TOP rose five cycles early and no DONE came
+       (clean-clone CI of d5fe6f2).
+     - medium
+     - The bench simulates the routed block (``build/flow/sar_logic_lvs.spice``, its clock tree and
+       hold buffers), as the macro is built: code 1020 exact at ff (a run outside CI, 14 min), so
+       ``make signoff`` runs the flow before the configurations.
+     - Rows ``pd_wake``, ``pd_cut_done`` and ``pd_top_window`` at ff.

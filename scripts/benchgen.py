@@ -324,7 +324,8 @@ def deck(bench, vinds=None, codes=None, source="", logic="cosim", sides=None, pe
         # the drawn macro: signoff's netlist gives schavo, extracted whole (its logic the routed block's cells)
         includes = "* schavo: the extracted macro, from the sign-off's netlist"
     else:
-        logic_file = {"cosim": "circuits/sar_logic_cosim.spice", "gates": "build/synth/sar_logic.spice"}[logic]
+        logic_file = {"cosim": "circuits/sar_logic_cosim.spice", "gates": "build/synth/sar_logic.spice",
+                      "routed": "build/flow/sar_logic_lvs.spice"}[logic]
         includes = "\n".join([".include $ROOT/circuits/schavo.spice", f".include $ROOT/{logic_file}",
                                ".include $ROOT/circuits/wireloads.spice"])
     what = {
@@ -339,6 +340,7 @@ def deck(bench, vinds=None, codes=None, source="", logic="cosim", sides=None, pe
     text = HEAD.format(
         bench=bench, what=what, source=source,
         logic={"cosim": "co-simulated in Icarus (d_cosim)", "gates": "as synthesised kit cells at transistor level",
+               "routed": "as the routed block's kit cells at transistor level (its clock tree and hold buffers)",
                "macro": "as the routed block's kit cells, the whole macro extracted from its layout"}[logic],
         includes=includes, method="" if logic == "cosim" else GEAR, first_edge=period / 2 * 1e9, high=period / 2 * 1e9 - 1, period=period * 1e9,
         test="{vdd}" if codes else "0", inputs=inputs, pd=pd_source(bench))
@@ -370,7 +372,7 @@ def deck(bench, vinds=None, codes=None, source="", logic="cosim", sides=None, pe
         text += CONTROL_POWER.format(tstop=(t_to + 50e-9) * 1e6, t_from=t_from * 1e6, t_to=t_to * 1e6, cref=CREF)
         return text
     control = CONTROL_DATA.format(tstop=(done_time(count, period) + 100e-9) * 1e6, bench=bench,
-                                  tstep=max(1, round(period / PERIOD)), window=WINDOW.format(frm=""))
+                                  tstep=max(1, round(period / PERIOD / 2)), window=WINDOW.format(frm=""))
     if bench == "overrange":
         lines = []
         for n in range(1, count + 1):
@@ -423,11 +425,15 @@ def power_deck():
 
 
 def pd_deck():
-    return deck("pd", [adc.code_centre(PD_CODE)], source=f"the code centre of {PD_CODE}", logic="gates")
+    # the routed block, not the synthesised gates: at ff the gates, one clock net and no hold buffers,
+    # raced in the counter after the wake (the first conversion's TOP rose five cycles early)
+    return deck("pd", [adc.code_centre(PD_CODE)], source=f"the code centre of {PD_CODE}", logic="routed")
 
 
 def lowrate_deck():
-    # the print step follows the clock (10 ns at 320 kHz): nothing moves between the edges but the droop
+    # the print step follows the clock (5 ns at 320 kHz): nothing moves between the edges but the droop;
+    # at 10 ns ngspice stepped back past an event the co-simulated logic had already taken ("time
+    # reversal in Icarus Shim VPI") once the clock limiter shaped the edges
     rows = adc.read_cases(ROOT / "tests/cases/lowrate_inputs.csv", ["code", "vind_v", "vcmi_v"])
     return deck("lowrate", [float(row["vind_v"]) for row in rows], source="tests/cases/lowrate_inputs.csv",
                 period=LOW_RATE_PERIOD, vcmis=[float(row["vcmi_v"]) for row in rows])

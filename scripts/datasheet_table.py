@@ -20,6 +20,7 @@ END = "<!-- end of key-parameters -->"
 
 TRANSISTORS = "transistors: core, DAC, topsw, vcm and clklim extracted (the DAC merged), logic co-simulated"
 GATES = "transistors: core, DAC, topsw, vcm and clklim extracted (the DAC merged), logic as the kit's gates"
+ROUTED = "transistors: core, DAC, topsw, vcm and clklim extracted (the DAC merged), logic as the routed block's cells"
 PARAMS = [
     ("Comparator offset, sigma of 40 seeds", "offset_sigma", "extracted core"),
     ("Decision time, 1 mV after an opposite 20 mV", "decision_time", "extracted core"),
@@ -32,9 +33,9 @@ PARAMS = [
     ("Model against transistors, 8 DC inputs", "model_agreement", "model and " + TRANSISTORS),
     ("Tester mode: wrong decisions at +/-2 LSB", "testmode", TRANSISTORS),
     ("Supply current at 200 kS/s, reference charge included", "supply_current", GATES),
-    ("Supply current in power-down, CLK running, VDD and VREFP", "pd_current", GATES),
-    ("Code error of the first conversion after power-down (code 1020)", "pd_wake", GATES),
-    ("Top plates' margin from the wake to the end of that conversion", "pd_top_window", GATES),
+    ("Supply current in power-down, CLK running, VDD and VREFP", "pd_current", ROUTED),
+    ("Code error of the first conversion after power-down (code 1020)", "pd_wake", ROUTED),
+    ("Top plates' margin from the wake to the end of that conversion", "pd_top_window", ROUTED),
     ("Code error at 20 kS/s, codes 3 and 1020, ff at 1.62 V", "lowrate_code_error", TRANSISTORS),
     ("Top plates' droop over 34.4 us afloat (20 kS/s)", "droop_low_rate_corners",
      "transistors: cdac, topsw and core extracted, VCM ideal"),

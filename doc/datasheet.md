@@ -186,15 +186,11 @@ Run: `.ci/run` on a clean clone of commit 8b08b6f (2026-12-24), `signoff run sig
 <!-- end of key-parameters -->
 
 Longer model records outside CI, 20 seeds at each of tt, ss and ff (`make dnl`, `make sndr`,
-`doc/records/`, each naming its command and commit): peak DNL from noise-free transitions 0.016 to
-0.129 LSB and from a code-density ramp with the noise on (64 samples a code) 0.094 to 0.188 LSB;
-peak INL 0.077 and 0.190 LSB at most; SNDR of a 16,384-point sine (7949 cycles, 97.0 kHz) 61.4 dB
-at least (ff). DNL, INL and SNDR leave out the comparator's offset, which moves every code alike.
-The records were made before the DAC was drawn, from the schematic DAC's weights, and before the
-correction of review finding MD-11 (a rounding of about 0.002 fF on the N side's weights), which
-moved the peak INL of seeds 1 and 2 at tt by +0.003 and +0.001 LSB, the peak DNL not at all and the
-SNDR by less than 0.01 dB (single runs after it). The table's model figures come from the extracted
-DAC.
+`doc/records/`, each naming its command, commit and the DAC's view it read), on the extracted,
+merged DAC: peak DNL from noise-free transitions 0.113 to 0.137 LSB and from a code-density ramp with
+the noise on (64 samples a code) 0.141 to 0.203 LSB; peak INL 0.090 and 0.202 LSB at most; SNDR of a
+16,384-point sine (7949 cycles, 97.0 kHz) 61.39 dB at least (ff). Every seed met its bound at every
+corner. DNL, INL and SNDR leave out the comparator's offset, which moves every code alike.
 
 ## Decision noise (an estimate)
 
@@ -267,10 +263,10 @@ the DAC's 60 ns settling budget. VREFN returns the same charge.
 ## Plots
 
 Each plot is made by a committed script from a named run: `make plots` (`scripts/plots.py`) at
-commit d3c8e92, from the records of `doc/records/` (each names its command and commit), the CI run
-of 1b51d08 for the offset, and its own decision sweep; the layouts by `make layout-png`
-(`scripts/layout_png.py`). The transfer and the spectrum come from the schematic DAC's weights, made
-before the DAC was drawn; the comparator's plots are of the same extracted core as today.
+commit d3c8e92 for the offset (the CI run of 1b51d08) and the decision sweep, and anew for the
+transfer and the spectrum, from the records of `doc/records/` made on the extracted DAC (each names
+its command and commit); the layouts by `make layout-png` (`scripts/layout_png.py`). The
+comparator's plots are of the same extracted core as today.
 
 - Transfer, DNL and INL of the worst-DNL seed of `make dnl CORNER=tt` (model):
   ![transfer, DNL and INL](plots/transfer_dnl_inl.png)
@@ -304,6 +300,12 @@ before the DAC was drawn; the comparator's plots are of the same extracted core 
 - The specification's crossings (process against supply and temperature, passives against
   transistors) were run for the comparator and converter benches (`doc/crossings.md`), not for the
   model's benches.
+- Power-down: its current is judged at tt and printed at ss and ff, with CLK running at the pin (the
+  worse case; CLK stopped was not run); the wake was run from a power-down of 1.13 us, after which
+  VCM is already near VSS, as after any longer one.
+- The 20 kS/s mode was converted on transistors at one corner (ff, 1.62 V, 105 C, its worst) and two
+  codes; rates between 20 and 200 kS/s were not run, since the limiter makes every internal phase
+  the same as at 3.2 MHz and only the plates' time afloat grows.
 - Not simulated: supply and reference rejection, reference noise, the input's bandwidth beyond the
   near-Nyquist sine of the `track` bench, metastability rates, ageing, ESD and latch-up.
 
@@ -411,9 +413,14 @@ from its conduction. At 20 kS/s the plates float 34.4 us, and the first design's
 XN to VCM and XP to XN) let XN droop 11.3 LSB there (`droop`, ff at 1.62 V, review finding MR-3);
 the two nfets give 0.016 LSB. Without the XP-XN switch the differential charge settles through both
 switches in series, so the nfets are wider than the TGs' were, which keeps the aperture delay (28 ns
-at ss) and the sampling error (`track`). XP and XN touch no p+ diffusion, so a plate above VDD
-forward-biases nothing. The plate sits on the fingers' shared middle diffusion, and the XP and XN
-paths are mirror images, so the injection when TOP falls is common mode.
+at ss) and the sampling error (`track`). Beside each nfet a high-Vt pfet on TOPB (2 x 8 / 0.15 um)
+clamps a plate kicked far above VCM as track starts, when the DAC's code returns to 0 a little
+before TRK takes the bottom plates back to the input: with the nfets alone a plate reached 2.03 V at
+ss, VCMI 0.5 V, and with the clamps 1.71 V, inside DR-9's window (`conv`, ss). The high-Vt pfet
+conducts only with the plate well above VCM, and off it leaks about 2 pA/um 0.16 V from conduction
+at ff, 105 C, over a hundred times less than the low-Vt pfet: 0.019 LSB of droop at ff, 1.62 V. The
+plate sits on the fingers' shared middle diffusion, and the XP and XN paths are mirror images, so
+the injection when TOP falls is common mode.
 
 VCM comes from a passive divider of two equal `res_high_po` strings, about 0.7 MOhm a half, which
 draws about 1.3 uA at 1.8 V (estimates from the sizes, as are the time constants below). Equal

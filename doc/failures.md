@@ -177,6 +177,16 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
   pfet leaked about 0.15 uA from the divider's top into VCM. Fix: the upper leg switched by two 16 um
   pfets in series and the lower leg's nfet at 1 um: VCM at VDD/2 within 5 mV at ff, and the wake
   within 4 mV of it at tt, ss and ff.
+- **The nfets alone broke the top-plate window.** Symptom: `top_window_v` -0.11 V at ss, VCMI 0.6 V
+  (XN at 1.93 V) and -0.21 V at VCMI 0.5 V (`conv`, ss). Cause: as track starts DP returns to 0 at
+  the drivers before TRK takes them off the references, and the N side's bottom plates swing from
+  VREFN to VREFP: XN rises 1.1 V in 1 ns, and the nfet, 0.8 V over VCM on its gate, sinks only
+  about 50 uA at ss, -40 C. Fix: a high-Vt pfet clamp on TOPB beside each nfet, 2 x 8 / 0.15 um:
+  +0.16 V (2 x 4 um left -0.005 V at VCMI 0.5 V).
+- **The clamps' first drawing.** Symptoms: poly.2 between the pfets' gates and the nfets' gate pads;
+  LVS found two TOPB nets (the inverter halves not joined); TOP coupled 0.755 fF into XP and 0.607 fF
+  into XN, a differential injection at TOP's fall. Fix: the pfet row raised, the halves joined on
+  metal2 across the axis, the XP and XN drops moved beside the inverter (0.665 and 0.628 fF).
 - **A well tap too far.** Symptom: Magic's LU.3 (p-diffusion over 15 um from an n-tap) at the 16 um
   pfets' feet (`vcm` DRC). Fix: a tap strip down the well's right side.
 - **dacw with a clock cycle before the step.** Symptom: `settle_ns` 288 ns at tt with the core on the
@@ -426,6 +436,14 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
 - **A bus's wire estimate on the wrong port.** Symptom: none in a run; the gates view's wire loads
   were placed on ports by position (`port_list[14:27]`), which PD's new port would have shifted by
   one. Fix: the wired ports named (`synth/gates2spice.py`).
+- **The synthesised gates raced at ff after the wake.** Symptom: the first conversion after power-down
+  gave no DONE at ff, TOP rising five cycles early (clean-clone CI of d5fe6f2, `pd`, ff). Cause: the
+  synthesised netlist has one clock net and no hold buffers, unlike the routed block. Fix: the bench
+  simulates the routed block's netlist (`build/flow/sar_logic_lvs.spice`): code 1020 exact at ff.
+- **A time reversal in the co-simulation at 20 kS/s.** Symptom: "time reversal in Icarus Shim VPI"
+  and no value (the same CI run, `lowrate`, ff at 1.62 V). Cause: at a 10 ns print step ngspice
+  stepped back past an event the co-simulated logic had already taken, once the clock limiter shaped
+  CLK's edges. Fix: a 5 ns step: codes 3 and 1020 exact (3.3 min; 1 ns also right, in 9.3 min).
 - **A co-simulated power-down deck.** Symptom: the `pd` deck with the co-simulated logic and a held
   copy of the gates for the logic's leakage ran slower than with the gates themselves (2.3 us in 3.5
   min, `build/`). Fix: the gates, with Gear.
