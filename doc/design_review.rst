@@ -743,7 +743,10 @@ part is not built yet says so and stands in ``signoff/pending``.
        transistors (``macro_conv``, ``power``, ``pd``) run with Gear (``scripts/benchgen.py``).
        After it the extracted macro (with power-down, the new ``topsw`` and ``vcm`` and ``clklim``)
        converts both codes exactly at ff, its top-plate margin 0.60 V.
-     - Row ``macro_code_error`` at tt in CI; at ss and ff with the crossings (``doc/crossings.md``).
+     - Row ``macro_code_error`` at tt in CI (41c331d); at ss and ff on the same design, outside CI
+       (``signoff sim signoff/macro.toml macro_conv --corner ss`` and ``ff``, extracted macro): both
+       codes exact, the top plates' margin 0.20 V (ss) and 0.60 V (ff); the crossings' table is to be
+       rerun (``signoff/pending``, crossings-rerun).
    * - MO-1
      - WAKE must come from a flop set by PD and cleared by RST_N, but yosys-slang refuses a flop with
        two asynchronous controls.
