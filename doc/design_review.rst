@@ -7,7 +7,7 @@ and the model (RV-1 to RV-7). The drawn core's crossings added CX-1 to CX-6, and
 logic's bench and flow and the datasheet's runs added MD-1 to MD-12. The plan for the drawn DAC,
 the drawn macro and its modes was reviewed with the signed-off converter (MR-1 to MR-7), and drawing
 the DAC added DA-1 to DA-4. The drawn DAC was reviewed (FR-1 to FR-5), the power-down and low-rate
-plan too (PM-1 to PM-5), drawing the macro added MA-1 to MA-8, and the power-down and low-rate modes MO-1 to MO-9. Each finding was shown on a concrete failing case and then mended in the
+plan too (PM-1 to PM-5), drawing the macro added MA-1 to MA-8, and the power-down and low-rate modes MO-1 to MO-10. Each finding was shown on a concrete failing case and then mended in the
 plan or the design, or listed. None eases a limit.
 
 The table below holds every finding with its severity, its fix and the bench, row of
@@ -821,3 +821,9 @@ part is not built yet says so and stands in ``signoff/pending``.
        hold buffers), as the macro is built: code 1020 exact at ff (a run outside CI, 14 min), so
        ``make signoff`` runs the flow before the configurations.
      - Rows ``pd_wake``, ``pd_cut_done`` and ``pd_top_window`` at ff.
+   * - MO-10
+     - Power-up with PD low: first conversions 3 LSB off (VCM starts low); datasheet named no
+       sequence, and its current omits the routed logic.
+     - high
+     - Datasheet: one PD pulse after power-up; current's logic view stated.
+     - Runs outside CI (tt, ss).

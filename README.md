@@ -16,7 +16,7 @@ Two modes serve a monitor that converts in bursts and samples its slow channel s
 - Power-down (PD = 1): the clock stops at the pin, the logic holds its track state with DONE low and
   DOUT held, the VCM divider opens and parks the top plates at VSS, and the macro draws tens of
   nanoamperes at tt. When PD falls a wake path recharges VCM in four cycles, and the first conversion
-  is right at every corner.
+  is right at every corner. PD is pulsed once after power-up for the same reason.
 - Any rate from 200 kS/s down to 20 kS/s (CLK 3.2 MHz to 320 kHz): a limiter keeps the internal
   clock's high phase at most about 0.2 us, and the top-plate switches are nfets alone, so the plates
   hold their charge through the 34.4 us of a 20 kS/s conversion at ff, 105 C.
@@ -132,7 +132,7 @@ The converter (`signoff/schavo.toml`, the specification's rows first, then the p
 | Largest code error on the 8 DC inputs, typical corner | at most 1.5 LSB | 0 LSB | tt | met on the schematic |
 | Largest code error on the 8 DC inputs, every corner | at most 3 LSB | 0 LSB | tt | met on the schematic |
 | Wrong tester-mode decisions at 2 LSB either side of forced codes' thresholds | at most 0 decisions | 0 decisions | tt | met on the schematic |
-| Supply current at 200 kS/s, reference charge and logic included | at most 50 uA | 19.213 uA | tt | met on the schematic |
+| Supply current at 200 kS/s, reference charge and logic included | at most 50 uA | 19.213 uA | tt | met on the schematic; SAR logic as synthesised kit cells before placement and routing. The routed block that the macro ships (its clock tree, buffers and wiring) draws more and is not in this figure. |
 | SNDR, near-Nyquist full-scale sine, each of 20 seeds (model) | at least 58 dB | 61.382 .. 61.866 dB | ff sample 2 | met on the schematic |
 | SNDR, near-Nyquist full-scale sine, stretch (model) | at least 60 dB | 61.382 .. 61.866 dB | ff sample 2 | met on the schematic (stretch) |
 | Largest model-to-transistor code difference on the 8 DC inputs | at most 1 LSB | 0 LSB | tt | met on the schematic |
@@ -306,7 +306,7 @@ CI is `.ci/run`, which installs what it uses and runs `make test`.
   which only the converter's benches take (through both logic views); `circuits/schavo_macro.spice`
   the macro's LVS schematic (`schavo.spice` with the routed logic's cells).
 - `rtl/`, `synth/`: the SAR logic; `synth/sar_ctrl.ys` and `synth/gates2spice.py` make the
-  transistor-level view of the synthesised gates for the `power` and `pd` benches (`build/synth/sar_logic.spice`,
+  transistor-level view of the synthesised gates for the `power` bench (`build/synth/sar_logic.spice`,
   built by `make logic`, not committed); `synth/final2spice.py` the routed block's netlist of kit cells
   for the macro's LVS (`build/flow/sar_logic_lvs.spice`, built by make from the flow's final Verilog).
 - `benches/`: plain ngspice decks; `conv`, `testmode`, `overrange`, `power`, `pd` (power-down),

@@ -22,7 +22,7 @@ blocks schematic), or is an estimate.
 | INP, INN | in | differential input, +/-1.2 V differential; common mode 0.6 V +/- 0.1 V; each driven through 1 kOhm |
 | VREFP, VREFN | in | 1.2 V reference and its return (VREFN at 0 V); see "Reference" below |
 | CLK | in | 3.2 MHz, 50% duty, for 200 kS/s (one conversion every 16 cycles); any rate down to 320 kHz (20 kS/s), see "Rates from 20 to 200 kS/s" |
-| RST_N | in | active-low reset of the SAR logic, asynchronous assertion; the chip releases it synchronously to CLK's rising edge (through its own synchroniser: the logic's timing takes it so) |
+| RST_N | in | active-low reset of the SAR logic, asynchronous assertion; the chip releases it synchronously to CLK's rising edge (through its own synchroniser: the logic's timing takes it so); after power-up it is released with PD low and followed by one PD pulse (see "Power-down and wake-up") |
 | PD | in | 1: power-down (see "Power-down and wake-up"); asynchronous, at any time, but not within 1 ns before a rising edge of CLK |
 | TEST | in | 0: normal conversion; 1: tester mode (forced code) |
 | TCODE[9:0] | in | the forced DAC code in tester mode, captured at the falling edge of cycle 2 |
@@ -109,6 +109,11 @@ set out under "SAR schedule" in the theory of operation.
 
 ## Power-down and wake-up
 
+At power-up the divider alone brings VCM and the top plates to VDD/2 only slowly. The chip therefore
+releases RST_N with PD low and then raises and lowers PD once before the first conversion that it
+uses, and the wake path sets VCM. Without that pulse the first conversions after power-up fail the
+code-error row.
+
 PD = 1 powers the macro down at any time. A kit gate at the CLK pin stops the clock ahead of the
 limiter and the buffer, the logic falls asynchronously into its track state (DONE low, DOUT and CMPO
 holding the last result, TRK and TOP high, EN low), a pfet opens the VCM divider, and its lower
@@ -178,7 +183,7 @@ Run: `.ci/run` on a clean clone of commit 41c331d (2026-12-24), `signoff run sig
 | Code error on the 8 DC inputs | 0 | 0 | 0 | LSB | `code_error` | transistors: core, DAC, topsw, vcm and clklim extracted (the DAC merged), logic co-simulated |
 | Model against transistors, 8 DC inputs | 0 | 0 | 0 | LSB | `model_agreement` | model and transistors: core, DAC, topsw, vcm and clklim extracted (the DAC merged), logic co-simulated |
 | Tester mode: wrong decisions at +/-2 LSB | 0 | 0 | 0 | decisions | `testmode` | transistors: core, DAC, topsw, vcm and clklim extracted (the DAC merged), logic co-simulated |
-| Supply current at 200 kS/s, reference charge included | 19.2 | 19.2 | 19.2 | uA | `supply_current` | transistors: core, DAC, topsw, vcm and clklim extracted (the DAC merged), logic as the kit's gates |
+| Supply current at 200 kS/s, reference charge included | 19.2 | 19.2 | 19.2 | uA | `supply_current` | transistors: core, DAC, topsw, vcm and clklim extracted (the DAC merged); SAR logic as synthesised kit cells before placement and routing. The routed block that the macro ships (its clock tree, buffers and wiring) draws more and is not in this figure. |
 | Supply current in power-down, CLK running, VDD and VREFP | 0.0538 | 0.0538 | 0.0538 | uA | `pd_current` | transistors: core, DAC, topsw, vcm and clklim extracted (the DAC merged), logic as the routed block's cells |
 | Code error of the first conversion after power-down (code 1020) | 0 | 0 | 0 | LSB | `pd_wake` | transistors: core, DAC, topsw, vcm and clklim extracted (the DAC merged), logic as the routed block's cells |
 | Top plates' margin from the wake to the end of that conversion | 0.22 | 0.27 | 0.27 | V | `pd_top_window` | transistors: core, DAC, topsw, vcm and clklim extracted (the DAC merged), logic as the routed block's cells |
@@ -239,8 +244,10 @@ kT/C (9.8 pF a side) adds about 0.03 mV rms, computed, not simulated.
 ## Supply current
 
 Supply current at 200 kS/s, tt (1.8 V, 27 C), the core and the DAC extracted (topsw and vcm still
-schematic then) and the SAR logic as the kit's standard cells at transistor level, over one whole
-conversion (CLK rising edges 1 to 17) from a settled start; the `power` row of the sign-off run in the
+schematic then) and the SAR logic as synthesised kit cells before placement and routing, at
+transistor level, over one whole conversion (CLK rising edges 1 to 17) from a settled start. The
+routed block that the macro ships (its clock tree, buffers and wiring) draws more and is not in this
+figure. The `power` row of the sign-off run in the
 key-parameter table is of today's circuits. Run: `make power-split` on the circuits of commit b3dd92f (`scripts/power_split.py`:
 the power bench's deck with the macro's body at the top level, each block's supply pins probed); its
 total, 18.70 uA, is 0.8% below the `power` bench's `idd_ua` in the CI run of that commit (18.84 uA).
@@ -445,7 +452,8 @@ halves of equal segments hold VDD/2 at every corner and temperature. We use `res
 than `res_xhigh_po` for its temperature coefficient. Four 10 x 10 um nfet gates in inversion (about
 3.3 pF) decouple the node. With the 0.35 MOhm source that is a 1.2 us time constant, and about 8 us
 while TOP holds both top plates on VCM. In steady conversion the top plates return to VCM's charge
-every track phase, so VCM moves little. The divider has no loop and needs no start-up.
+every track phase, so VCM moves little. The divider has no loop. After power-up it needs the wake
+path (one PD pulse) to settle before the first conversion.
 
 A pfet (16 / 0.15 um, gate PD) feeds the divider's top, so power-down opens it, and the lower string
 then parks VCM and both top plates at VSS. The wake path is two legs of two of the divider's own
