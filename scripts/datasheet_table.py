@@ -91,16 +91,20 @@ def read_values(path):
 
 def typical(entries):
     """The value at tt with no `at` point: a plain 'tt', or the mean of 'tt sample N', or for a row
-    run only at `at` points the one at the nominal input common mode."""
+    run only at `at` points the one at the nominal input common mode, or for a row run one case a run
+    at code points (the droop rows, whose figure has a largest allowed value) the larger of its tt codes."""
     plain = [v for where, v, _ in entries if where.strip() == "tt" or where.startswith("tt,")]
     samples = [v for where, v, _ in entries if re.fullmatch(r"tt sample \d+", where.strip())]
     nominal = [v for where, v, _ in entries if where.strip() == f"tt vcmi={NOMINAL_VCMI}"]
+    codes = [v for where, v, _ in entries if re.fullmatch(r"tt code=\d+", where.strip())]
     if plain:
         return plain[0]
     if samples:
         return sum(samples) / len(samples)
     if nominal:
         return nominal[0]
+    if codes:
+        return max(codes)
     return None
 
 
@@ -116,7 +120,8 @@ def fmt(value):
 
 def table(rows, run):
     lines = [f"Run: {run}. Min and max over every corner (tt, ss, ff), sample and `at` point of the run; "
-             "typ at tt (the mean of its samples where the row has them, at VCMI 0.6 V where it has only VCMI points).",
+             "typ at tt (the mean of its samples where the row has them, at VCMI 0.6 V where it has only VCMI points, "
+             "the larger of its codes where it runs one code a run).",
              "",
              "| Parameter | Min | Typ | Max | Unit | Row | Source |",
              "|---|---|---|---|---|---|---|"]

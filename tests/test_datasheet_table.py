@@ -66,3 +66,14 @@ def test_typ_of_a_row_with_only_common_mode_points_is_the_nominal_one(tmp_path):
     line = [ln for ln in dt.table(dt.read_values(values(tmp_path, lines)), "run").splitlines()
             if "`cta_gain_at_trip`" in ln][0]
     assert line.split("|")[2:5] == [" 14.0 ", " 15.0 ", " 16.0 "]
+
+
+def test_typ_of_a_row_run_at_code_points_is_the_larger_in_either_order(tmp_path):
+    base = [ln for ln in all_rows() if not ln.startswith("droop_low_rate_corners,")]
+    for order in (["droop_low_rate_corners,tt code=3,0.0067,LSB,s", "droop_low_rate_corners,tt code=1020,0.0056,LSB,s"],
+                  ["droop_low_rate_corners,tt code=1020,0.0056,LSB,s", "droop_low_rate_corners,tt code=3,0.0067,LSB,s"]):
+        lines = base + order + ["droop_low_rate_corners,ss code=3,0.0062,LSB,s",
+                                "droop_low_rate_corners,ff code=1020,0.0191,LSB,s"]
+        line = [ln for ln in dt.table(dt.read_values(values(tmp_path, lines)), "run").splitlines()
+                if "`droop_low_rate_corners`" in ln][0]
+        assert line.split("|")[2:5] == [" 0.0056 ", " 0.0067 ", " 0.0191 "]

@@ -232,6 +232,16 @@ every run beside them. CI is over its 30-minute aim (`ci-time` in `signoff/pendi
 conversion of code 1020 took 21.6 min in this run against the plan's 10 min a run (10.8 min for code
 3), listed in `signoff/pending` (MR-4).
 
+Each configuration sets `patience = 3`, which triples every time-out of signoff's, the benches'
+`minutes` included (the minutes themselves are unchanged); a run that passes its tripled
+time still fails. In the clean-clone CI of 6702c3f (the same benches) every run took 2 to 3 times as
+long as in the run above (an `offset` sample 53.7 to 106.7 s, `conv` 23 to 30 min, `pd` 23 to 24 min),
+`conv` at ss passed its 30 minutes and `droop` at ss its 5, and the whole took about 95 min. On this
+host an ngspice run takes about twice its time alone when eight run at once (`doc/failures.md`).
+The droop deck now takes the KLU solver (at ss 407 s against 469 s side by side, the figures within
+1%) and holds one case a run, codes 3 and 1020 being the droop rows' `at` points, so that a run is
+about half as long.
+
 ## Overrange and the crossings
 
 `overrange` (generated from `tests/cases/overrange.csv`) converts INP at VDD with INN at VSS, an input

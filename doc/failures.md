@@ -447,6 +447,19 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
 - **A co-simulated power-down deck.** Symptom: the `pd` deck with the co-simulated logic and a held
   copy of the gates for the logic's leakage ran slower than with the gates themselves (2.3 us in 3.5
   min, `build/`). Fix: the gates, with Gear.
+- **Time-outs at ss on a slower host.** Symptom: `conv` at ss passed its 30 minutes and `droop` at ss
+  its 5, so `code_error`, `model_agreement`, `top_plate_window` and `droop_low_rate_corners` had no
+  value at ss (clean-clone CI of 6702c3f, SIGNOFF FAIL schavo, 40 of 44 spec items; the same benches as
+  41c331d's run). Cause: every run took 2 to 3 times as long as in the CI of 41c331d (an `offset` sample
+  53.7 to 106.7 s against 23.7 to 46.4 s, `conv` 23 to 30 min against 9.4 to 9.8), while the minutes had
+  been set at 2 to 4 times the run times seen then; on this host an ngspice run also takes about twice
+  its time alone when eight run at once (`offset` at tt, 40 samples: 31 s alone, 62.5 to 71.7 s at 8 at
+  once, 42.7 to 62.3 s at 4). Fix: `patience = 3` in each configuration, which triples every time-out
+  and leaves the minutes unchanged, the KLU solver in the droop deck (at ss 407 s against 469 s side by
+  side, the figures within 1%), and one droop case a run (codes 3 and 1020 as the rows' `at` points,
+  each run about half as long); run afterwards two at a time, the three `conv` runs at ss took 19.5 to
+  20.7 min each with every code exact, and `droop` at ss 264 s (469 s in a later run beside one other:
+  the host's speed varies by nearly 2 to 1 within an hour).
 
 ## Model and its benches (`model/`, `scripts/model.py`, `benches/cdac_charge.spice`, `benches/noise.spice`)
 
