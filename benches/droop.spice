@@ -9,7 +9,8 @@
 * The core is clocked: parked with CLK high, its tail creeps ~0.17 V in 34 us and moves the upper
 * plate ~3 mV, which the reset at every CLK rise undoes in a conversion.
 * reltol 1e-5: at 1e-4 the solver's tolerance alone moved the afloat plates ~0.1 mV (0.08 LSB).
-* KLU: beside the default solver at ss, 407 s against 469 s; the figures within 1% (0.0062 LSB).
+* KLU: beside the default solver at ss, 407 s against 469 s; the figures moved by at most 2.5%
+* (0.0192 to 0.0196 LSB at ff, 1.62 V).
 * One case a run: both cases in one deck took 4.4 to 7.8 min at ss on the CI's host.
 .options reltol=1e-5 klu
 .param cm={code == 3 ? 0.7 : 0.5}

@@ -103,12 +103,14 @@ that the macro joins (`joined` in the configurations). Layout of `build/layout/c
 
 ## Results
 
-Run: `.ci/run` on a clean clone of commit 41c331d (2026-12-24, fixed seeds, an empty HOME), which runs
+Run: `.ci/run` on a clean clone of commit 12619f6 (2026-12-25, fixed seeds, an empty HOME), which runs
 `signoff run` on `signoff/core.toml`, `signoff/cdac.toml`, `signoff/macro.toml` and
 `signoff/schavo.toml` side by side, after the logic's flow. Verdicts: **`SIGNOFF PASS core`**, **`SIGNOFF PASS cdac`**,
 **`SIGNOFF PASS macro`** (DRC, LVS of the whole macro, extraction, the LEF, its spec items, its LEF fault) and
-**`SIGNOFF PASS schavo`** (44 of 44 spec items); 292 project tests passed.
-CI took **38 min 36 s** wall on 8 cores, over its 30-minute aim (`ci-time` in `signoff/pending`).
+**`SIGNOFF PASS schavo`** (44 of 44 spec items); 293 project tests passed.
+CI took **89 min 2 s** wall (5,342 s) on 8 cores, far over its 30-minute aim (`ci-time` in
+`signoff/pending`), on a host that runs every bench 2 to 3 times as long as the run of 41c331d did
+(38 min 36 s); every figure but the droop rows' equals that run's.
 
 In `signoff/schavo.toml` every bench that holds a drawn block simulates it from its layout: the core,
 `topsw` and `vcm` as Magic extracted them, the DAC from its merged extraction (`scripts/pex_merge.py`,
@@ -158,8 +160,8 @@ The converter (`signoff/schavo.toml`, the specification's rows first, then the p
 | Code error of the first conversion after PD falls (code 1020) | at most 1.5 LSB | 0 LSB | tt | met on the schematic |
 | DONE pulses of a conversion cut by PD | at most 0 pulses | 0 pulses | tt | met on the schematic |
 | Margin of the top plates inside -0.2 V .. VDD + 0.2 V from the wake to the end of the first conversion (DR-9) | at least 0 V | 0.21998 .. 0.27038 V | ss | met on the schematic |
-| Top plates' differential droop over 34.4 us afloat (20 kS/s) at an end-of-range residue, fast and hot at 1.62 V | at most 0.25 LSB | 0.01916 LSB | ff vdd=1.62 | met |
-| Top plates' differential droop over 34.4 us afloat (20 kS/s) at an end-of-range residue, each corner at its own supply | at most 0.25 LSB | 0.005759 .. 0.0067368 LSB | tt | met |
+| Top plates' differential droop over 34.4 us afloat (20 kS/s) at an end-of-range residue, fast and hot at 1.62 V | at most 0.25 LSB | 0.0078643 .. 0.019617 LSB | ff code=3 vdd=1.62 | met |
+| Top plates' differential droop over 34.4 us afloat (20 kS/s) at an end-of-range residue, each corner at its own supply | at most 0.25 LSB | 0.0051185 .. 0.0067368 LSB | tt code=3 | met |
 | Largest code error of codes 3 (VCMI 0.7 V) and 1020 (VCMI 0.5 V) at 20 kS/s, fast at 105 C and 1.62 V | at most 1.5 LSB | 0 LSB | ff vdd=1.62 | met on the schematic |
 | CTA gain at the latch's trip with CLK at 320 kHz, 50% duty (a 1.56 us CLK-high phase, MR-7) | at least 10 V/V | 12.141 .. 14.191 V/V | ff tclk=3.125e-06 | met on the schematic |
 | CTA gain at the latch's trip with CLK at 320 kHz, fast and hot at 1.62 V (MR-7) | at least 10 V/V | 10.405 V/V | ff tclk=3.125e-06 vdd=1.62 | met on the schematic |
@@ -176,7 +178,22 @@ The drawn macro (`signoff/macro.toml`), the core alone (`signoff/core.toml`) and
 |---|---|---|---|---|
 | Code error of the extracted macro, its logic as transistors, at the centres of codes 3 and 1020 after a short reset | at most 1.5 LSB | 0 LSB | tt code=3 | met |
 | Margin of the extracted macro's top plates inside -0.2 V .. VDD + 0.2 V, codes 3 and 1020 (DR-9) | at least 0 V | 0.50097 .. 0.51293 V | tt code=1020 | met |
-| The macro's area, 77,250 um^2 (284.5 x 271.5 um), is `schavo.area_um2`. The comparator's offset
+| The macro's area, the plan's budget of 0.08 mm^2 | at most 80000 um^2 | 77250 um^2 | the bounding box of schavo | met |
+| Area over both DAC arrays and along XP and XN that the LEF leaves open on li1 to met5 (MR-5) | at most 0 um^2 | 0 um^2 | tt | met |
+
+| Row | Limit | Least .. greatest | Worst at | Status |
+|---|---|---|---|---|
+| Decision time of the extracted comparator core for a 1 mV input | at most 120 ns | 56.005 .. 73.026 ns | ss | met |
+
+| Row | Limit | Least .. greatest | Worst at | Status |
+|---|---|---|---|---|
+| MSB step to 1/4 LSB at the comparator's input, extracted arrays, with the bench's reference | at most 60 ns | 8.035 .. 14.861 ns | ss | met |
+| P top plate's parasitic capacitance, the arrays' wiring and drivers | at most 500 fF | 370.55 .. 370.94 fF | ff | met |
+| N top plate's parasitic capacitance, the arrays' wiring and drivers | at most 500 fF | 370.45 .. 370.46 fF | tt | met |
+| Difference of the two top plates' parasitics over their mean | at most 1 % | 0.024168 .. 0.13236 % | ff | met |
+| Both arrays with their drivers | at most 40000 um^2 | 32256 um^2 | the bounding box of cdac | met |
+
+The macro's area, 77,250 um^2 (284.5 x 271.5 um), is `schavo.area_um2`. The comparator's offset
 sigma reads 0.73 .. 0.81 mV in this run against 0.62 .. 0.67 mV before: `topsw` changed (its devices
 are simulated from its layout in the offset bench), so each seed draws a different set of device
 mismatches (forty samples estimate a sigma within about 11%). The flow's Liberty views are at 1.60 V
@@ -199,48 +216,50 @@ The supply current split between the blocks (`make power-split`) is in the datas
 Run times (DR-6, RV-5, DA-4, MR-4), from the same run, printed by `scripts/run_times.py` after the
 sign-off: wall seconds of each run on one thread (a co-simulated deck also keeps an Icarus thread busy;
 a command bench's run counts its own simulations and model runs); `signoff/schavo.toml` on 8 cores
-beside the other three on one each (11 runs at once on 8 cores, so each run is slower than alone):
+beside the other three on one each (11 runs at once on 8 cores, so each run is slower than alone). In
+a configuration on one core signoff writes each deck while the run before it is still going, and the
+script counts from the deck's writing, so there a run's figure can include the run before it
+(`run-times` in `signoff/pending`): by the logs' times the macro's two conversions took 22.8 min
+(code 1020) and 19.8 min (code 3), and the DAC's `dacw` runs 191, 165 and 143 s.
 
 | Configuration | Bench | Runs | Shortest | Longest | Sum |
 |---|---|---|---|---|---|
-| core | `decision` | 3 | 22.2 s | 51.4 s | 2.0 min |
-| cdac | `dacw` | 3 | 74.7 s | 2.3 min | 5.4 min |
-| cdac | `dacpar` | 3 | 4.1 s | 56.1 s | 64.6 s |
-| macro | `macro_conv` (one extracted-macro conversion a run) | 2 | 10.8 min | 21.6 min | 32.4 min |
-| macro | `lefcheck` | 1 | 0.8 s | 0.8 s | 0.8 s |
-| schavo | `offset` | 120 samples | 23.7 s | 46.4 s | 58.5 min |
-| schavo | `testmode` | 5 | 10.2 min | 11.3 min | 52.8 min |
-| schavo | `conv` (transistors, then the model) | 5 | 9.4 min | 9.8 min | 48.0 min |
-| schavo | `pd` (power-down, the routed logic) | 3 | 13.7 min | 14.2 min | 41.8 min |
-| schavo | `linearity` (model) | 63 samples | 13.2 s | 19.0 s | 16.6 min |
-| schavo | `droop` | 4 | 2.0 min | 2.3 min | 8.5 min |
-| schavo | `power` | 1 | 7.3 min | 7.3 min | 7.3 min |
-| schavo | `decision` (with the 320 kHz points) | 18 | 15.3 s | 19.2 s | 5.3 min |
-| schavo | `flow` (stock OpenROAD flow, one thread) | 1 | 3.4 min | 3.4 min | 3.4 min |
-| schavo | `lowrate` (20 kS/s) | 1 | 3.2 min | 3.2 min | 3.2 min |
-| schavo | `dacw` | 3 | 24.8 s | 32.4 s | 86.2 s |
-| schavo | `track` | 3 | 25.3 s | 28.3 s | 81.0 s |
-| schavo | `noise` | 3 | 1.9 s | 2.4 s | 6.3 s |
+| core | `decision` | 3 | 76.1 s | 2.2 min | 5.5 min |
+| cdac | `dacw` | 3 | 3.2 min | 5.9 min | 14.2 min |
+| cdac | `dacpar` | 3 | 3.3 s | 2.4 min | 2.7 min |
+| macro | `macro_conv` (one extracted-macro conversion a run) | 2 | 22.8 min | 42.6 min | 65.5 min |
+| macro | `lefcheck` | 1 | 1.2 s | 1.2 s | 1.2 s |
+| schavo | `testmode` | 5 | 27.8 min | 32.8 min | 154.3 min |
+| schavo | `offset` | 120 samples | 49.7 s | 102.9 s | 139.2 min |
+| schavo | `conv` (transistors, then the model) | 5 | 24.9 min | 29.1 min | 137.2 min |
+| schavo | `pd` (power-down, the routed logic) | 3 | 24.2 min | 26.1 min | 75.3 min |
+| schavo | `linearity` (model) | 63 samples | 25.5 s | 44.7 s | 34.1 min |
+| schavo | `droop` (one code a run) | 8 | 2.1 min | 2.9 min | 20.0 min |
+| schavo | `power` | 1 | 15.1 min | 15.1 min | 15.1 min |
+| schavo | `decision` (with the 320 kHz points) | 18 | 30.8 s | 44.0 s | 10.3 min |
+| schavo | `lowrate` (20 kS/s) | 1 | 8.8 min | 8.8 min | 8.8 min |
+| schavo | `flow` (stock OpenROAD flow, one thread) | 1 | 5.7 min | 5.7 min | 5.7 min |
+| schavo | `dacw` | 3 | 79.4 s | 84.9 s | 4.1 min |
+| schavo | `track` | 3 | 63.9 s | 84.1 s | 3.6 min |
+| schavo | `noise` | 3 | 3.6 s | 4.7 s | 12.2 s |
 | schavo | `logic` | 1 | 0.3 s | 0.3 s | 0.3 s |
 
-About 289 run-minutes of benches (316 in the run before, 35 min 54 s wall, commit d5fe6f2; about
-200 and 26 min 28 s before the modes, commit 8b08b6f). The configurations ended after 94 s (core), 247 s
-(cdac), 1,410 s (macro) and 2,053 s (schavo), after the flow's 4 minutes alone (`make signoff` runs it
-first, since the `pd` bench simulates the routed logic). The modes added about 50 run-minutes (`pd`
-42, `droop` 9, `lowrate` 3, the decision's 320 kHz points), and eleven runs at once on 8 cores stretch
-every run beside them. CI is over its 30-minute aim (`ci-time` in `signoff/pending`). The macro's
-conversion of code 1020 took 21.6 min in this run against the plan's 10 min a run (10.8 min for code
-3), listed in `signoff/pending` (MR-4).
+About 696 run-minutes of benches, against about 289 for the same benches in the clean-clone CI of
+41c331d (38 min 36 s wall; 316 and 35 min 54 s for d5fe6f2, about 200 and 26 min 28 s before the
+modes, 8b08b6f). The configurations ended after 206 s (core), 640 s (cdac), 2,802 s (macro) and
+4,763 s (schavo), after the flow alone (`make signoff` runs it first, since the `pd` bench simulates
+the routed logic). On this host an ngspice run takes about twice its time alone when eight run at
+once (`offset` at tt, 40 samples: 31 s alone, 62.5 to 71.7 s at 8 at once, 42.7 to 62.3 s at 4), and
+its speed varied by nearly 2 to 1 within an hour (`doc/failures.md`). CI is far over its 30-minute aim
+(`ci-time` in `signoff/pending`), and the macro's conversions over the plan's 10 min a run (MR-4).
 
 Each configuration sets `patience = 3`, which triples every time-out of signoff's, the benches'
-`minutes` included (the minutes themselves are unchanged); a run that passes its tripled
-time still fails. In the clean-clone CI of 6702c3f (the same benches) every run took 2 to 3 times as
-long as in the run above (an `offset` sample 53.7 to 106.7 s, `conv` 23 to 30 min, `pd` 23 to 24 min),
-`conv` at ss passed its 30 minutes and `droop` at ss its 5, and the whole took about 95 min. On this
-host an ngspice run takes about twice its time alone when eight run at once (`doc/failures.md`).
-The droop deck now takes the KLU solver (at ss 407 s against 469 s side by side, the figures within
-1%) and holds one case a run, codes 3 and 1020 being the droop rows' `at` points, so that a run is
-about half as long.
+`minutes` included (the minutes themselves are unchanged); a run that passes its tripled time still
+fails. In the clean-clone CI of 6702c3f, with the same benches, `conv` at ss passed its 30 minutes
+and `droop` at ss its 5; in this run the longest `conv` took 29.1 min and `pd` 26.1 min of their 30.
+The droop deck now takes the KLU solver (at ss 407 s against 469 s side by side; the figures moved by
+at most 2.5%, 0.0192 to 0.0196 LSB at ff, 1.62 V) and holds one case a run, codes 3 and 1020 being
+the droop rows' `at` points, so that a run is about half as long.
 
 ## Overrange and the crossings
 

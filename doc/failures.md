@@ -456,10 +456,12 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
   its time alone when eight run at once (`offset` at tt, 40 samples: 31 s alone, 62.5 to 71.7 s at 8 at
   once, 42.7 to 62.3 s at 4). Fix: `patience = 3` in each configuration, which triples every time-out
   and leaves the minutes unchanged, the KLU solver in the droop deck (at ss 407 s against 469 s side by
-  side, the figures within 1%), and one droop case a run (codes 3 and 1020 as the rows' `at` points,
-  each run about half as long); run afterwards two at a time, the three `conv` runs at ss took 19.5 to
-  20.7 min each with every code exact, and `droop` at ss 264 s (469 s in a later run beside one other:
-  the host's speed varies by nearly 2 to 1 within an hour).
+  side; the figures moved by at most 2.5%, 0.0192 to 0.0196 LSB at ff, 1.62 V), and one droop case a run
+  (codes 3 and 1020 as the rows' `at` points, each run about half as long); run afterwards two at a
+  time, the three `conv` runs at ss took 19.5 to 20.7 min each with every code exact, and `droop` at ss
+  264 s (469 s in a later run beside one other: the host's speed varies by nearly 2 to 1 within an
+  hour). In the clean-clone CI of 12619f6 the longest `conv` run took 29.1 min and `pd` 26.1 min, each
+  inside its tripled time.
 
 ## Model and its benches (`model/`, `scripts/model.py`, `benches/cdac_charge.spice`, `benches/noise.spice`)
 
