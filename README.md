@@ -250,7 +250,8 @@ modes, 8b08b6f). The configurations ended after 206 s (core), 640 s (cdac), 2,80
 4,763 s (schavo), after the flow alone (`make signoff` runs it first, since the `pd` bench simulates
 the routed logic). On this host an ngspice run takes about twice its time alone when eight run at
 once (`offset` at tt, 40 samples: 31 s alone, 62.5 to 71.7 s at 8 at once, 42.7 to 62.3 s at 4), and
-its speed varied by nearly 2 to 1 within an hour (`doc/failures.md`). CI is far over its 30-minute aim
+its speed varied by nearly 2 to 1 within an hour (runs by hand on the extracted blocks, named in
+`doc/failures.md`). CI is far over its 30-minute aim
 (`ci-time` in `signoff/pending`), and the macro's conversions over the plan's 10 min a run (MR-4).
 
 Each configuration sets `patience = 3`, which triples every time-out of signoff's, the benches'

@@ -461,7 +461,12 @@ run that showed it (a `signoff sim` bench at a corner, on the schematic unless i
   time, the three `conv` runs at ss took 19.5 to 20.7 min each with every code exact, and `droop` at ss
   264 s (469 s in a later run beside one other: the host's speed varies by nearly 2 to 1 within an
   hour). In the clean-clone CI of 12619f6 the longest `conv` run took 29.1 min and `pd` 26.1 min, each
-  inside its tripled time.
+  inside its tripled time. The figures outside the CI runs come from runs by hand in a clone of 6702c3f,
+  on the extracted core, DAC, topsw, vcm and clklim: the offset sample alone, one offset deck by
+  ngspice; at 8 and 4 at once, `signoff sim signoff/schavo.toml offset --corner tt -j 8` (and `-j 4`);
+  KLU against the default solver, the droop deck that signoff wrote at ss, run twice side by side by
+  ngspice, with and without `klu`; `conv` and `droop` at ss, `signoff sim signoff/schavo.toml conv droop
+  --corner ss -j 2`; the 469 s, the same droop deck by ngspice.
 
 ## Model and its benches (`model/`, `scripts/model.py`, `benches/cdac_charge.spice`, `benches/noise.spice`)
 
